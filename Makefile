@@ -1,0 +1,60 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -e -o pipefail -c
+
+BUILD := build
+RTL_BUILD := $(BUILD)/rtl
+LOGIC_BUILD := $(BUILD)/logic
+
+IVERILOG := iverilog -g2012 -Wall
+VVP := vvp -n
+
+SEQUENCER_RTL := rtl/sequencer.sv
+
+HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+HD_TYPICAL := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+HD_AVOID := -dont_use *probe* -dont_use *lpflow* -dont_use *clkdly* -dont_use *_bleeder*
+
+.PHONY: all rtl logic flow gates clean
+
+all: rtl
+
+rtl: $(RTL_BUILD)/sequencer.vvp
+
+$(RTL_BUILD)/sequencer.vvp: $(SEQUENCER_RTL) benches/sequencer_cosim.sv
+	mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -s sequencer_cosim -o $@ $^
+
+# logic benches
+$(LOGIC_BUILD)/sequencer_tb.vvp: $(SEQUENCER_RTL) benches/sequencer_tb.sv
+	mkdir -p $(LOGIC_BUILD)
+	$(IVERILOG) -s sequencer_tb -o $@ $^
+
+$(LOGIC_BUILD)/sequencer_reset_tb.vvp: $(SEQUENCER_RTL) benches/sequencer_reset_tb.sv
+	mkdir -p $(LOGIC_BUILD)
+	$(IVERILOG) -s sequencer_reset_tb -o $@ $^
+
+logic: $(LOGIC_BUILD)/sequencer_tb.vvp $(LOGIC_BUILD)/sequencer_reset_tb.vvp
+	@$(VVP) $(LOGIC_BUILD)/sequencer_tb.vvp | tee $(LOGIC_BUILD)/sequencer_tb.log
+	@grep -q '^failures = [0-9]' $(LOGIC_BUILD)/sequencer_tb.log
+	@$(VVP) $(LOGIC_BUILD)/sequencer_reset_tb.vvp | tee $(LOGIC_BUILD)/sequencer_reset_tb.log
+	@grep -q '^reset_unknowns = [0-9]' $(LOGIC_BUILD)/sequencer_reset_tb.log
+
+flow:
+	flow/run.sh
+
+# gate netlist for the power deck
+gates: $(RTL_BUILD)/sequencer_gates.spice
+
+$(RTL_BUILD)/sequencer_gates.v: $(SEQUENCER_RTL)
+	mkdir -p $(RTL_BUILD)
+	yosys -q -l $(RTL_BUILD)/sequencer_gates.log -p "read_liberty -lib $(HD_TYPICAL); read_verilog -sv $<; synth -top sequencer -flatten; \
+	  dfflibmap -liberty $(HD_TYPICAL) $(HD_AVOID); abc -liberty $(HD_TYPICAL) $(HD_AVOID); \
+	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	  setundef -zero; splitnets; opt_clean -purge; insbuf -buf sky130_fd_sc_hd__buf_2 A X; \
+	  check -assert; stat -liberty $(HD_TYPICAL); write_verilog -noattr -noexpr $@"
+
+$(RTL_BUILD)/sequencer_gates.spice: $(RTL_BUILD)/sequencer_gates.v flow/netlist_to_spice.py
+	python3 flow/netlist_to_spice.py $< $@ --top sequencer --name sequencer_gates --kit $(HD)/spice/sky130_fd_sc_hd.spice
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,57 @@
+block figures for the loop model
+* the rows of this deck are read by pitch_ribbon.loop_bench, which runs it at the corner of the loop bench
+
+.include inputs.spice
+.param cint_code=1
+
+* vstart taps, hence the thresholds
+xquant vdd vss clk quant_in start_q2 start_q1 start_q0 vstart t5 t4 t3 t2 t1 t0 quantizer
+vquant_in quant_in 0 0.3
+vstart_q2 start_q2 0 pwl(0 0 10u 0 10.01u {vdd})
+vstart_q1 start_q1 0 pwl(0 0 6u 0 6.01u {vdd} 10u {vdd} 10.01u 0 14u 0 14.01u {vdd})
+vstart_q0 start_q0 0 pwl(0 {vdd} 6u {vdd} 6.01u 0 8u 0 8.01u {vdd} 10u {vdd} 10.01u 0 12u 0 12.01u {vdd} 14u {vdd} 14.01u 0)
+
+* switch resistance of each rail at 1 mA
+xmux vdd vss vgate rail0 rail1 rail2 rail3 rail4 rail5 rail6 stim m5 m4 m3 m2 m1 m0 mux_drive rail_mux
+vvgate vgate 0 pwl(0 0 1u 0 2u {vgate})
+vrail0 rail0 0 0
+vrail1 rail1 0 pwl(0 0 1u 0 2u {vtop/6})
+vrail2 rail2 0 pwl(0 0 1u 0 2u {2*vtop/6})
+vrail3 rail3 0 pwl(0 0 1u 0 2u {3*vtop/6})
+vrail4 rail4 0 pwl(0 0 1u 0 2u {4*vtop/6})
+vrail5 rail5 0 pwl(0 0 1u 0 2u {5*vtop/6})
+vrail6 rail6 0 pwl(0 0 1u 0 2u {vtop})
+vmux_drive mux_drive_src 0 pwl(0 0 3u 0 3.002u {vdd})
+rmux_drive mux_drive_src mux_drive 100
+vm0 m0_src 0 pwl(0 0 5u 0 5.002u {vdd})
+rm0 m0_src m0 100
+vm1 m1_src 0 pwl(0 0 7u 0 7.002u {vdd})
+rm1 m1_src m1 100
+vm2 m2_src 0 pwl(0 0 9u 0 9.002u {vdd})
+rm2 m2_src m2 100
+vm3 m3_src 0 pwl(0 0 11u 0 11.002u {vdd})
+rm3 m3_src m3 100
+vm4 m4_src 0 pwl(0 0 13u 0 13.002u {vdd})
+rm4 m4_src m4 100
+vm5 m5_src 0 pwl(0 0 15u 0 15.002u {vdd})
+rm5 m5_src m5 100
+* 1 mA into stim on rail0, out of stim on the others
+istim stim 0 pwl(0 0 3u 0 3.1u -1m 4.9u -1m 5u 1m)
+
+* integration rate and offset at mid-scale trim
+xbias vdd vss enable ibias bias
+xint vdd vss ibias vref vstart sense out cmp int_hold 0 int_trim 0 0 0 0 0 0 0 int_cint integrator
+vint_trim int_trim 0 {vdd}
+vint_cint int_cint 0 {cint_code*vdd}
+vint_hold int_hold 0 pwl(0 {vdd} 16u {vdd} 16.002u 0)
+vsense sense_src 0 pwl(0 0.2 16u 0.2 16.01u 0.202 19u 0.202 19.01u 0.198)
+rsense sense_src sense 200
+cw_out out vss 25f
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10n 22u
+wrdata model_blocks.dat v(vstart) v(stim) v(rail0) v(rail1) v(rail2) v(rail3) v(rail4) v(rail5) v(rail6) v(out) v(sense) v(vref)
+.endc
+.end

@@ -1,0 +1,84 @@
+sequencer gate netlist at 2 MHz, supply power while driving
+
+.include $ROOT/build/rtl/sequencer_gates.spice
+
+* supply
+vsupply vdd_src 0 {vdd}
+rsupply vdd_src vdd 1
+cvdd vdd 0 100n
+
+* clock through a kit buffer on vdd, so that the clock net's charge is counted
+vclk clk_src 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n)
+rclk clk_src clk_in 100
+xclock clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
+cclock_wire clk 0 30f
+
+* control inputs, pulse from 12.1 us on
+venable enable_src 0 pwl(0 0 1.1u 0 1.102u {vdd})
+renable enable_src enable 100
+vpulse pulse_src 0 pwl(0 0 12.1u 0 12.102u {vdd})
+rpulse pulse_src pulse 100
+vlow low 0 0
+vhigh high 0 {vdd}
+rtrim_hold low trim_hold 100
+rcmp low cmp 100
+rtop low top 100
+
+* code 32, cint 1, start 3
+rcode5 high code5 100
+rcode4 low code4 100
+rcode3 low code3 100
+rcode2 low code2 100
+rcode1 low code1 100
+rcode0 low code0 100
+rcint3 low cint3 100
+rcint2 low cint2 100
+rcint1 low cint1 100
+rcint0 high cint0 100
+rstart2 low start2 100
+rstart1 high start1 100
+rstart0 high start0 100
+
+xseq vdd 0 clk enable pulse trim_hold cmp top code5 code4 code3 code2 code1 code0 cint3 cint2 cint1 cint0 start2 start1 start0
++ bias_on cal hold drive ready compliance trim4 trim3 trim2 trim1 trim0 code_q5 code_q4 code_q3 code_q2 code_q1 code_q0
++ cint_q3 cint_q2 cint_q1 cint_q0 start_q2 start_q1 start_q0 sequencer_gates
+
+* input loads of the integrator, quantizer, bias and sense switches
+cbias_on bias_on 0 5f
+ccal cal 0 20f
+chold hold 0 20f
+cdrive drive 0 20f
+cready ready 0 5f
+ccompliance compliance 0 5f
+ctrim4 trim4 0 10f
+ctrim3 trim3 0 10f
+ctrim2 trim2 0 10f
+ctrim1 trim1 0 10f
+ctrim0 trim0 0 10f
+ccode_q5 code_q5 0 60f
+ccode_q4 code_q4 0 40f
+ccode_q3 code_q3 0 80f
+ccode_q2 code_q2 0 40f
+ccode_q1 code_q1 0 20f
+ccode_q0 code_q0 0 10f
+ccint_q3 cint_q3 0 10f
+ccint_q2 cint_q2 0 10f
+ccint_q1 cint_q1 0 10f
+ccint_q0 cint_q0 0 10f
+cstart_q2 start_q2 0 10f
+cstart_q1 start_q1 0 10f
+cstart_q0 start_q0 0 10f
+
+.save v(drive) v(ready) i(vsupply)
+
+* With the default trtol, the step across a clock edge is long enough for a
+* flop to take the data of the next cycle, and the counters stall.
+.options trtol=1
+
+.tran 20n 22u
+.meas tran ready_v find v(ready) at=12u
+.meas tran drive_v find v(drive) at=17u
+.meas tran supply_a avg i(vsupply) from=17u to=22u
+.meas tran power_uw param='-supply_a * vdd * 1e6'
+
+.end

@@ -1,0 +1,334 @@
+`timescale 1ns/1ps
+
+module sequencer_tb;
+
+    localparam real PERIOD = 500.0;
+    localparam int READY_EDGE = 22;
+    localparam int PRESET_CYCLES = 8;
+    localparam int WINDUP_CYCLES = 32;
+
+    logic       clk = 1'b0;
+    logic       enable = 1'b0;
+    logic       pulse = 1'b0;
+    logic       trim_hold = 1'b0;
+    logic       top = 1'b0;
+    logic [5:0] code = '0;
+    logic [3:0] cint = '0;
+    logic [2:0] start = 3'd1;
+    logic       cmp;
+
+    logic       bias_on, cal, hold, drive, ready, compliance;
+    logic [4:0] trim;
+    logic [5:0] code_q;
+    logic [3:0] cint_q;
+    logic [2:0] start_q;
+
+    sequencer dut (.*);
+
+    always #(PERIOD / 2) clk = !clk;
+
+    // amplifier in calibration
+    // The trim DAC subtracts 0.5 mV a step about code 16, less a half step,
+    // and cmp is high while the remaining offset is positive.
+    int offset_uv = 0;
+
+    function automatic int residual_uv(input int offset, input int code);
+        return offset - (code - 16) * 500 - 250;
+    endfunction
+
+    assign cmp = residual_uv(offset_uv, int'(trim)) > 0;
+
+    function automatic int searched_trim(input int offset);
+        searched_trim = 0;
+        for (int code = 31; code >= 0; code--)
+            if (residual_uv(offset, code) > 0) return code;
+    endfunction
+
+    // reference model
+    int         edges;
+    int         preset_age;
+    int         top_run;
+    logic       in_pulse;
+    logic       pulse_seen;
+    logic [4:0] sar_model;
+
+    logic       bias_on_model, cal_model, drive_model, ready_model, compliance_model;
+    logic [4:0] trim_model;
+    logic [5:0] code_q_model;
+    logic [3:0] cint_q_model;
+    logic [2:0] start_q_model;
+
+    task automatic model_reset();
+        edges = 0;
+        preset_age = 0;
+        top_run = 0;
+        in_pulse = 1'b0;
+        pulse_seen = 1'b0;
+        sar_model = 5'd16;
+        bias_on_model = 1'b0;
+        cal_model = 1'b0;
+        drive_model = 1'b0;
+        ready_model = 1'b0;
+        compliance_model = 1'b0;
+        trim_model = 5'd16;
+        code_q_model = '0;
+        cint_q_model = '0;
+        start_q_model = 3'd1;
+    endtask
+
+    initial model_reset();
+
+    always @(negedge enable) model_reset();
+
+    always @(posedge clk) if (enable) begin
+        int  bit_tested;
+        logic was_ready;
+
+        edges++;
+        was_ready = ready_model;
+
+        // calibration
+        bias_on_model = edges >= 2;
+        if (edges >= 14 && edges <= READY_EDGE && edges % 2 == 0) begin
+            bit_tested = 4 - (edges - 14) / 2;
+            sar_model[bit_tested] = cmp;
+            if (bit_tested > 0) sar_model[bit_tested - 1] = 1'b1;
+        end
+        if (edges >= 3) trim_model = trim_hold ? 5'd16 : sar_model;
+        cal_model = edges >= 12 && edges < READY_EDGE;
+        ready_model = edges >= READY_EDGE;
+
+        // pulse
+        if (edges >= 3) begin
+            if (was_ready && pulse && !pulse_seen) begin
+                in_pulse = 1'b1;
+                preset_age = 0;
+                code_q_model = code;
+                cint_q_model = cint;
+                start_q_model = start;
+                compliance_model = 1'b0;
+            end else if (!pulse) begin
+                in_pulse = 1'b0;
+                drive_model = 1'b0;
+            end else if (in_pulse && !drive_model) begin
+                preset_age++;
+                if (preset_age == PRESET_CYCLES) begin
+                    top_run = 0;
+                    if (code_q_model != 0) drive_model = 1'b1;
+                    else in_pulse = 1'b0;
+                end
+            end else if (drive_model) begin
+                top_run = top ? top_run + 1 : 0;
+                if (top_run == WINDUP_CYCLES) begin
+                    in_pulse = 1'b0;
+                    drive_model = 1'b0;
+                    compliance_model = 1'b1;
+                end
+            end
+            pulse_seen = pulse;
+        end
+    end
+
+    // checks
+    int failures = 0;
+    int checks = 0;
+    string scenario = "start";
+
+    task automatic expect_true(input logic condition, input string what);
+        checks++;
+        if (condition !== 1'b1) begin
+            failures++;
+            if (failures <= 20) $display("FAIL %s at %0t ns: %s", scenario, $time, what);
+        end
+    endtask
+
+    task automatic compare_model();
+        expect_true(bias_on === bias_on_model, $sformatf("bias_on %b, model %b", bias_on, bias_on_model));
+        expect_true(cal === cal_model, $sformatf("cal %b, model %b", cal, cal_model));
+        expect_true(hold === !drive_model, $sformatf("hold %b, model %b", hold, !drive_model));
+        expect_true(drive === drive_model, $sformatf("drive %b, model %b", drive, drive_model));
+        expect_true(ready === ready_model, $sformatf("ready %b, model %b", ready, ready_model));
+        expect_true(compliance === compliance_model, $sformatf("compliance %b, model %b", compliance, compliance_model));
+        expect_true(trim === trim_model, $sformatf("trim %0d, model %0d", trim, trim_model));
+        expect_true(code_q === code_q_model, $sformatf("code_q %0d, model %0d", code_q, code_q_model));
+        expect_true(cint_q === cint_q_model, $sformatf("cint_q %0d, model %0d", cint_q, cint_q_model));
+        expect_true(start_q === start_q_model, $sformatf("start_q %0d, model %0d", start_q, start_q_model));
+        expect_true(!drive || !hold, "drive and hold both high");
+        expect_true(!drive || ready && code_q != 0, "drive without ready or with code 0");
+    endtask
+
+    // every mid-cycle, before the inputs move
+    always @(negedge clk) compare_model();
+
+    task automatic cycles(input int count);
+        repeat (count) @(negedge clk);
+    endtask
+
+    task automatic power_up(input int offset);
+        enable = 1'b0;
+        cycles(2);
+        offset_uv = offset;
+        enable = 1'b1;
+    endtask
+
+    task automatic wait_ready(output int edge_count);
+        edge_count = 0;
+        while (!ready && edge_count < 40) begin
+            @(posedge clk);
+            #(PERIOD / 4) edge_count++;
+        end
+        @(negedge clk);
+    endtask
+
+    task automatic start_pulse(input logic [5:0] new_code, input logic [3:0] new_cint, input logic [2:0] new_start);
+        code = new_code;
+        cint = new_cint;
+        start = new_start;
+        pulse = 1'b1;
+    endtask
+
+    // scenarios
+    int offsets[] = '{-9000, -7750, -7600, -3100, -250, 0, 260, 2600, 7700, 7800, 9000};
+
+    initial begin
+        int ready_at;
+
+        // calibration over the trim range and past both ends
+        foreach (offsets[index]) begin
+            scenario = $sformatf("calibration at %0d uV", offsets[index]);
+            power_up(offsets[index]);
+            wait_ready(ready_at);
+            expect_true(ready_at == READY_EDGE, $sformatf("ready after %0d edges", ready_at));
+            expect_true(trim == searched_trim(offsets[index]), $sformatf("trim %0d, search gives %0d", trim, searched_trim(offsets[index])));
+            if (offsets[index] > -7750 && offsets[index] <= 7750)
+                expect_true(residual_uv(offsets[index], trim) > 0 && residual_uv(offsets[index], trim) <= 500,
+                            $sformatf("residual %0d uV", residual_uv(offsets[index], trim)));
+            expect_true(!cal && hold && !drive, "calibration left cal, hold or drive wrong");
+            cycles(3);
+        end
+
+        // trim held at mid-scale
+        scenario = "trim_hold";
+        trim_hold = 1'b1;
+        power_up(3000);
+        for (int edge_count = 1; edge_count <= 30; edge_count++) begin
+            @(negedge clk);
+            expect_true(trim == 5'd16, $sformatf("trim %0d with trim_hold", trim));
+            expect_true(ready == (edge_count >= READY_EDGE), $sformatf("ready %b after %0d edges", ready, edge_count));
+        end
+        trim_hold = 1'b0;
+
+        // pulse raised before ready
+        scenario = "pulse before ready";
+        power_up(1000);
+        cycles(15);
+        start_pulse(6'd32, 4'd1, 3'd3);
+        cycles(30);
+        expect_true(ready && hold && !drive && code_q == 0, "a pulse that was high at ready started");
+        pulse = 1'b0;
+        cycles(3);
+
+        // normal pulse
+        scenario = "pulse";
+        start_pulse(6'd32, 4'd1, 3'd3);
+        @(posedge clk);
+        #(PERIOD / 4) expect_true(code_q == 32 && cint_q == 1 && start_q == 3, "code, cint and start not latched at the first edge");
+        for (int edge_count = 1; edge_count <= PRESET_CYCLES; edge_count++) begin
+            @(posedge clk);
+            #(PERIOD / 4) expect_true(drive == (edge_count == PRESET_CYCLES) && hold == (edge_count < PRESET_CYCLES),
+                        $sformatf("drive %b hold %b at %0d edges into the pulse", drive, hold, edge_count));
+        end
+
+        // code, cint and start moved mid-pulse
+        scenario = "code change mid-pulse";
+        code = 6'd63;
+        cint = 4'd14;
+        start = 3'd6;
+        cycles(20);
+        expect_true(drive && code_q == 32 && cint_q == 1 && start_q == 3, "latched values moved mid-pulse");
+
+        // pulse end
+        scenario = "pulse end";
+        pulse = 1'b0;
+        @(posedge clk);
+        #(PERIOD / 4) expect_true(!drive && hold, "drive still high on the edge after pulse fell");
+        cycles(4);
+
+        // start and cint changed between pulses
+        scenario = "second pulse";
+        start_pulse(6'd1, 4'd14, 3'd1);
+        cycles(PRESET_CYCLES + 1);
+        expect_true(drive && code_q == 1 && cint_q == 14 && start_q == 1, "second pulse took the wrong settings");
+        pulse = 1'b0;
+        cycles(3);
+
+        // pulse that ends in preset
+        scenario = "short pulse";
+        start_pulse(6'd2, 4'd11, 3'd1);
+        cycles(4);
+        pulse = 1'b0;
+        cycles(PRESET_CYCLES + 2);
+        expect_true(!drive && hold && code_q == 2, "pulse ended in preset still drove");
+
+        // code 0
+        scenario = "code 0";
+        start_pulse(6'd0, 4'd5, 3'd2);
+        cycles(PRESET_CYCLES + 20);
+        expect_true(!drive && hold && code_q == 0 && cint_q == 5 && start_q == 2, "code 0 drove the electrode");
+        pulse = 1'b0;
+        cycles(3);
+
+        // top for one cycle short of the guard
+        scenario = "top short of the guard";
+        start_pulse(6'd63, 4'd0, 3'd6);
+        cycles(PRESET_CYCLES + 1);
+        top = 1'b1;
+        cycles(WINDUP_CYCLES - 1);
+        top = 1'b0;
+        cycles(2);
+        expect_true(drive && !compliance, "guard tripped after 31 cycles at the top level");
+
+        // wind-up guard
+        scenario = "wind-up guard";
+        top = 1'b1;
+        for (int edge_count = 1; edge_count <= WINDUP_CYCLES + 2; edge_count++) begin
+            @(negedge clk);
+            expect_true(drive == (edge_count < WINDUP_CYCLES) && compliance == (edge_count >= WINDUP_CYCLES),
+                        $sformatf("drive %b compliance %b after %0d cycles at the top level", drive, compliance, edge_count));
+        end
+        cycles(10);
+        top = 1'b0;
+        expect_true(!drive && hold && compliance, "guard did not hold the channel idle");
+        pulse = 1'b0;
+        cycles(5);
+        expect_true(compliance, "compliance fell with pulse");
+        start_pulse(6'd63, 4'd0, 3'd6);
+        @(posedge clk);
+        #(PERIOD / 4) expect_true(!compliance, "compliance still high at the next pulse");
+        cycles(PRESET_CYCLES + 3);
+
+        // enable lost mid-pulse
+        scenario = "enable fall";
+        top = 1'b1;
+        cycles(WINDUP_CYCLES + 1);
+        expect_true(compliance, "guard did not trip");
+        top = 1'b0;
+        #(PERIOD / 8) enable = 1'b0;
+        #10 expect_true(!bias_on && !cal && hold && !drive && !ready && !compliance && trim == 16 && code_q == 0 && cint_q == 0 && start_q == 1,
+                       "outputs not reset at once by enable");
+        pulse = 1'b0;
+        cycles(3);
+
+        // recalibration after enable returns
+        scenario = "recalibration";
+        power_up(-2000);
+        wait_ready(ready_at);
+        expect_true(ready_at == READY_EDGE && trim == searched_trim(-2000), "second power-up");
+        cycles(3);
+
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,1 @@
+"""Waveform measurements and the cycle model of the pitch-ribbon stimulation channel."""

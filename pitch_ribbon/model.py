@@ -1,0 +1,134 @@
+"""Cycle model of the delta-sigma current loop.
+
+Each clock period the quantizer picks level k, the number of thresholds below the integrator output u.
+The electrode then sees rail k through its switch, the series resistance and the sense conductance G:
+
+    I(t) = (k vtop/6 - Vdl) / R exp(-t / (R Cdl)),   R = Rs + Ron,k + 1/G
+
+for the conducting part of the period (the dead time excluded). The integrator is inverting:
+
+    du = (T (vref + Vos) - Q/G) / (R2 Cint)
+
+where Q is the charge of the period, which also charges the double layer by Q/Cdl.
+"""
+
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+from scipy import fft
+
+LEVELS = 7
+
+
+@dataclass
+class Loop:
+    conductance: float
+    cint: float
+    thresholds: tuple = (0.6, 0.75, 0.9, 1.05, 1.2, 1.35)
+    switch_resistance: tuple = (50.0,) * LEVELS
+    rail_top: float = 4.5
+    vref: float = 0.2
+    offset: float = 0.0
+    series_resistance: float = 1.8e3
+    double_layer: float = 1e-6
+    r2: float = 200e3
+    period: float = 500e-9
+    dead_time: float = 0.0
+    noise_density: float = 0.0
+    seed: int = 1
+
+    def __post_init__(self):
+        if len(self.thresholds) != LEVELS - 1 or list(self.thresholds) != sorted(self.thresholds):
+            raise ValueError("six thresholds in rising order are needed")
+        if len(self.switch_resistance) != LEVELS:
+            raise ValueError("a switch resistance for each of the seven rails is needed")
+        if self.conductance <= 0 or self.cint <= 0 or not 0 <= self.dead_time < self.period:
+            raise ValueError("conductance and cint must be positive, and the dead time inside the period")
+
+    def vstart(self, start):
+        """Half a threshold step below threshold start (1 to 6)."""
+        step = (self.thresholds[-1] - self.thresholds[0]) / (LEVELS - 2)
+        return self.thresholds[start - 1] - step / 2
+
+
+@dataclass
+class Record:
+    levels: np.ndarray
+    currents: np.ndarray
+    output: np.ndarray
+    double_layer: float = 0.0
+    extra: dict = field(default_factory=dict)
+
+    def average(self):
+        return float(np.mean(self.currents))
+
+
+def run(loop, cycles, start=None, u0=None, vdl0=0.0, vref=None):
+    """Simulate cycles clock periods. vref may be a constant or one value a cycle."""
+    if u0 is None:
+        u0 = loop.vstart(start if start is not None else 1)
+    references = np.broadcast_to(np.asarray(loop.vref if vref is None else vref, float), (cycles,))
+    noise = np.zeros(cycles)
+    if loop.noise_density:
+        # white input noise averaged over one period
+        noise = np.random.default_rng(loop.seed).normal(0.0, loop.noise_density / np.sqrt(2 * loop.period), cycles)
+    thresholds = np.asarray(loop.thresholds)
+    conducting = loop.period - loop.dead_time
+    u, vdl = u0, vdl0
+    levels = np.empty(cycles, int)
+    currents = np.empty(cycles)
+    outputs = np.empty(cycles)
+    for n in range(cycles):
+        level = int(np.count_nonzero(u > thresholds))
+        resistance = loop.series_resistance + loop.switch_resistance[level] + 1 / loop.conductance
+        drive = level * loop.rail_top / (LEVELS - 1) - vdl
+        charge = loop.double_layer * drive * -np.expm1(-conducting / (resistance * loop.double_layer))
+        vdl += charge / loop.double_layer
+        u += (loop.period * (references[n] + loop.offset + noise[n]) - charge / loop.conductance) / (loop.r2 * loop.cint)
+        levels[n], currents[n], outputs[n] = level, charge / loop.period, u
+    return Record(levels, currents, outputs, vdl)
+
+
+def loop_gain(loop, level=None):
+    """Change of u in one period for one rail step, in threshold steps (best near 1, stable below 2)."""
+    step = (loop.thresholds[-1] - loop.thresholds[0]) / (LEVELS - 2)
+    ron = np.mean(loop.switch_resistance) if level is None else loop.switch_resistance[level]
+    r1 = 1 / loop.conductance
+    total = r1 + loop.series_resistance + ron
+    return loop.period * loop.rail_top / (LEVELS - 1) * (r1 / total) / (loop.r2 * loop.cint * step)
+
+
+def sine_snr(loop, stimuli=16, cycles=512, band=10e3, amplitude=0.1, start=1):
+    """SNR of a raised-cosine vref at the loop's code, from stimuli played back to back.
+
+    Each stimulus starts with a discharged electrode and the integrator at a level spread evenly over one
+    threshold step below threshold start, so the quantization noise differs from stimulus to stimulus and
+    fills the band, as it does on a part whose integrator resets at random points of its step.
+    """
+    step = (loop.thresholds[-1] - loop.thresholds[0]) / (LEVELS - 2)
+    phase = 2 * np.pi * np.arange(cycles) / cycles
+    # a cycle's vref is the average of the cosine over that cycle
+    width = 2 * np.pi / cycles
+    reference = amplitude * (1 - np.sinc(width / (2 * np.pi)) * np.cos(phase + width / 2))
+    record = []
+    for index in range(stimuli):
+        u0 = loop.thresholds[start - 1] - step * (index + 0.5) / stimuli
+        record.append(run(replace(loop, seed=loop.seed + index), cycles, u0=u0, vref=reference).currents)
+    current = np.concatenate(record)
+    return spectrum_snr(current, loop.period, stimuli, band)
+
+
+def spectrum_snr(samples, period, fundamental_bin, band):
+    """SNR in dB of a coherent record: the fundamental's own bin against every other bin up to band, DC excluded."""
+    samples = np.asarray(samples, float)
+    if samples.ndim != 1 or samples.size < 4 * fundamental_bin:
+        raise ValueError("the record is too short for its fundamental")
+    power = np.abs(fft.rfft(samples)) ** 2
+    resolution = 1 / (samples.size * period)
+    last = int(np.floor(band / resolution + 1e-9))
+    if last <= fundamental_bin:
+        raise ValueError("the band does not reach past the fundamental")
+    noise = np.sum(power[1:last + 1]) - power[fundamental_bin]
+    if noise <= 0:
+        return float("inf")
+    return float(10 * np.log10(power[fundamental_bin] / noise))
