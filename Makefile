@@ -14,9 +14,9 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HD_TYPICAL := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_AVOID := -dont_use *probe* -dont_use *lpflow* -dont_use *clkdly* -dont_use *_bleeder*
 
-.PHONY: all rtl logic flow gates clean
+.PHONY: all rtl logic flow gates channel test clean
 
-all: rtl
+all: rtl gates
 
 rtl: $(RTL_BUILD)/sequencer.vvp
 
@@ -55,6 +55,20 @@ $(RTL_BUILD)/sequencer_gates.v: $(SEQUENCER_RTL)
 
 $(RTL_BUILD)/sequencer_gates.spice: $(RTL_BUILD)/sequencer_gates.v flow/netlist_to_spice.py
 	python3 flow/netlist_to_spice.py $< $@ --top sequencer --name sequencer_gates --kit $(HD)/spice/sky130_fd_sc_hd.spice
+
+# whole channel at the typical corner
+CHANNEL_BENCHES := loop full_scale code1 code2 calibration snr
+
+channel: all
+	signoff sim signoff/pitch_ribbon.toml $(CHANNEL_BENCHES) --corner tt --samples 0 -j $(CORES) --out $(BUILD)/channel
+
+# the check that CI runs
+CORES ?= $(shell nproc)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: all
+	python3 -m pytest -q tests
+	for config in $(CONFIGS); do signoff run $$config -j $(CORES) || exit 1; done
 
 clean:
 	rm -rf $(BUILD)

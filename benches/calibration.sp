@@ -3,9 +3,9 @@ calibration and input offset of the integrator
 .include inputs.spice
 
 * untrimmed run with trim_hold high, then enable again and calibrate
-.param hold_trim=1 t_trim=26u
-.param t_enable=3u t_disable=26u t_enable2=27u
-.param t_pulse=15u pulse_width=10u t_pulse2=39u pulse_width2=10.5u
+.param hold_trim=1 t_trim=22.5u
+.param t_enable=3u t_disable=22.5u t_enable2=23u
+.param t_pulse=14u pulse_width=8u t_pulse2=34u pulse_width2=8u
 .param b5=0 b4=0 b3=0 b2=0 b1=0 b0=1
 .param c3=0 c2=0 c1=0 c0=0
 .param s2=0 s1=1 s0=1
@@ -20,11 +20,10 @@ xseq vdd vss clk enable pulse trim_hold cmp t5 code5 code4 code3 code2 code1 cod
 cw_out out vss 25f
 
 * sense held 2 mV above vref, then 2 mV below, in each pulse
-vsense sense_src 0 pwl(0 0.2 {t_pulse} 0.2 {t_pulse+10n} 0.202 {t_pulse+7u} 0.202 {t_pulse+7u+10n} 0.198
-+ {t_pulse2} 0.198 {t_pulse2+10n} 0.202 {t_pulse2+7u} 0.202 {t_pulse2+7u+10n} 0.198)
+vsense sense_src 0 pwl(0 0.2 {t_pulse} 0.2 {t_pulse+10n} 0.202 {t_pulse+6u} 0.202 {t_pulse+6u+10n} 0.198
++ {t_pulse2} 0.198 {t_pulse2+10n} 0.202 {t_pulse2+6u} 0.202 {t_pulse2+6u+10n} 0.198)
 rsense sense_src sense 200
 
-.option reltol=1e-4
 .options klu
 
 .control
@@ -33,7 +32,7 @@ set wr_vecnames
 save v(enable) v(ready) v(hold) v(out) v(sense) v(vref) v(vdd) v(pulse)
 * keep the analog trtol, which ngspice drops to 1 whenever an XSPICE device is present
 set xtrtol=7
-tran 20n 50u
+tran 20n 42.2u
 wrdata calibration.dat v(enable) v(ready) v(hold) v(out) v(sense) v(vref) v(vdd) v(pulse)
 .endc
 .end

@@ -4,6 +4,10 @@ block figures for the loop model
 .include inputs.spice
 .param cint_code=1
 
+* full-scale sense conductance
+xfull full 0 vdd vdd vdd vdd vdd vdd sense_conductance
+vfull full 0 0.2
+
 * vstart taps, hence the thresholds
 xquant vdd vss clk quant_in start_q2 start_q1 start_q0 vstart t5 t4 t3 t2 t1 t0 quantizer
 vquant_in quant_in 0 0.3
@@ -52,6 +56,6 @@ cw_out out vss 25f
 set wr_singlescale
 set wr_vecnames
 tran 10n 22u
-wrdata model_blocks.dat v(vstart) v(stim) v(rail0) v(rail1) v(rail2) v(rail3) v(rail4) v(rail5) v(rail6) v(out) v(sense) v(vref)
+wrdata model_blocks.dat i(vfull) v(vstart) v(stim) v(rail0) v(rail1) v(rail2) v(rail3) v(rail4) v(rail5) v(rail6) v(out) v(sense) v(vref)
 .endc
 .end

@@ -35,31 +35,31 @@ cr4 r4 0 100n
 cr5 r5 0 100n
 cr6 r6 0 100n
 
-* clock from 3 us, rising edges cross half supply at 3.001 us + n * period
-vclk clk_src 0 pulse(0 {vdd} 3u 2n 2n {period/2-2n} {period})
+* clock from 15 us, rising edges cross half supply at 15.001 us + n * period
+vclk clk_src 0 pulse(0 {vdd} 15u 2n 2n {period/2-2n} {period})
 rclk clk_src clk 100
 
 * start tap 1, then 3, then 6
-vs2 s2_src 0 pwl(0 0 14u 0 14.002u {vdd})
-vs1 s1_src 0 pwl(0 0 8u 0 8.002u {vdd})
-vs0 s0_src 0 pwl(0 {vdd} 14u {vdd} 14.002u 0)
+vs2 s2_src 0 pwl(0 0 12u 0 12.002u {vdd})
+vs1 s1_src 0 pwl(0 0 6u 0 6.002u {vdd})
+vs0 s0_src 0 pwl(0 {vdd} 12u {vdd} 12.002u 0)
 rs2 s2_src start_q2 100
 rs1 s1_src start_q1 100
 rs0 s0_src start_q0 100
 
 * integrator hold capacitor on vstart, and 1 uA for its source resistance
 cstart vstart 0 10.4p
-itest 0 vstart pwl(0 0 11u 0 11.01u 1u 13.99u 1u 14u 0)
+itest 0 vstart pwl(0 0 9u 0 9.01u 1u 11.99u 1u 12u 0)
 
-* integrator output, up and back down, at 2 mV a cycle within 16 mV of each
+* integrator output, up and back down, at 2 mV a cycle within 8 mV of each
 * threshold and faster between them
-vin in_src 0 pwl(0 0.4 20u 0.4 23u {8/24*vdd-0.016} 31u {8/24*vdd+0.016} 34u {10/24*vdd-0.016}
-+ 42u {10/24*vdd+0.016} 45u {12/24*vdd-0.016} 53u {12/24*vdd+0.016} 56u {14/24*vdd-0.016}
-+ 64u {14/24*vdd+0.016} 67u {16/24*vdd-0.016} 75u {16/24*vdd+0.016} 78u {18/24*vdd-0.016}
-+ 86u {18/24*vdd+0.016} 89u 1.5 92u {18/24*vdd+0.016} 100u {18/24*vdd-0.016} 103u {16/24*vdd+0.016}
-+ 111u {16/24*vdd-0.016} 114u {14/24*vdd+0.016} 122u {14/24*vdd-0.016} 125u {12/24*vdd+0.016}
-+ 133u {12/24*vdd-0.016} 136u {10/24*vdd+0.016} 144u {10/24*vdd-0.016} 147u {8/24*vdd+0.016}
-+ 155u {8/24*vdd-0.016} 158u 0.4)
+vin in_src 0 pwl(0 0.4 16u 0.4 17.5u {8/24*vdd-0.008} 21.5u {8/24*vdd+0.008} 23u {10/24*vdd-0.008}
++ 27u {10/24*vdd+0.008} 28.5u {12/24*vdd-0.008} 32.5u {12/24*vdd+0.008} 34u {14/24*vdd-0.008}
++ 38u {14/24*vdd+0.008} 39.5u {16/24*vdd-0.008} 43.5u {16/24*vdd+0.008} 45u {18/24*vdd-0.008}
++ 49u {18/24*vdd+0.008} 50.5u 1.5 52u {18/24*vdd+0.008} 56u {18/24*vdd-0.008} 57.5u {16/24*vdd+0.008}
++ 61.5u {16/24*vdd-0.008} 63u {14/24*vdd+0.008} 67u {14/24*vdd-0.008} 68.5u {12/24*vdd+0.008}
++ 72.5u {12/24*vdd-0.008} 74u {10/24*vdd+0.008} 78u {10/24*vdd-0.008} 79.5u {8/24*vdd+0.008}
++ 83.5u {8/24*vdd-0.008} 85u 0.4)
 rin in_src in 1k
 
 xdut vddq 0 clk in start_q2 start_q1 start_q0 vstart t5 t4 t3 t2 t1 t0 quantizer
@@ -71,19 +71,22 @@ rs stim el 1.8k
 cdl el sense 1u
 rsense sense 0 200
 
+* trapezoidal steps ring through the strongarm decisions and flip some of them
+.option method=gear
+
 .control
 save v(in) v(vstart) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vddq_src)
-tran 0.1n 158u
+tran 0.1n 85u 0 20n
 let half = vdd_value/2
-let first_edge = 3u + 1n
-let ramp_start = 20u
-let turn = 89u
+let first_edge = 15u + 1n
+let ramp_start = 16u
+let turn = 50.5u
 
 * start tap
-meas tran vstart1 find v(vstart) at=7.9u
-meas tran vstart3 find v(vstart) at=10.9u
-meas tran vstart3_loaded find v(vstart) at=13.9u
-meas tran vstart6 find v(vstart) at=19.9u
+meas tran vstart1 find v(vstart) at=5.9u
+meas tran vstart3 find v(vstart) at=8.9u
+meas tran vstart3_loaded find v(vstart) at=11.9u
+meas tran vstart6 find v(vstart) at=15.9u
 let rstart_kohm = (vstart3_loaded - vstart3)/1u/1k
 echo "vstart1 = $&vstart1"
 echo "vstart3 = $&vstart3"
@@ -119,8 +122,8 @@ let tcq_ns = vecmax(delays)*1e9
 echo "tcq_ns = $&tcq_ns"
 
 * average supply current while clocked
-meas tran charge integ i(vddq_src) from=30u to=156u
-let idd_ua = -charge/126u*1e6
+meas tran charge integ i(vddq_src) from=16u to=85u
+let idd_ua = -charge/69u*1e6
 echo "idd_ua = $&idd_ua"
 .endc
 

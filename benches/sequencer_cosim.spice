@@ -1,9 +1,30 @@
-* sequencer in Icarus through d_cosim, with kit buffers on its outputs
+* sequencer in Icarus through d_cosim, with kit buffers on its inputs and outputs
 
 .subckt sequencer_io vdd vss clk enable pulse trim_hold cmp top code5 code4 code3 code2 code1 code0 cint3 cint2 cint1 cint0 start2 start1 start0 bias_on cal hold drive ready compliance trim4 trim3 trim2 trim1 trim0 code_q5 code_q4 code_q3 code_q2 code_q1 code_q0 cint_q3 cint_q2 cint_q1 cint_q0 start_q2 start_q1 start_q0
 
+* kit receivers, so that the analog blocks see a real gate load
+xin_clk clk vss vss vdd vdd b_clk sky130_fd_sc_hd__buf_1
+xin_enable enable vss vss vdd vdd b_enable sky130_fd_sc_hd__buf_1
+xin_pulse pulse vss vss vdd vdd b_pulse sky130_fd_sc_hd__buf_1
+xin_trim_hold trim_hold vss vss vdd vdd b_trim_hold sky130_fd_sc_hd__buf_1
+xin_cmp cmp vss vss vdd vdd b_cmp sky130_fd_sc_hd__buf_1
+xin_top top vss vss vdd vdd b_top sky130_fd_sc_hd__buf_1
+xin_code5 code5 vss vss vdd vdd b_code5 sky130_fd_sc_hd__buf_1
+xin_code4 code4 vss vss vdd vdd b_code4 sky130_fd_sc_hd__buf_1
+xin_code3 code3 vss vss vdd vdd b_code3 sky130_fd_sc_hd__buf_1
+xin_code2 code2 vss vss vdd vdd b_code2 sky130_fd_sc_hd__buf_1
+xin_code1 code1 vss vss vdd vdd b_code1 sky130_fd_sc_hd__buf_1
+xin_code0 code0 vss vss vdd vdd b_code0 sky130_fd_sc_hd__buf_1
+xin_cint3 cint3 vss vss vdd vdd b_cint3 sky130_fd_sc_hd__buf_1
+xin_cint2 cint2 vss vss vdd vdd b_cint2 sky130_fd_sc_hd__buf_1
+xin_cint1 cint1 vss vss vdd vdd b_cint1 sky130_fd_sc_hd__buf_1
+xin_cint0 cint0 vss vss vdd vdd b_cint0 sky130_fd_sc_hd__buf_1
+xin_start2 start2 vss vss vdd vdd b_start2 sky130_fd_sc_hd__buf_1
+xin_start1 start1 vss vss vdd vdd b_start1 sky130_fd_sc_hd__buf_1
+xin_start0 start0 vss vss vdd vdd b_start0 sky130_fd_sc_hd__buf_1
+
 * inputs
-ain [clk enable pulse trim_hold cmp top code5 code4 code3 code2 code1 code0 cint3 cint2 cint1 cint0 start2 start1 start0]
+ain [b_clk b_enable b_pulse b_trim_hold b_cmp b_top b_code5 b_code4 b_code3 b_code2 b_code1 b_code0 b_cint3 b_cint2 b_cint1 b_cint0 b_start2 b_start1 b_start0]
 + [d_clk d_enable d_pulse d_trim_hold d_cmp d_top d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_cint3 d_cint2 d_cint1 d_cint0 d_start2 d_start1 d_start0] sequencer_in
 .model sequencer_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
 

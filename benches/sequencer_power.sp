@@ -69,16 +69,16 @@ cstart_q2 start_q2 0 10f
 cstart_q1 start_q1 0 10f
 cstart_q0 start_q0 0 10f
 
-.save v(drive) v(ready) i(vsupply)
-
 * With the default trtol, the step across a clock edge is long enough for a
 * flop to take the data of the next cycle, and the counters stall.
 .options trtol=1
 
-.tran 20n 22u
-.meas tran ready_v find v(ready) at=12u
-.meas tran drive_v find v(drive) at=17u
-.meas tran supply_a avg i(vsupply) from=17u to=22u
-.meas tran power_uw param='-supply_a * vdd * 1e6'
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(drive) v(vdd) i(vsupply)
+tran 20n 22u
+wrdata sequencer_power.dat v(clk) v(drive) v(vdd) i(vsupply)
+.endc
 
 .end

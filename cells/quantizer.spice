@@ -27,7 +27,7 @@ xpb m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.2
 xpc y c m2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static select line, no speed needed
 .ends
 
-* strongarm, nmos input, for the upper thresholds
+* strongarm, nmos input, for thresholds 2 to 6
 * sb falls when inp is above inn, rb falls otherwise
 .subckt quantizer_sa_n inp inn clk sb rb vdd vss
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast tail, current limited by the pair
@@ -43,7 +43,7 @@ xr3 x1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.5
 xr4 x2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ precharge within the low half period
 .ends
 
-* strongarm, pmos input, for the lower thresholds
+* strongarm, pmos input, for the lowest threshold, where an nmos pair is too slow at ss_cold
 * outputs rest low, and hi rises when inp is above inn
 .subckt quantizer_sa_p inp inn clkn hi lo vdd vss
 xtail tail clkn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast tail, current limited by the pair
@@ -151,8 +151,8 @@ xci6 in6 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ equal to the tap capacitor
 
 * comparators
 xcmp1 in1 tap8 clkn t0 vdd vss quantizer_comp_p
-xcmp2 in2 tap10 clkn t1 vdd vss quantizer_comp_p
-xcmp3 in3 tap12 clkn t2 vdd vss quantizer_comp_p
+xcmp2 in2 tap10 clkp t1 vdd vss quantizer_comp_n
+xcmp3 in3 tap12 clkp t2 vdd vss quantizer_comp_n
 xcmp4 in4 tap14 clkp t3 vdd vss quantizer_comp_n
 xcmp5 in5 tap16 clkp t4 vdd vss quantizer_comp_n
 xcmp6 in6 tap18 clkp t5 vdd vss quantizer_comp_n
@@ -183,14 +183,14 @@ xtg5 tap15 vstart sel5 sel5b vdd vss quantizer_tgate
 xtg6 tap17 vstart sel6 sel6b vdd vss quantizer_tgate
 
 * wire loads
-cw_in in vss 30f
-cw_clkp clkp vss 20f
-cw_clkn clkn vss 20f
-cw_vstart vstart vss 20f
-cw_t0 t0 vss 10f
-cw_t1 t1 vss 10f
-cw_t2 t2 vss 10f
-cw_t3 t3 vss 10f
-cw_t4 t4 vss 10f
-cw_t5 t5 vss 10f
+cw_in in vss 30f $ estimate, six isolation resistors along the comparator row
+cw_clkp clkp vss 20f $ estimate, five comparators
+cw_clkn clkn vss 10f $ estimate, one comparator
+cw_vstart vstart vss 20f $ estimate, six tap switches
+cw_t0 t0 vss 10f $ estimate, route to the multiplexer
+cw_t1 t1 vss 10f $ estimate, route to the multiplexer
+cw_t2 t2 vss 10f $ estimate, route to the multiplexer
+cw_t3 t3 vss 10f $ estimate, route to the multiplexer
+cw_t4 t4 vss 10f $ estimate, route to the multiplexer
+cw_t5 t5 vss 10f $ estimate, route to the multiplexer
 .ends

@@ -76,8 +76,8 @@ xsp rail pgate stim vgate sky130_fd_pr__pfet_g5v0d10v5 w={wp} l=0.5 nf={nfp} ad=
 xdn off ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, trips near 0.8 v on ngate
 xdp off ngate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wider, only 1.71 v of drive at ss_cold
 
-cw_ngate ngate vss 10f
-cw_pgate pgate vss 10f
+cw_ngate ngate vss 10f $ estimate, driver to switch
+cw_pgate pgate vss 10f $ estimate, driver to switch
 .ends
 
 .subckt rail_mux vdd vss vgate rail0 rail1 rail2 rail3 rail4 rail5 rail6 stim t5 t4 t3 t2 t1 t0 drive
@@ -131,7 +131,7 @@ xch4 rail4 stim sel4 busy off4 ngate4 pgate4 vdd vss vgate rail_mux_channel wn=3
 xch5 rail5 stim sel5 busy off5 ngate5 pgate5 vdd vss vgate rail_mux_channel wn=2 nfn=1 wp=160 nfp=16
 xch6 rail6 stim sel6 busy off6 ngate6 pgate6 vdd vss vgate rail_mux_channel wn=2 nfn=1 wp=130 nfp=13
 
-cw_stim stim vss 50f
-cw_alloff alloff vss 10f
-cw_busy busy vss 20f
+cw_stim stim vss 50f $ estimate, seven switches to the pad
+cw_alloff alloff vss 10f $ estimate, short local net
+cw_busy busy vss 20f $ estimate, runs past all seven channels
 .ends

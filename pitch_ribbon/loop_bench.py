@@ -17,6 +17,7 @@ from . import measure, model, post, waveform
 ROOT = Path(__file__).resolve().parent.parent
 INCLUDE = re.compile(r"""(?im)^\.include\s+['"]?([^'"\s]+)['"]?\s*$""")
 COSIM = re.compile(r'sim_args=\["\$ROOT/([^"]+)"\]')
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 
 class BenchError(RuntimeError):
@@ -43,23 +44,37 @@ def inline(path, folder):
         link.symlink_to(target)
         return f'sim_args=["./{target.name}"]'
 
-    return COSIM.sub(cosim, INCLUDE.sub(include, text))
+    return INCLUDE.sub(include, COSIM.sub(cosim, text).replace("$ROOT", str(ROOT)))
 
 
-def simulate(deck, folder, header, netlist):
-    """Run a project deck with the corner's header and cells, and return its log."""
+def start(deck, folder, header, netlist, params=""):
+    """Start a project deck with the corner's header and cells. params go after the deck's own."""
     body = inline(ROOT / deck, folder).split("\n", 1)[1]
+    if params:
+        body = body.replace("\n.control", f"\n.param {params}\n.control", 1)
+    # signoff supplies kit standard cells to decks, not to commands, so they are read here
+    cells = f".include {KIT_CELLS}\n" if re.search(r"(?im)^x.*\bsky130_fd_sc_hd__\w+\s*$", body) else ""
     name = Path(deck).stem
-    text = f"* {name} for the loop bench\n.include {header}\n.include {netlist}\n{body}"
     path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.match(r"\s*(Error|error:|Fatal)", line) or "Timestep too small" in line]
-    if done.returncode or errors:
-        raise BenchError(f"ngspice failed on {deck}: {(errors or ['exit code %d' % done.returncode])[0]}")
-    return log
+    path.write_text(f"* {name} for the loop bench\n.include {header}\n.include {netlist}\n{cells}{body}")
+    log = open(folder / f"{name}.log", "w")
+    return name, log, subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(job):
+    """Wait for a deck started by start, and return its log."""
+    name, log, process = job
+    code = process.wait()
+    log.close()
+    text = Path(log.name).read_text()
+    errors = [line for line in text.splitlines() if re.match(r"\s*(Error|error:|Fatal)", line) or "Timestep too small" in line]
+    if code or errors:
+        raise BenchError(f"ngspice failed on {name}: {(errors or ['exit code %d' % code])[0]}")
+    return text
+
+
+def simulate(deck, folder, header, netlist, params=""):
+    return finish(start(deck, folder, header, netlist, params))
 
 
 def block_figures(record, vdd):
@@ -82,6 +97,7 @@ def block_figures(record, vdd):
     if rate <= 0:
         raise measure.MeasureError("the integrator output does not fall as sense rises")
     return {
+        "full_scale_conductance": -float(np.mean(record["i(vfull)"])) / 0.2,
         "thresholds": thresholds,
         "switch_resistance": tuple(resistance),
         "r2_cint": 1 / rate,
@@ -89,44 +105,62 @@ def block_figures(record, vdd):
     }
 
 
-def model_pulse(blocks, channel, vtop, cycles=100, start=3):
-    loop = model.Loop(conductance=channel["conductance"], cint=blocks["r2_cint"] / 200e3, r2=200e3,
+def model_loop(blocks, conductance, vtop, vref=0.2):
+    return model.Loop(conductance=conductance, cint=blocks["r2_cint"] / 200e3, r2=200e3,
                       thresholds=blocks["thresholds"], switch_resistance=blocks["switch_resistance"],
-                      rail_top=vtop, vref=channel["vref"], offset=blocks["offset"])
-    return model.run(loop, cycles, start=start)
+                      rail_top=vtop, vref=vref, offset=blocks["offset"])
 
 
-def main():
+def snr(folder):
+    """SNR of the 0 to 1.97 mA sine on the model, with every parameter from the block deck at cint 0."""
+    header, netlist, vdd, vtop = environment()
+    simulate("benches/model_blocks.sp", folder, header, netlist, params="cint_code=0")
+    blocks = block_figures(waveform.read(folder / "model_blocks.dat"), vdd)
+    loop = model_loop(blocks, blocks["full_scale_conductance"], vtop)
+    return {
+        "snr_db": model.sine_snr(loop),
+        "loop_gain": model.loop_gain(loop),
+        "r2_cint_us": blocks["r2_cint"] * 1e6,
+        "offset_mv": blocks["offset"] * 1e3,
+    }
+
+
+def environment():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd, vtop = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VTOP"])
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VTOP"]))
     except KeyError as missing:
-        print(f"error: {missing} is not set", file=sys.stderr)
-        return 2
-    try:
-        simulate("benches/model_blocks.sp", folder, header, netlist)
-        blocks = block_figures(waveform.read(folder / "model_blocks.dat"), vdd)
-        simulate("benches/loop.sp", folder, header, netlist)
-        figures = post.loop(folder)
-        record = waveform.read(folder / "loop.dat")
-        start, stop, current, target = post.pulse_current(record, 100)
-        channel = {"conductance": target / measure.average(record.time, record["v(vref)"], start, stop),
-                   "vref": measure.average(record.time, record["v(vref)"], start, stop)}
-        predicted = model_pulse(blocks, channel, vtop).average()
-    except (BenchError, waveform.WaveformError, measure.MeasureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+        raise BenchError(f"{missing} is not set") from None
+
+
+def pulse(folder):
+    """The 1 mA pulse on transistors, and the model's current for the same pulse."""
+    header, netlist, vdd, vtop = environment()
+    simulate("benches/model_blocks.sp", folder, header, netlist, params="cint_code=1")
+    blocks = block_figures(waveform.read(folder / "model_blocks.dat"), vdd)
+    # the gate-level sequencer takes 13 minutes, and control power is judged at tt alone
+    gates = start("benches/sequencer_power.sp", folder, header, netlist) if os.environ.get("SIGNOFF_CORNER") == "tt" else None
+    simulate("benches/loop.sp", folder, header, netlist)
+    figures = post.loop(folder)
+    if gates:
+        finish(gates)
+        figures["sequencer_power_mw"] = post.sequencer_power(folder)["power_uw"] * 1e-3
+        figures["control_power_mw"] = figures["analog_power_mw"] + figures["sequencer_power_mw"]
+    record = waveform.read(folder / "loop.dat")
+    begin, end, current, target = post.pulse_current(record, 100)
+    vref = measure.average(record.time, record["v(vref)"], begin, end)
+    predicted = model.run(model_loop(blocks, target / vref, vtop, vref), 100, start=3).average()
     figures["model_current_ma"] = predicted * 1e3
     figures["model_error_pct"] = measure.error_pct(predicted, current)
     figures["model_offset_mv"] = blocks["offset"] * 1e3
     figures["model_r2_cint_us"] = blocks["r2_cint"] * 1e6
     for level, resistance in enumerate(blocks["switch_resistance"]):
         figures[f"model_ron{level}"] = resistance
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return figures
+
+
+BENCHES = {"loop": pulse, "snr": snr}
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(post.main(sys.argv, BENCHES, "pitch_ribbon.loop_bench"))

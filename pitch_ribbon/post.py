@@ -62,7 +62,7 @@ def offset_after(record, enable_rise):
     time, level = record.time, _level(record)
     pulse = measure.first_crossing(time, record["v(pulse)"], level, "rise", after=enable_rise)
     release = measure.first_crossing(time, record["v(hold)"], level, "fall", after=pulse)
-    step = measure.first_crossing(time, record["v(sense)"], 0.2, "fall", after=release)
+    step = measure.first_crossing(time, record["v(sense)"], 0.2, "fall", after=release + 1e-6)
     end = measure.first_crossing(time, record["v(pulse)"], level, "fall", after=step)
     windows = [(release + 0.3e-6, step - 0.1e-6), (step + 0.3e-6, end - 0.1e-6)]
     difference = record["v(sense)"] - record["v(vref)"]
@@ -85,7 +85,21 @@ def calibration(folder):
     }
 
 
+def sequencer_power(folder):
+    """vdd power of the gate-level sequencer over eight clock cycles of its pulse state."""
+    record = waveform.read(folder / "sequencer_power.dat")
+    time, level = record.time, _level(record)
+    _, edges = measure.clock_period(time, record["v(clk)"], level)
+    drive = measure.first_crossing(time, record["v(drive)"], level, "rise")
+    after = edges[edges > drive]
+    if after.size < 11:
+        raise measure.MeasureError("fewer than ten clock cycles after drive rises")
+    power = -record["v(vdd)"] * record["i(vsupply)"]
+    return {"power_uw": measure.average(time, power, after[2], after[10]) * 1e6}
+
+
 BENCHES = {
+    "sequencer_power": sequencer_power,
     "calibration": calibration,
     "loop": loop,
     "full_scale": steady_code("full_scale", 100),
@@ -94,17 +108,17 @@ BENCHES = {
 }
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m pitch_ribbon.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+def main(argv, benches=BENCHES, program="pitch_ribbon.post"):
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: python3 -m {program} {{{','.join(benches)}}}", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        figures = BENCHES[argv[1]](Path(folder))
-    except (waveform.WaveformError, measure.MeasureError) as error:
+        figures = benches[argv[1]](Path(folder))
+    except (waveform.WaveformError, measure.MeasureError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -108,3 +108,27 @@ def test_calibration_needs_two_enables(tmp_path):
     write(tmp_path / "calibration.dat", columns)
     with pytest.raises(post.measure.MeasureError):
         post.calibration(tmp_path)
+
+
+def sequencer_record(drive_at=16.6e-6, current=1.2e-6):
+    time = np.arange(0, 22e-6, 2e-9)
+    clock = np.where(((time - 0.25e-6) % 500e-9) < 250e-9, 1.8, 0.0)
+    # a current spike at each rising edge on top of leakage
+    spike = np.where(((time - 0.25e-6) % 500e-9) < 10e-9, 50e-6, 0.0)
+    return {"__time__": time, "v(clk)": clock, "v(drive)": np.where(time > drive_at, 1.8, 0.0),
+            "v(vdd)": np.full_like(time, 1.8), "i(vsupply)": -(current + spike)}
+
+
+def test_sequencer_power(tmp_path):
+    write(tmp_path / "sequencer_power.dat", sequencer_record())
+    # 1.2 uA of leakage and 50 uA for 10 ns of every 500 ns: 2.2 uA at 1.8 V
+    assert post.sequencer_power(tmp_path)["power_uw"] == pytest.approx(1.8 * 2.2, rel=0.02)
+
+
+def test_sequencer_power_needs_the_pulse_state(tmp_path):
+    write(tmp_path / "sequencer_power.dat", sequencer_record(drive_at=30e-6))
+    with pytest.raises(post.measure.MeasureError):
+        post.sequencer_power(tmp_path)
+    write(tmp_path / "sequencer_power.dat", sequencer_record(drive_at=18e-6))
+    with pytest.raises(post.measure.MeasureError):
+        post.sequencer_power(tmp_path)

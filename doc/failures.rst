@@ -1,0 +1,89 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Figures name the bench and corner that showed them.
+
+Integrator and bias
+-------------------
+
+Loop gain read from a closed loop
+   Driving vref with the loop closed gave a phase margin 10 degrees above a reference taken with the loop cut.
+   A 0.9 kohm gate resistor (``xrg``) was added between the summing node and the input-pair gates, and
+   ``integrator_ac`` injects across it by Middlebrook's double injection, which agrees with the cut loop within
+   1 degree.
+
+Trim steering at ss_cold
+   NMOS steering switches at the first-stage load node (0.82 V) were nearly off at 1.71 V and loaded the node,
+   so the open-loop gain fell to 59 dB. They were replaced by PMOS devices, which act as cascodes.
+
+Mid-supply Cint switches
+   Transmission gates in series with up to 5 pF of Cint barely conducted near 1.0 to 1.2 V at ss_cold, and the
+   phase margin at cint 15 fell to 5.6 degrees. Every Cint switch now sits on the summing-node side at 0.2 V as
+   an NMOS switch, and the output reaches the bank through grounded-gate cascode switches.
+
+Floating Cint plates in calibration
+   With the output swinging from rail to rail in calibration, floating plates were pulled below ground and
+   dragged the summing node by 70 mV. The output is now held at vstart in calibration, and the decision comes
+   from a separate comparator stage that is off outside calibration.
+
+vref disturbed in hold
+   Shorting the summing node to vref in hold sent the preset current into the vref pin, a 60 mV dip through the
+   bench's 10 kohm. The second stage now holds the summing node as a follower.
+
+Slow calibration decisions
+   With the output device's gate on the first-stage output, a decision took 550 to 630 ns against a 500 ns
+   period. Switch ``xg2`` lifts that gate in calibration.
+
+Trim step too large
+   The first trim DAC gave 1.78 mV and then 1.04 mV a step against 0.5 mV, because the input pair gives only
+   103 uS a side and the narrow reference PMOS carried 0.79 uA. The reference diode is now 31 unit widths,
+   which gives 26 nA units and 0.52 mV a step at tt.
+
+Phase margin with the quantizer's input filters
+   Once the quantizer gained its input filters (about 3 pF on out), the margin fell to 48 and 35 degrees at
+   ff_hot. Cc was raised to 2.5 pF and Rz to 12 kohm.
+
+Bias model check at ss
+   A pfet_01v8 of w = 0.42 and l = 20 hit a fatal model-parameter check at ss. Its length is now 15 um.
+
+Bias bench passed a dead bias
+   A 5% band around zero current reported a start-up of 0.16 us for a bias that never started. The bench now
+   reports the whole window when the final current is below 1 uA.
+
+Whole channel
+-------------
+
+Whole-channel transient over its time limit
+   The first run of ``loop`` at tt was stopped by signoff after 30 minutes. ngspice lowers trtol to 1 for every
+   node as soon as an XSPICE device (here the co-simulated sequencer) is present, the default sparse solver
+   spent 3 ms a factorization on 4,900 equations, and a 2 ns print step capped the time step. The decks now set
+   ``xtrtol=7`` (the analog default), use KLU and a 20 ns print step. The 8 us profile went from 188 s to 49 s,
+   and the whole ``loop`` deck at tt takes 7.3 minutes.
+
+Thresholds read before the bias was up
+   The model's block deck first read the vstart taps while the integrator was unbiased and in hold, which loaded
+   the ladder and gave a first threshold of 0.564 V. The taps are now read after enable, giving 0.599 V.
+
+Sequencer
+---------
+
+Undriven outputs after synthesis
+   Yosys's ``check -assert`` reported 24 undriven outputs because the kit cells were unknown to it. The gate-level
+   script now reads the typical Liberty with ``read_liberty -lib`` first.
+
+Renamed ports in the gate netlist
+   ``splitnets -ports`` renamed the vector ports, and the gate-level simulation no longer bound them. It is run
+   without ``-ports``, and the SPICE netlist keeps the top bit first.
+
+Checks too close to the edge
+   The logic bench sampled outputs 1 ns after a clock edge, which failed on the gate netlist under unit delays. It
+   now samples a quarter period after the edge.
+
+Counters stalled in the transistor-level power run
+   With ngspice's default trtol the step across a clock edge was long enough for a flop to take the next cycle's
+   data, and the power-up counter never advanced. The gate-level power deck sets ``trtol=1``, with which ready and
+   drive come at the expected edges.
+
+Worst slack per corner
+   OpenSTA here has no ``-corner`` option on ``report_worst_slack``, because it works with scenes. The routed
+   checks call ``sta::worst_slack_scene`` for each corner.
