@@ -13,7 +13,9 @@ calibration and input offset of the integrator
 xbias vdd vss bias_on ibias bias
 xint vdd vss ibias vref vstart sense out cmp hold cal trim4 trim3 trim2 trim1 trim0
 + cint_q3 cint_q2 cint_q1 cint_q0 integrator
-xquant vdd vss clk out start_q2 start_q1 start_q0 vstart t5 t4 t3 t2 t1 t0 quantizer
+* the quantizer loads out and supplies vstart; its clock is held low here, which cuts the run time by
+* more than half, and its kickback on out is left to the whole-channel benches
+xquant vdd vss vss out start_q2 start_q1 start_q0 vstart t5 t4 t3 t2 t1 t0 quantizer
 xseq vdd vss clk enable pulse trim_hold cmp t5 code5 code4 code3 code2 code1 code0 cint3 cint2 cint1 cint0
 + start2 start1 start0 bias_on cal hold drive ready compliance trim4 trim3 trim2 trim1 trim0
 + code_q5 code_q4 code_q3 code_q2 code_q1 code_q0 cint_q3 cint_q2 cint_q1 cint_q0 start_q2 start_q1 start_q0 sequencer_io
@@ -30,8 +32,6 @@ rsense sense_src sense 200
 set wr_singlescale
 set wr_vecnames
 save v(enable) v(ready) v(hold) v(out) v(sense) v(vref) v(vdd) v(pulse)
-* keep the analog trtol, which ngspice drops to 1 whenever an XSPICE device is present
-set xtrtol=7
 tran 20n 42.2u
 wrdata calibration.dat v(enable) v(ready) v(hold) v(out) v(sense) v(vref) v(vdd) v(pulse)
 .endc

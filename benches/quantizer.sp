@@ -71,8 +71,9 @@ rs stim el 1.8k
 cdl el sense 1u
 rsense sense 0 200
 
-* trapezoidal steps ring through the strongarm decisions and flip some of them
-.option method=gear
+* the default step control lets the strongarms and latches jump to the wrong
+* state on the clock edges, so the truncation error is held tight
+.option trtol=1
 
 .control
 save v(in) v(vstart) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vddq_src)

@@ -30,7 +30,7 @@ xpc y c m2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26
 * strongarm, nmos input, for thresholds 2 to 6
 * sb falls when inp is above inn, rb falls otherwise
 .subckt quantizer_sa_n inp inn clk sb rb vdd vss
-xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast tail, current limited by the pair
+xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, so the pair integrates long enough to regenerate cleanly at 1.4 V common mode
 xin1 x1 inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ area for a few mV of offset
 xin2 x2 inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ area for a few mV of offset
 xn1 sb rb x1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small regenerative pair, low node charge
@@ -46,7 +46,7 @@ xr4 x2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.5
 * strongarm, pmos input, for the lowest threshold, where an nmos pair is too slow at ss_cold
 * outputs rest low, and hi rises when inp is above inn
 .subckt quantizer_sa_p inp inn clkn hi lo vdd vss
-xtail tail clkn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast tail, current limited by the pair
+xtail tail clkn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, so the pair integrates long enough to regenerate cleanly at 0.6 V common mode
 xin1 x1 inp tail vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ area for a few mV of offset, twice the nmos pair for mobility
 xin2 x2 inn tail vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ area for a few mV of offset, twice the nmos pair for mobility
 xp1 lo hi x1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small regenerative pair, low node charge

@@ -117,8 +117,8 @@ xall1 off0 off1 off2 off3 alla vdd vss rail_mux_nand4
 xall2 off4 off5 off6 allb vdd vss rail_mux_nand3
 xall3 alla allb alloff vdd vss rail_mux_nor2
 xdl1 alloff dla vdd vss rail_mux_inv
-xdlr dla dlb vss sky130_fd_pr__res_high_po w=0.35 l=39 $ 40 kohm with 0.2 pf sets the dead time
-xdlc dlb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf with 40 kohm sets the dead time
+xdlr dla dlb vss sky130_fd_pr__res_high_po w=0.35 l=40.5 $ 41.5 kohm with 0.2 pf sets the dead time
+xdlc dlb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf with 41.5 kohm sets the dead time
 xdl2 dlb dlc vdd vss rail_mux_inv
 xdl3 alloff dlc busy vdd vss rail_mux_nand2
 

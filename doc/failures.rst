@@ -64,6 +64,41 @@ Thresholds read before the bias was up
    The model's block deck first read the vstart taps while the integrator was unbiased and in hold, which loaded
    the ladder and gave a first threshold of 0.564 V. The taps are now read after enable, giving 0.599 V.
 
+Quantizer and rail multiplexer
+------------------------------
+
+Trip points 80 mV high
+   Comparator kickback pulled the shared input node about 100 mV down during each decision, while the decoupled
+   ladder taps moved about 15 mV. Every comparator now reads its own copy of ``in`` through 10 kohm into 0.5 pF,
+   the capacitance of its tap, so the kick lands alike on both inputs.
+
+PMOS StrongARMs too slow at the upper thresholds
+   PMOS-input comparators took 14 to 16 ns at ss_cold above 0.75 V, and 20 ns at tt at 0.9 V, while NMOS-input ones
+   took 31 ns at 0.6 V at ss_cold. Thresholds 2 to 6 now use NMOS-input StrongARMs and threshold 1 a PMOS-input one.
+
+Wrong decisions at large overdrive in the loop
+   In the first ``full_scale`` run at tt the integrator output climbed to 1.8 V and the error reached -0.82%. The
+   thermometer code read at each edge showed the NMOS comparators of thresholds 4 to 6 deciding low with the input
+   60 to 110 mV above threshold, and changing their mind later in the period. A toggling-input deck reproduced it
+   on the quantizer alone, and its answers changed with the time step. The tail devices let the input pair
+   discharge its drains in well under a nanosecond at 1.4 V common mode, so the pair had no time to build a
+   difference before the latch fired. The tails are now w = 0.5, l = 0.5 (NMOS) and w = 1, l = 0.5 (PMOS). The
+   toggling decks then give the right answer for threshold 6 from 50 mV to 250 mV of overdrive at tt, with both
+   1 ns and 0.2 ns steps, and for thresholds 2 and 6 at 5 mV at all three corners, within 2.5 ns at ss_cold.
+   Threshold 1 still answers one of its two 5 mV steps wrong at tt, which lies inside the 10 mV that the loop
+   tolerates in its thresholds.
+
+Bench too long
+   A full 1,100-cycle ramp did not finish in practice. The quantizer bench ramps 2 mV a cycle within 8 mV of each
+   threshold and faster between them, 138 cycles with a 20 ns maximum step.
+
+Dead time over 10 ns
+   The break-before-make delay reached 10.04 ns at ss_cold with a 45 kohm delay resistor. It is 41.5 kohm now.
+
+Switching time read from the dead time
+   stim collapses toward the electrode during the dead time, which fooled the first crossing measure. The switching
+   time is now taken at stim's last entry into a band of 10% around the new rail.
+
 Sequencer
 ---------
 
@@ -87,3 +122,12 @@ Counters stalled in the transistor-level power run
 Worst slack per corner
    OpenSTA here has no ``-corner`` option on ``report_worst_slack``, because it works with scenes. The routed
    checks call ``sta::worst_slack_scene`` for each corner.
+
+Loop model
+----------
+
+A quarter-size Cint unit passed the SNR row
+   With every Cint unit drawn at a quarter of its area, the block deck gave R2 × Cint = 0.057 us at cint 0 and a
+   loop gain of 2.3, yet the model's SNR rose from 58.0 dB to 70.0 dB (``snr`` at tt), so the SNR row could not
+   catch the slip. The loop gain at full scale now has its own row, from 0.67 to 1.25, the range that the
+   corners of R2 and Cint allow.

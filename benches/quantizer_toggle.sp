@@ -1,0 +1,52 @@
+quantizer decisions with the input toggling across a threshold
+
+vdd vdd 0 {vdd}
+vclk clk_src 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n)
+rclk clk_src clk 100
+.param th6={18/24*vdd} th2={10/24*vdd}
+
+vin in_src 0 pwl(0 {th6} 1.050u {th6+0.005} 1.549u {th6+0.005} 1.550u {th6-0.005} 2.049u {th6-0.005} 2.050u 
++ {th6+0.05} 2.549u {th6+0.05} 2.550u {th6-0.05} 3.049u {th6-0.05} 3.050u {th6+0.1} 3.549u {th6+0.1} 3.550u 
++ {th6-0.1} 4.049u {th6-0.1} 4.050u {th6+0.25} 4.549u {th6+0.25} 4.550u {th6-0.25} 5.049u {th6-0.25} 5.050u 
++ {th2+0.005} 5.549u {th2+0.005} 5.550u {th2-0.005} 6.049u {th2-0.005} 6.050u {th2+0.05} 6.549u {th2+0.05} 
++ 6.550u {th2-0.05} 7.049u {th2-0.05} 7.050u {th2+0.1} 7.549u {th2+0.1} 7.550u {th2-0.1} 8.049u {th2-0.1} 
++ 8.050u {th2+0.25} 8.549u {th2+0.25} 8.550u {th2-0.25} 9.049u {th2-0.25})
+rin in_src in 1k
+
+* start 1, and the multiplexer's input load on t
+vs2 s2 0 0
+vs1 s1 0 0
+vs0 s0 0 {vdd}
+xq vdd 0 clk in s2 s1 s0 vstart t5 t4 t3 t2 t1 t0 quantizer
+xmux vdd 0 vgate 0 0 0 0 0 0 0 stim t5 t4 t3 t2 t1 t0 0 rail_mux
+vvgate vgate 0 {vgate}
+rstim stim 0 10k
+
+* the comparators regenerate within a nanosecond, and the default trtol lets a step
+* cross a decision, so this deck keeps the tight setting
+.options trtol=1
+
+.control
+tran 1n 9.1u
+let half = 0.5*mean(v(vdd))
+meas tran d0 find v(t5) at=1.45u
+meas tran d1 find v(t5) at=1.95u
+meas tran d2 find v(t5) at=2.45u
+meas tran d3 find v(t5) at=2.95u
+meas tran d4 find v(t5) at=3.45u
+meas tran d5 find v(t5) at=3.95u
+meas tran d6 find v(t5) at=4.45u
+meas tran d7 find v(t5) at=4.95u
+meas tran d8 find v(t1) at=5.45u
+meas tran d9 find v(t1) at=5.95u
+meas tran d10 find v(t1) at=6.45u
+meas tran d11 find v(t1) at=6.95u
+meas tran d12 find v(t1) at=7.45u
+meas tran d13 find v(t1) at=7.95u
+meas tran d14 find v(t1) at=8.45u
+meas tran d15 find v(t1) at=8.95u
+let wrong = (d0 lt half) + (d1 gt half) + (d2 lt half) + (d3 gt half) + (d4 lt half) + (d5 gt half) + (d6 lt half) + (d7 gt half)
+let wrong = wrong + (d8 lt half) + (d9 gt half) + (d10 lt half) + (d11 gt half) + (d12 lt half) + (d13 gt half) + (d14 lt half) + (d15 gt half)
+print wrong
+.endc
+.end
