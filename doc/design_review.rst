@@ -37,8 +37,8 @@ First review
      - critical
      - code, cint and start enter the sequencer and are latched at pulse start. Hold stays high and drive low
        while the code is 0 or ready is low.
-     - Logic bench cases for code 0, a code change mid-pulse and a pulse before ready. The transistor run of a
-       code-0 pulse is *not covered yet*.
+     - Logic bench cases for code 0, a code change mid-pulse and a pulse before ready, and the ``code0`` bench,
+       a transistor run of a code-0 pulse with the rows ``code0_sense_peak`` and ``code0_no_drive``.
    * - 4
      - The model's integrator had the wrong sign, so at code 32 the levels climbed to 6 and stayed there.
      - critical as written

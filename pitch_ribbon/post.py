@@ -98,7 +98,23 @@ def sequencer_power(folder):
     return {"power_uw": measure.average(time, power, after[2], after[10]) * 1e6}
 
 
+def code0(folder):
+    """A pulse requested at code 0 must leave the electrode on rail0 with the sense node near ground."""
+    record = waveform.read(folder / "code0.dat")
+    time, level = record.time, _level(record)
+    start = measure.first_crossing(time, record["v(pulse)"], level, "rise")
+    inside = time >= start
+    if not inside.any():
+        raise measure.MeasureError("the record ends before the pulse")
+    return {
+        "sense_peak_v": float(record["v(sense)"][inside].max()),
+        "stim_peak_v": float(record["v(stim)"][inside].max()),
+        "drive_rises": float(measure.crossings(time, record["v(xdut.drive)"], level, "rise").size),
+    }
+
+
 BENCHES = {
+    "code0": code0,
     "sequencer_power": sequencer_power,
     "calibration": calibration,
     "loop": loop,

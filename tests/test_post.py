@@ -132,3 +132,21 @@ def test_sequencer_power_needs_the_pulse_state(tmp_path):
     write(tmp_path / "sequencer_power.dat", sequencer_record(drive_at=18e-6))
     with pytest.raises(post.measure.MeasureError):
         post.sequencer_power(tmp_path)
+
+
+def code0_record(sense_peak=0.05, drive=False):
+    time = np.arange(0, 28e-6, 10e-9)
+    pulse = np.where(time > 16e-6, 1.8, 0.0)
+    sense = np.where(time > 17e-6, sense_peak * np.exp(-(time - 17e-6) / 1e-6), 0.0)
+    return {"__time__": time, "v(pulse)": pulse, "v(xdut.drive)": np.where(drive & (time > 20e-6), 1.8, 0.0),
+            "v(vdd)": np.full_like(time, 1.8), "v(sense)": sense, "v(stim)": sense / 2}
+
+
+def test_code0_figures(tmp_path):
+    write(tmp_path / "code0.dat", code0_record())
+    figures = post.code0(tmp_path)
+    assert figures["sense_peak_v"] == pytest.approx(0.05, rel=0.01)
+    assert figures["stim_peak_v"] == pytest.approx(0.025, rel=0.01)
+    assert figures["drive_rises"] == 0
+    write(tmp_path / "code0.dat", code0_record(drive=True))
+    assert post.code0(tmp_path)["drive_rises"] == 1
