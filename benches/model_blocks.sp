@@ -1,5 +1,5 @@
 block figures for the loop model
-* the rows of this deck are read by pitch_ribbon.loop_bench, which runs it at the corner of the loop bench
+* read by pitch_ribbon.loop_bench, which runs it at the corner of the loop or snr bench
 
 .include inputs.spice
 .param cint_code=1

@@ -1,8 +1,6 @@
-* sense conductance, 6.4 kohm a unit branch, bit k is 2^k branches
-
 .subckt sense_conductance sense vss code_q5 code_q4 code_q3 code_q2 code_q1 code_q0
 
-* bits 0 to 3
+* bits 0 to 3, 6.4 kohm a unit branch, 2^k branches a bit
 xr0 sense n0 vss sky130_fd_pr__res_high_po w=1.41 l=26.03 mult=1 m=1 $ 6.30 kohm, plus the switch's 98 ohm
 xs0 n0 code_q0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1 $ 98 ohm at tt, 118 at ff_hot, under 2% of the branch
 xr1 sense n1 vss sky130_fd_pr__res_high_po w=1.41 l=26.03 mult=2 m=2 $ as bit 0

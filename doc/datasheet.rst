@@ -100,7 +100,113 @@ vgate 5.25 V).
 Characteristics
 ---------------
 
-DATASHEET_TABLE
+The figures below are from the sign-off run of `.ci/run` on a clean clone of commit 832626b on 2026-12-20, which ended SIGNOFF PASS. All
+are transistor-level simulations of the schematic netlists (no block is drawn yet) unless the last column says
+model. Offsets are the spread over 30 fixed-seed mismatch samples at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - note
+   * - current error, code 32, 100 cycles
+     - -0.18%
+     - -0.17%
+     - -0.48%
+     - against vref × G(32) measured in the same run
+   * - current error, code 63, 100 cycles
+     - 0.01%
+     - 0.12%
+     - -0.16%
+     - top rail at the corner's level
+   * - current error, code 1, 500 cycles
+     - -0.29%
+     -
+     -
+     - sense peak 0.63 V
+   * - current error, code 2, 500 cycles
+     - 0.97%
+     -
+     -
+     - stretch limit ±0.5% missed; sense peak 3.06 V, under investigation
+   * - offset after calibration
+     - -0.36 to 0.29 mV
+     - -0.29 to 0.12 mV
+     - -0.46 to 0.39 mV
+     - σ 0.16, 0.12 and 0.23 mV
+   * - offset with the trim at mid-scale
+     - -2.76 to 2.92 mV
+     - -2.76 to 2.91 mV
+     - -2.75 to 2.94 mV
+     - σ 1.4 mV at each corner
+   * - enable to ready
+     - 10.75 µs
+     - 10.75 µs
+     - 10.75 µs
+     - bias start-up included
+   * - bias start-up
+     - 0.44 µs
+     - 0.63 µs
+     - 0.28 µs
+     - to within 5% of 10 µA
+   * - integrator phase margin, cint 0 / cint 15
+     - 93.5° / 81.8°
+     - 102.6° / 92.5°
+     - 88.3° / 75.3°
+     - loaded by the quantizer
+   * - efficiency, 50 µs pulse at code 32
+     - 87.7%
+     - 86.6%
+     - 88.7%
+     - load energy over rail and vgate energy
+   * - 1.8 V domain power during the pulse
+     - 0.144 mW
+     - 0.104 mW
+     - 0.210 mW
+     - tt includes the gate-level sequencer (2.2 µW), the other corners the analog blocks alone
+   * - SNR, 0 to 1.97 mA sine, 10 kHz band
+     - 58.1 dB
+     - 58.3 dB
+     - 59.2 dB
+     - model, quantization noise only
+   * - loop gain at code 63, cint 0
+     - 0.87
+     - 0.78
+     - 0.99
+     - model, from the block deck
+   * - model against transistors, code 32
+     - 0.06%
+     - -0.21%
+     - 0.25%
+     - average current
+   * - rail switching time
+     - 9.4 ns
+     - 12.1 ns
+     - 7.4 ns
+     - t change to stim within 10%
+   * - break-before-make dead time
+     - 6.8 to 7.3 ns
+     - 9.3 to 9.8 ns
+     - 5.2 to 5.4 ns
+     -
+   * - gate energy for one change of rail
+     - 13.8 pJ
+     - 12.1 pJ
+     - 16.1 pJ
+     - from vgate
+   * - rail switch resistance, worst rail, 2 mA
+     - 50.2 ohm
+     - 48.9 ohm
+     - 54.4 ohm
+     -
+   * - sense node after a code-0 pulse request
+     - 17 µV
+     -
+     -
+     - drive never rises
 
 Sense conductance
 -----------------
@@ -108,14 +214,29 @@ Sense conductance
 The sense conductance is not trimmed on chip. Its spread over the corners is trimmed at test through vref, outside
 this IP. The conductance at code 32 and code 63, from the ``sense`` bench, is:
 
-SENSE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 32
+     - 5.001 mS
+     - 4.526 mS
+     - 5.597 mS
+   * - 63
+     - 9.844 mS
+     - 8.903 mS
+     - 11.04 mS
 
 Plots
 -----
 
 .. image:: pulse_1ma.png
 
-The first 12 µs of the 1 mA pulse at tt, schematic, from the ``loop`` bench. The dashed line is vref × G.
+The first 12 µs of the 1 mA pulse at tt, schematic, from the ``loop`` bench of the sign-off run. The dashed line
+is vref × G. The plots are written by ``doc/plots.py``.
 
 .. image:: sine_spectrum.png
 

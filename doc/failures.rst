@@ -60,6 +60,17 @@ Whole-channel transient over its time limit
    ``xtrtol=7`` (the analog default), use KLU and a 20 ns print step. The 8 us profile went from 188 s to 49 s,
    and the whole ``loop`` deck at tt takes 7.3 minutes.
 
+Time reversal in the co-simulation at ss_cold
+   With ``xtrtol=7`` in the calibration deck, 16 of the 30 samples at ss_cold stopped with "time reversal in Icarus
+   Shim VPI" at clock edges, where the analog solver stepped back behind an event that Icarus had already taken.
+   The calibration deck keeps ngspice's XSPICE trtol of 1, with which the 90 samples ran clean.
+
+Calibration bench too slow for 90 samples
+   With the quantizer clocked, one calibration run took 2.9 minutes at tt, about 260 CPU-minutes for the offset
+   rows. The quantizer's clock is held low in this bench, where it only loads out and supplies vstart, which brought
+   a run to 1.2 minutes at trtol 7. Clocked at start 6, its kickback shifted the run-mode offset by about -0.24 mV
+   at tt, an effect that the whole-channel rows keep.
+
 Thresholds read before the bias was up
    The model's block deck first read the vstart taps while the integrator was unbiased and in hold, which loaded
    the ladder and gave a first threshold of 0.564 V. The taps are now read after enable, giving 0.599 V.

@@ -25,7 +25,42 @@ Stimuli" (Rashidi et al., IEEE BioCAS 2023, Sections II and III).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one run of `.ci/run` on a clean clone of commit 832626b on 2026-12-20, which ran
+`signoff run signoff/pitch_ribbon.toml` on 8 cores and ended SIGNOFF PASS. Later commits changed only
+documentation, plots, comments and rows of `signoff/pending` without a colon, which signoff does not read. "Schematic" means the hand-written
+transistor netlists with junction areas and estimated wire loads, simulated in ngspice 45; no block is drawn yet.
+"Model" means the cycle model of `pitch_ribbon/model.py`, with its parameters taken from block decks at the same
+corner in the same bench.
+
+| row | limit | tt | ss_cold | ff_hot | from |
+|---|---|---|---|---|---|
+| current_1ma, error of the 1 mA pulse | ±1% | -0.18% | -0.17% | -0.48% | schematic |
+| offset_trimmed, 30 samples a corner | ±1 mV | -0.36 to 0.29 mV | -0.29 to 0.12 mV | -0.46 to 0.39 mV | schematic |
+| offset_untrimmed, 30 samples a corner | reported | -2.76 to 2.92 mV | -2.76 to 2.91 mV | -2.75 to 2.94 mV | schematic |
+| calibration_time | 25 µs | 10.75 µs | 10.75 µs | 10.75 µs | schematic |
+| phase_margin, cint 0 | 55° | 93.5° | 102.6° | 88.3° | schematic |
+| phase_margin_cint15 (project) | 55° | 81.8° | 92.5° | 75.3° | schematic |
+| efficiency_1ma | 70% | 87.7% | 86.6% | 88.7% | schematic |
+| control_power | 0.6 mW, tt | 0.144 mW | | | schematic, with the gate-level sequencer (2.2 µW) |
+| snr | 50 dB | 58.1 dB | 58.3 dB | 59.2 dB | model |
+| snr_stretch | 56 dB | met | met | met | model |
+| full_scale, error at code 63 | ±1% | 0.01% | 0.12% | -0.16% | schematic |
+| lowest_code, error at code 1 | ±1%, tt | -0.29%, sense peak 0.63 V | | | schematic |
+| code2_stretch, error at code 2 | ±0.5%, tt | 0.97% (missed), sense peak 3.06 V | | | schematic |
+| bias_startup | 5 µs | 0.44 µs | 0.63 µs | 0.28 µs | schematic |
+| model_agreement | ±1% | 0.06% | -0.21% | 0.25% | model against schematic |
+| loop_gain_full_scale (project) | 0.67 to 1.25 | 0.87 | 0.78 | 0.99 | model |
+| quantizer_decisions (project) | 0 | 0 | 0 | 0 | schematic |
+| rail_switch_time (project) | 35 ns | 9.4 ns | 12.1 ns | 7.4 ns | schematic |
+| rail_dead_time, rail_dead_time_max (project) | 5 to 10 ns | 6.8 to 7.3 ns | 9.3 to 9.8 ns | 5.2 to 5.4 ns | schematic |
+| rail_single_switch (project) | 1 | 1 | 1 | 1 | schematic |
+| code0_sense_peak, code0_no_drive (project) | 0.6 V, 0 | 17 µV, drive never rises | | | schematic |
+| logic_bench, logic_reset | 0, 0 | 0 failures of 7,740 checks, 0 unknown outputs | | | Icarus |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | 0 violations, 0.557 ns slow, 0.208 ns fast | | | OpenROAD flow |
+
+The sense conductance is 5.001 mS at code 32 at tt, 4.526 mS at ss_cold and 5.597 mS at ff_hot (9.844, 8.903 and
+11.04 mS at code 63), so the untrimmed full-scale current spreads from 1.78 to 2.21 mA. Its spread is trimmed at
+test through vref. What is not built yet is listed in `signoff/pending`.
 
 ## Use
 
@@ -70,4 +105,26 @@ the way are in `doc/failures.rst`.
 
 | bench | kind | what it runs | CPU time at tt |
 |---|---|---|---|
-BENCH_TABLE
+| sense | deck | the sense conductance at each bit, code 32 and code 63 | under 1 s |
+| bias | deck | bias start-up from every node at 0 V, loaded by the integrator's reference diode | 5 s |
+| integrator_ac | deck | loop gain at cint 0 and cint 15 by double injection, output loaded by the quantizer | 36 s |
+| quantizer_toggle | deck | comparator decisions with the input toggling 5 to 250 mV across thresholds 2 and 6 | under 1 min |
+| rail_mux | deck | switching time, dead time, gate energy, switch resistance, a bubble and power-up | 2.5 min |
+| calibration | deck and post | trim_hold run and slope offset, then calibration and slope offset; bias, integrator, sequencer, quantizer as load | 2.3 min a sample |
+| loop | command | block deck for the model's parameters, the whole channel at code 32 for 50 µs, the gate-level sequencer's power (tt only), the model | 24 min (17 min wall) |
+| full_scale | deck and post | whole channel, 50 µs at code 63 | 7.5 min |
+| code1, code2 | deck and post | whole channel, 250 µs at code 1 or code 2 | 32 min (code1) |
+| code0 | deck and post | whole channel, a pulse requested at code 0 | 3 min |
+| snr | command | block deck at cint 0, then the 0 to 1.97 mA sine on the model | 4 min |
+| logic | command, no corners | self-checking sequencer bench and reset test in Icarus | seconds |
+| flow | command, no corners | stock OpenROAD flow on the sequencer, slow and fast Liberty with a 5% derate | 4 min on 2 cores |
+
+The CPU times were taken from single runs at tt with `signoff sim signoff/pitch_ribbon.toml BENCH --corner tt -j 1`
+on this machine. ``benches/integrator_trim.sp``, ``benches/quantizer.sp`` and ``benches/sequencer_cosim_check.sp``
+are design benches that no row uses, so `signoff run` does not run them.
+
+The whole-channel decks set ngspice's `xtrtol` to 7 and use KLU, which cut a 72 µs run from over 30 minutes to
+7 minutes. The calibration and quantizer decks keep trtol at 1, because at 7 the co-simulation's clock edges met
+a time reversal at ss_cold and a comparator could decide on the wrong side of a time step. A whole `signoff run` on
+8 cores took 93 minutes, which is over the 30 minutes aimed at. Most of it goes to the 90 calibration runs of
+the offset rows and to the two 250 µs low-code pulses.
