@@ -1,30 +1,14 @@
-* sequencer in Icarus through d_cosim, with kit buffers on its inputs and outputs
+* sequencer in Icarus through d_cosim, with kit cells where it meets the analog blocks
 
 .subckt sequencer_io vdd vss clk enable pulse trim_hold cmp top code5 code4 code3 code2 code1 code0 cint3 cint2 cint1 cint0 start2 start1 start0 bias_on cal hold drive ready compliance trim4 trim3 trim2 trim1 trim0 code_q5 code_q4 code_q3 code_q2 code_q1 code_q0 cint_q3 cint_q2 cint_q1 cint_q0 start_q2 start_q1 start_q0
 
-* kit receivers, so that the analog blocks see a real gate load
-xin_clk clk vss vss vdd vdd b_clk sky130_fd_sc_hd__buf_1
-xin_enable enable vss vss vdd vdd b_enable sky130_fd_sc_hd__buf_1
-xin_pulse pulse vss vss vdd vdd b_pulse sky130_fd_sc_hd__buf_1
-xin_trim_hold trim_hold vss vss vdd vdd b_trim_hold sky130_fd_sc_hd__buf_1
+* receivers on the two inputs that analog blocks drive, so that each sees a real gate load; the
+* bench drives the other inputs straight into the bridge
 xin_cmp cmp vss vss vdd vdd b_cmp sky130_fd_sc_hd__buf_1
 xin_top top vss vss vdd vdd b_top sky130_fd_sc_hd__buf_1
-xin_code5 code5 vss vss vdd vdd b_code5 sky130_fd_sc_hd__buf_1
-xin_code4 code4 vss vss vdd vdd b_code4 sky130_fd_sc_hd__buf_1
-xin_code3 code3 vss vss vdd vdd b_code3 sky130_fd_sc_hd__buf_1
-xin_code2 code2 vss vss vdd vdd b_code2 sky130_fd_sc_hd__buf_1
-xin_code1 code1 vss vss vdd vdd b_code1 sky130_fd_sc_hd__buf_1
-xin_code0 code0 vss vss vdd vdd b_code0 sky130_fd_sc_hd__buf_1
-xin_cint3 cint3 vss vss vdd vdd b_cint3 sky130_fd_sc_hd__buf_1
-xin_cint2 cint2 vss vss vdd vdd b_cint2 sky130_fd_sc_hd__buf_1
-xin_cint1 cint1 vss vss vdd vdd b_cint1 sky130_fd_sc_hd__buf_1
-xin_cint0 cint0 vss vss vdd vdd b_cint0 sky130_fd_sc_hd__buf_1
-xin_start2 start2 vss vss vdd vdd b_start2 sky130_fd_sc_hd__buf_1
-xin_start1 start1 vss vss vdd vdd b_start1 sky130_fd_sc_hd__buf_1
-xin_start0 start0 vss vss vdd vdd b_start0 sky130_fd_sc_hd__buf_1
 
 * inputs
-ain [b_clk b_enable b_pulse b_trim_hold b_cmp b_top b_code5 b_code4 b_code3 b_code2 b_code1 b_code0 b_cint3 b_cint2 b_cint1 b_cint0 b_start2 b_start1 b_start0]
+ain [clk enable pulse trim_hold b_cmp b_top code5 code4 code3 code2 code1 code0 cint3 cint2 cint1 cint0 start2 start1 start0]
 + [d_clk d_enable d_pulse d_trim_hold d_cmp d_top d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_cint3 d_cint2 d_cint1 d_cint0 d_start2 d_start1 d_start0] sequencer_in
 .model sequencer_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
 
@@ -33,35 +17,35 @@ alogic [d_clk d_enable d_pulse d_trim_hold d_cmp d_top d_code5 d_code4 d_code3 d
 + [d_bias_on d_cal d_hold d_drive d_ready d_compliance d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_code_q5 d_code_q4 d_code_q3 d_code_q2 d_code_q1 d_code_q0 d_cint_q3 d_cint_q2 d_cint_q1 d_cint_q0 d_start_q2 d_start_q1 d_start_q0] sequencer_logic
 .model sequencer_logic d_cosim simulation="ivlng" delay=1n sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 
-* outputs
+* outputs, inverted here and again by the output stage
 aout [d_bias_on d_cal d_hold d_drive d_ready d_compliance d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_code_q5 d_code_q4 d_code_q3 d_code_q2 d_code_q1 d_code_q0 d_cint_q3 d_cint_q2 d_cint_q1 d_cint_q0 d_start_q2 d_start_q1 d_start_q0]
 + [a_bias_on a_cal a_hold a_drive a_ready a_compliance a_trim4 a_trim3 a_trim2 a_trim1 a_trim0 a_code_q5 a_code_q4 a_code_q3 a_code_q2 a_code_q1 a_code_q0 a_cint_q3 a_cint_q2 a_cint_q1 a_cint_q0 a_start_q2 a_start_q1 a_start_q0] sequencer_out
-.model sequencer_out dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=1n t_fall=1n
+.model sequencer_out dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=1n t_fall=1n
 
-* kit drivers, so that the analog blocks see real edges and drive strength
-xbias_on a_bias_on vss vss vdd vdd bias_on sky130_fd_sc_hd__buf_2
-xcal a_cal vss vss vdd vdd cal sky130_fd_sc_hd__buf_2
-xhold a_hold vss vss vdd vdd hold sky130_fd_sc_hd__buf_2
-xdrive a_drive vss vss vdd vdd drive sky130_fd_sc_hd__buf_2
-xready a_ready vss vss vdd vdd ready sky130_fd_sc_hd__buf_2
-xcompliance a_compliance vss vss vdd vdd compliance sky130_fd_sc_hd__buf_2
-xtrim4 a_trim4 vss vss vdd vdd trim4 sky130_fd_sc_hd__buf_2
-xtrim3 a_trim3 vss vss vdd vdd trim3 sky130_fd_sc_hd__buf_2
-xtrim2 a_trim2 vss vss vdd vdd trim2 sky130_fd_sc_hd__buf_2
-xtrim1 a_trim1 vss vss vdd vdd trim1 sky130_fd_sc_hd__buf_2
-xtrim0 a_trim0 vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_2
-xcode_q5 a_code_q5 vss vss vdd vdd code_q5 sky130_fd_sc_hd__buf_2
-xcode_q4 a_code_q4 vss vss vdd vdd code_q4 sky130_fd_sc_hd__buf_2
-xcode_q3 a_code_q3 vss vss vdd vdd code_q3 sky130_fd_sc_hd__buf_2
-xcode_q2 a_code_q2 vss vss vdd vdd code_q2 sky130_fd_sc_hd__buf_2
-xcode_q1 a_code_q1 vss vss vdd vdd code_q1 sky130_fd_sc_hd__buf_2
-xcode_q0 a_code_q0 vss vss vdd vdd code_q0 sky130_fd_sc_hd__buf_2
-xcint_q3 a_cint_q3 vss vss vdd vdd cint_q3 sky130_fd_sc_hd__buf_2
-xcint_q2 a_cint_q2 vss vss vdd vdd cint_q2 sky130_fd_sc_hd__buf_2
-xcint_q1 a_cint_q1 vss vss vdd vdd cint_q1 sky130_fd_sc_hd__buf_2
-xcint_q0 a_cint_q0 vss vss vdd vdd cint_q0 sky130_fd_sc_hd__buf_2
-xstart_q2 a_start_q2 vss vss vdd vdd start_q2 sky130_fd_sc_hd__buf_2
-xstart_q1 a_start_q1 vss vss vdd vdd start_q1 sky130_fd_sc_hd__buf_2
-xstart_q0 a_start_q0 vss vss vdd vdd start_q0 sky130_fd_sc_hd__buf_2
+* an inverter of flip-flop output size drives each output, as the synthesised sequencer's flops do
+xbias_on a_bias_on vss vss vdd vdd bias_on sky130_fd_sc_hd__inv_1
+xcal a_cal vss vss vdd vdd cal sky130_fd_sc_hd__inv_1
+xhold a_hold vss vss vdd vdd hold sky130_fd_sc_hd__inv_1
+xdrive a_drive vss vss vdd vdd drive sky130_fd_sc_hd__inv_1
+xready a_ready vss vss vdd vdd ready sky130_fd_sc_hd__inv_1
+xcompliance a_compliance vss vss vdd vdd compliance sky130_fd_sc_hd__inv_1
+xtrim4 a_trim4 vss vss vdd vdd trim4 sky130_fd_sc_hd__inv_1
+xtrim3 a_trim3 vss vss vdd vdd trim3 sky130_fd_sc_hd__inv_1
+xtrim2 a_trim2 vss vss vdd vdd trim2 sky130_fd_sc_hd__inv_1
+xtrim1 a_trim1 vss vss vdd vdd trim1 sky130_fd_sc_hd__inv_1
+xtrim0 a_trim0 vss vss vdd vdd trim0 sky130_fd_sc_hd__inv_1
+xcode_q5 a_code_q5 vss vss vdd vdd code_q5 sky130_fd_sc_hd__inv_1
+xcode_q4 a_code_q4 vss vss vdd vdd code_q4 sky130_fd_sc_hd__inv_1
+xcode_q3 a_code_q3 vss vss vdd vdd code_q3 sky130_fd_sc_hd__inv_1
+xcode_q2 a_code_q2 vss vss vdd vdd code_q2 sky130_fd_sc_hd__inv_1
+xcode_q1 a_code_q1 vss vss vdd vdd code_q1 sky130_fd_sc_hd__inv_1
+xcode_q0 a_code_q0 vss vss vdd vdd code_q0 sky130_fd_sc_hd__inv_1
+xcint_q3 a_cint_q3 vss vss vdd vdd cint_q3 sky130_fd_sc_hd__inv_1
+xcint_q2 a_cint_q2 vss vss vdd vdd cint_q2 sky130_fd_sc_hd__inv_1
+xcint_q1 a_cint_q1 vss vss vdd vdd cint_q1 sky130_fd_sc_hd__inv_1
+xcint_q0 a_cint_q0 vss vss vdd vdd cint_q0 sky130_fd_sc_hd__inv_1
+xstart_q2 a_start_q2 vss vss vdd vdd start_q2 sky130_fd_sc_hd__inv_1
+xstart_q1 a_start_q1 vss vss vdd vdd start_q1 sky130_fd_sc_hd__inv_1
+xstart_q0 a_start_q0 vss vss vdd vdd start_q0 sky130_fd_sc_hd__inv_1
 
 .ends sequencer_io
