@@ -12,9 +12,11 @@ renable on_src bias_on 100
 
 xbias vdd_bias 0 bias_on ibias bias
 
-* next stage: the integrator's reference diode
+* next stage: the integrator, whose reference diode and mirrors put 169 um2 of pmos gate on ibias
 vload ibias_load ibias 0
-xload ibias_load ibias_load vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4
+xload vdd 0 ibias_load int_vref int_vref int_vref int_out int_cmp vdd 0 vdd 0 0 0 0 0 0 0 0 integrator
+vint_vref int_vref_src 0 0.2
+rint_vref int_vref_src int_vref 10k
 
 .save v(vdd) v(bias_on) i(vload) i(vcore)
 .options method=gear

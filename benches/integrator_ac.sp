@@ -1,6 +1,6 @@
 integrator loop gain in run, at cint 0 and cint 15
 
-.param shift=0.7 cint_level=0 inject_dc=0 inject_series=0 inject_shunt=0
+.param shift=0.7 cint_level=0 hold_level=0 inject_dc=0 inject_series=0 inject_shunt=0
 
 * supply and references
 vsupply vdd_src 0 {vdd}
@@ -16,7 +16,8 @@ vlow low_src 0 0
 vhigh high_src 0 {vdd}
 vcint cint_src 0 {cint_level}
 rbias_on high_src bias_on 100
-rhold low_src hold 100
+vhold hold_src 0 {hold_level}
+rhold hold_src hold 100
 rcal low_src cal 100
 rclk low_src clk 100
 rt4 high_src trim4 100
@@ -132,5 +133,31 @@ meas ac phase15 find tph at=ugf15
 let pm15_deg = 180 + phase15
 let ugf15_mhz = ugf15 / 1e6
 print pm15_deg ugf15_mhz
+
+* hold, where the second stage drives vsum as a follower with every cint unit on it
+alterparam hold_level=$vsup_v
+alterparam inject_shunt=0
+alterparam inject_series=1
+reset
+op
+ac dec 40 1 1g
+let a0 = v(xint.inn) / $rgate_ohm
+let b0 = ((v(xint.vsum) - v(xint.inn)) / $rgate_ohm + 1) / $rgate_ohm
+set plot_series = $curplot
+alterparam inject_series=0
+alterparam inject_shunt=1
+reset
+ac dec 40 1 1g
+let c0 = v(xint.inn)
+let a0 = {$plot_series}.a0
+let b0 = {$plot_series}.b0
+let tloop = (a0 - a0 * a0 - c0 * b0) / (a0 * a0 + c0 * b0)
+let tmag = db(tloop)
+let tph = 180 / pi * cph(tloop)
+meas ac ugfhold when tmag=0 fall=last
+meas ac phasehold find tph at=ugfhold
+let pmhold_deg = 180 + phasehold
+let ugfhold_mhz = ugfhold / 1e6
+print pmhold_deg ugfhold_mhz
 .endc
 .end

@@ -2,29 +2,49 @@ block figures for the loop model
 * read by pitch_ribbon.loop_bench, which runs it at the corner of the loop or snr bench
 
 .include inputs.spice
-.param cint_code=1
+.param cint_code=1 start_level=3
 
 * full-scale sense conductance
 xfull full 0 vdd vdd vdd vdd vdd vdd sense_conductance
 vfull full 0 0.2
 
-* vstart taps, hence the thresholds
-xquant vdd vss clk quant_in start_q2 start_q1 start_q0 vstart t5 t4 t3 t2 t1 t0 quantizer
-vquant_in quant_in 0 0.3
-vstart_q2 start_q2 0 pwl(0 0 10u 0 10.01u {vdd})
-vstart_q1 start_q1 0 pwl(0 0 6u 0 6.01u {vdd} 10u {vdd} 10.01u 0 14u 0 14.01u {vdd})
-vstart_q0 start_q0 0 pwl(0 {vdd} 6u {vdd} 6.01u 0 8u 0 8.01u {vdd} 10u {vdd} 10.01u 0 12u 0 12.01u {vdd} 14u {vdd} 14.01u 0)
+* vstart taps, hence the thresholds, then the start level of the bench that reads this deck
+* the quantizer samples out on the running clock, as in operation, so its kickback is in the offset
+xquant vdd vss clk out start_q2 start_q1 start_q0 vstart t5 t4 t3 t2 t1 t0 quantizer
+vstart_q2 start_q2_src 0 pwl(0 0 10u 0 10.01u {vdd} 16u {vdd} 16.01u {vdd*floor(start_level/4)})
+rstart_q2 start_q2_src start_q2 100
+vstart_q1 start_q1_src 0 pwl(0 0 6u 0 6.01u {vdd} 10u {vdd} 10.01u 0 14u 0 14.01u {vdd} 16u {vdd} 16.01u {vdd*(floor(start_level/2)-2*floor(start_level/4))})
+rstart_q1 start_q1_src start_q1 100
+vstart_q0 start_q0_src 0 pwl(0 {vdd} 6u {vdd} 6.01u 0 8u 0 8.01u {vdd} 10u {vdd} 10.01u 0 12u 0 12.01u {vdd} 14u {vdd} 14.01u 0
++ 16u 0 16.01u {vdd*(start_level-2*floor(start_level/2))})
+rstart_q0 start_q0_src start_q0 100
 
 * switch resistance of each rail at 1 mA
 xmux vdd vss vgate rail0 rail1 rail2 rail3 rail4 rail5 rail6 stim m5 m4 m3 m2 m1 m0 mux_drive rail_mux
-vvgate vgate 0 pwl(0 0 1u 0 2u {vgate})
-vrail0 rail0 0 0
-vrail1 rail1 0 pwl(0 0 1u 0 2u {vtop/6})
-vrail2 rail2 0 pwl(0 0 1u 0 2u {2*vtop/6})
-vrail3 rail3 0 pwl(0 0 1u 0 2u {3*vtop/6})
-vrail4 rail4 0 pwl(0 0 1u 0 2u {4*vtop/6})
-vrail5 rail5 0 pwl(0 0 1u 0 2u {5*vtop/6})
-vrail6 rail6 0 pwl(0 0 1u 0 2u {vtop})
+vvgate vgate_src 0 pwl(0 0 1u 0 2u {vgate})
+rvgate vgate_src vgate 1
+cvgate vgate 0 100n
+vrail0 rail0_src 0 0
+rrail0 rail0_src rail0 1
+crail0 rail0 0 100n
+vrail1 rail1_src 0 pwl(0 0 1u 0 2u {vtop/6})
+rrail1 rail1_src rail1 1
+crail1 rail1 0 100n
+vrail2 rail2_src 0 pwl(0 0 1u 0 2u {2*vtop/6})
+rrail2 rail2_src rail2 1
+crail2 rail2 0 100n
+vrail3 rail3_src 0 pwl(0 0 1u 0 2u {3*vtop/6})
+rrail3 rail3_src rail3 1
+crail3 rail3 0 100n
+vrail4 rail4_src 0 pwl(0 0 1u 0 2u {4*vtop/6})
+rrail4 rail4_src rail4 1
+crail4 rail4 0 100n
+vrail5 rail5_src 0 pwl(0 0 1u 0 2u {5*vtop/6})
+rrail5 rail5_src rail5 1
+crail5 rail5 0 100n
+vrail6 rail6_src 0 pwl(0 0 1u 0 2u {vtop})
+rrail6 rail6_src rail6 1
+crail6 rail6 0 100n
 vmux_drive mux_drive_src 0 pwl(0 0 3u 0 3.002u {vdd})
 rmux_drive mux_drive_src mux_drive 100
 vm0 m0_src 0 pwl(0 0 5u 0 5.002u {vdd})
@@ -45,17 +65,20 @@ istim stim 0 pwl(0 0 3u 0 3.1u -1m 4.9u -1m 5u 1m)
 * integration rate and offset at mid-scale trim
 xbias vdd vss enable ibias bias
 xint vdd vss ibias vref vstart sense out cmp int_hold 0 int_trim 0 0 0 0 0 0 0 int_cint integrator
-vint_trim int_trim 0 {vdd}
-vint_cint int_cint 0 {cint_code*vdd}
-vint_hold int_hold 0 pwl(0 {vdd} 16u {vdd} 16.002u 0)
-vsense sense_src 0 pwl(0 0.2 16u 0.2 16.01u 0.202 19u 0.202 19.01u 0.198)
+vint_trim int_trim_src 0 {vdd}
+rint_trim int_trim_src int_trim 100
+vint_cint int_cint_src 0 {cint_code*vdd}
+rint_cint int_cint_src int_cint 100
+vint_hold int_hold_src 0 pwl(0 {vdd} 17u {vdd} 17.002u 0)
+rint_hold int_hold_src int_hold 100
+vsense sense_src 0 pwl(0 0.2 17u 0.2 17.01u 0.202 20u 0.202 20.01u 0.198)
 rsense sense_src sense 200
 cw_out out vss 25f
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 22u
+tran 10n 23u 0 50n
 wrdata model_blocks.dat i(vfull) v(vstart) v(stim) v(rail0) v(rail1) v(rail2) v(rail3) v(rail4) v(rail5) v(rail6) v(out) v(sense) v(vref)
 .endc
 .end

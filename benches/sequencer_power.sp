@@ -71,13 +71,13 @@ cstart_q0 start_q0 0 10f
 
 * With the default trtol, the step across a clock edge is long enough for a
 * flop to take the data of the next cycle, and the counters stall.
-.options trtol=1
+.options trtol=1 klu
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(drive) v(vdd) i(vsupply)
-tran 20n 22u
+tran 20n 22u 0 100n
 wrdata sequencer_power.dat v(clk) v(drive) v(vdd) i(vsupply)
 .endc
 

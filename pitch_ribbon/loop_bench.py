@@ -17,6 +17,7 @@ from . import measure, model, post, waveform
 ROOT = Path(__file__).resolve().parent.parent
 INCLUDE = re.compile(r"""(?im)^\.include\s+['"]?([^'"\s]+)['"]?\s*$""")
 COSIM = re.compile(r'sim_args=\["\$ROOT/([^"]+)"\]')
+SETTLED = 3e-6
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 
@@ -89,15 +90,17 @@ def block_figures(record, vdd):
     for level, at in enumerate((4.9e-6, 6.9e-6, 8.9e-6, 10.9e-6, 12.9e-6, 14.9e-6, 15.9e-6)):
         drop = abs(np.interp(at, time, record[f"v(rail{level})"]) - np.interp(at, time, record["v(stim)"]))
         resistance.append(float(drop / 1e-3))
-    windows = [(16.3e-6, 18.9e-6), (19.3e-6, 21.9e-6)]
+    windows = [(17.3e-6, 19.9e-6), (20.3e-6, 22.9e-6)]
     difference = record["v(sense)"] - record["v(vref)"]
     levels = [measure.average(time, difference, *window) for window in windows]
     slopes = [measure.slope(time, record["v(out)"], *window) for window in windows]
     rate = -(slopes[1] - slopes[0]) / (levels[1] - levels[0])
     if rate <= 0:
         raise measure.MeasureError("the integrator output does not fall as sense rises")
+    # the samples are unevenly spaced and start on vdd's ramp, so take a time average once settled
+    full_scale = -measure.average(time, record["i(vfull)"], SETTLED, time[-1]) / 0.2
     return {
-        "full_scale_conductance": -float(np.mean(record["i(vfull)"])) / 0.2,
+        "full_scale_conductance": full_scale,
         "thresholds": thresholds,
         "switch_resistance": tuple(resistance),
         "r2_cint": 1 / rate,
@@ -114,7 +117,7 @@ def model_loop(blocks, conductance, vtop, vref=0.2):
 def snr(folder):
     """SNR of the 0 to 1.97 mA sine on the model, with every parameter from the block deck at cint 0."""
     header, netlist, vdd, vtop = environment()
-    simulate("benches/model_blocks.sp", folder, header, netlist, params="cint_code=0")
+    simulate("benches/model_blocks.sp", folder, header, netlist, params="cint_code=0 start_level=1")
     blocks = block_figures(waveform.read(folder / "model_blocks.dat"), vdd)
     loop = model_loop(blocks, blocks["full_scale_conductance"], vtop)
     return {
@@ -136,7 +139,7 @@ def environment():
 def pulse(folder):
     """The 1 mA pulse on transistors, and the model's current for the same pulse."""
     header, netlist, vdd, vtop = environment()
-    simulate("benches/model_blocks.sp", folder, header, netlist, params="cint_code=1")
+    simulate("benches/model_blocks.sp", folder, header, netlist, params="cint_code=1 start_level=3")
     blocks = block_figures(waveform.read(folder / "model_blocks.dat"), vdd)
     # the gate-level sequencer takes 13 minutes, and control power is judged at tt alone
     gates = start("benches/sequencer_power.sp", folder, header, netlist) if os.environ.get("SIGNOFF_CORNER") == "tt" else None

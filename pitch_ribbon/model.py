@@ -12,7 +12,7 @@ for the conducting part of the period (the dead time excluded). The integrator i
 where Q is the charge of the period, which also charges the double layer by Q/Cdl.
 """
 
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass
 
 import numpy as np
 from scipy import fft
@@ -34,8 +34,6 @@ class Loop:
     r2: float = 200e3
     period: float = 500e-9
     dead_time: float = 0.0
-    noise_density: float = 0.0
-    seed: int = 1
 
     def __post_init__(self):
         if len(self.thresholds) != LEVELS - 1 or list(self.thresholds) != sorted(self.thresholds):
@@ -55,9 +53,6 @@ class Loop:
 class Record:
     levels: np.ndarray
     currents: np.ndarray
-    output: np.ndarray
-    double_layer: float = 0.0
-    extra: dict = field(default_factory=dict)
 
     def average(self):
         return float(np.mean(self.currents))
@@ -68,25 +63,20 @@ def run(loop, cycles, start=None, u0=None, vdl0=0.0, vref=None):
     if u0 is None:
         u0 = loop.vstart(start if start is not None else 1)
     references = np.broadcast_to(np.asarray(loop.vref if vref is None else vref, float), (cycles,))
-    noise = np.zeros(cycles)
-    if loop.noise_density:
-        # white input noise averaged over one period
-        noise = np.random.default_rng(loop.seed).normal(0.0, loop.noise_density / np.sqrt(2 * loop.period), cycles)
     thresholds = np.asarray(loop.thresholds)
     conducting = loop.period - loop.dead_time
     u, vdl = u0, vdl0
     levels = np.empty(cycles, int)
     currents = np.empty(cycles)
-    outputs = np.empty(cycles)
     for n in range(cycles):
         level = int(np.count_nonzero(u > thresholds))
         resistance = loop.series_resistance + loop.switch_resistance[level] + 1 / loop.conductance
         drive = level * loop.rail_top / (LEVELS - 1) - vdl
         charge = loop.double_layer * drive * -np.expm1(-conducting / (resistance * loop.double_layer))
         vdl += charge / loop.double_layer
-        u += (loop.period * (references[n] + loop.offset + noise[n]) - charge / loop.conductance) / (loop.r2 * loop.cint)
-        levels[n], currents[n], outputs[n] = level, charge / loop.period, u
-    return Record(levels, currents, outputs, vdl)
+        u += (loop.period * (references[n] + loop.offset) - charge / loop.conductance) / (loop.r2 * loop.cint)
+        levels[n], currents[n] = level, charge / loop.period
+    return Record(levels, currents)
 
 
 def loop_gain(loop, level=None):
@@ -113,7 +103,7 @@ def sine_snr(loop, stimuli=16, cycles=512, band=10e3, amplitude=0.1, start=1):
     record = []
     for index in range(stimuli):
         u0 = loop.thresholds[start - 1] - step * (index + 0.5) / stimuli
-        record.append(run(replace(loop, seed=loop.seed + index), cycles, u0=u0, vref=reference).currents)
+        record.append(run(loop, cycles, u0=u0, vref=reference).currents)
     current = np.concatenate(record)
     return spectrum_snr(current, loop.period, stimuli, band)
 
