@@ -14,7 +14,7 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HD_TYPICAL := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_AVOID := -dont_use *probe* -dont_use *lpflow* -dont_use *clkdly* -dont_use *_bleeder*
 
-.PHONY: all rtl logic flow gates channel test clean
+.PHONY: all rtl logic flow gates channel crossings test clean
 
 all: rtl gates
 
@@ -61,6 +61,14 @@ CHANNEL_BENCHES := loop full_scale code1 code2 calibration snr
 
 channel: all
 	signoff sim signoff/pitch_ribbon.toml $(CHANNEL_BENCHES) --corner tt --samples 0 -j $(CORES) --out $(BUILD)/channel
+
+# each block's shortest bench, and full scale, at the crossings of the corners' ranges; outside CI
+CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high
+CROSSING_BENCHES := sense bias integrator_ac quantizer_toggle rail_mux calibration snr full_scale
+
+crossings: all
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(CORES) \
+	  --out $(BUILD)/crossings | tee $(BUILD)/crossings.log
 
 # the check that CI runs
 CORES ?= $(shell nproc)

@@ -12,6 +12,8 @@ xmux vdd vss vgate rail0 rail1 rail2 rail3 rail4 rail5 rail6 stim t5 t4 t3 t2 t1
 
 xsense sense vss code_q5 code_q4 code_q3 code_q2 code_q1 code_q0 sense_conductance
 
+xclamp sense vss vdd sense_clamp
+
 * the sequencer is logic, so its model (sequencer_io) comes from the testbench
 xseq vdd vss clk enable pulse trim_hold cmp t5 code5 code4 code3 code2 code1 code0 cint3 cint2 cint1 cint0
 + start2 start1 start0 bias_on cal hold drive ready compliance trim4 trim3 trim2 trim1 trim0
