@@ -33,14 +33,38 @@ cr4 r4 0 100n
 cr5 r5 0 100n
 cr6 r6 0 100n
 
-* levels 0, 3, 6, 2, a bubble (t0 and t2), then 0 to 6 for the on-resistance
+* levels 0, 3, 6, 2, a bubble (t0 and t2), then 0 to 6 for the on-resistance, then from 20 us
+* every level with each bit wrong in turn, 100 ns each (level 0 with t0 wrong, t1 wrong, and so on)
 vdrive drive_src 0 pwl(0 0 4u 0 4.002u {vdd})
-vt0 t0_src 0 pwl(0 0 5u 0 5.002u {vdd} 13u {vdd} 13.002u 0 14u 0 14.002u {vdd})
-vt1 t1_src 0 pwl(0 0 5u 0 5.002u {vdd} 11u {vdd} 11.002u 0 15u 0 15.002u {vdd})
-vt2 t2_src 0 pwl(0 0 5u 0 5.002u {vdd} 9u {vdd} 9.002u 0 11u 0 11.002u {vdd} 13u {vdd} 13.002u 0 16u 0 16.002u {vdd})
-vt3 t3_src 0 pwl(0 0 7u 0 7.002u {vdd} 9u {vdd} 9.002u 0 17u 0 17.002u {vdd})
-vt4 t4_src 0 pwl(0 0 7u 0 7.002u {vdd} 9u {vdd} 9.002u 0 18u 0 18.002u {vdd})
-vt5 t5_src 0 pwl(0 0 7u 0 7.002u {vdd} 9u {vdd} 9.002u 0 19u 0 19.002u {vdd})
+vt0 t0_src 0 pwl(0 0 5u 0 5.002u {vdd} 13u {vdd} 13.002u 0 14u 0 14.002u {vdd}
++ 20.1u {vdd} 20.102u 0 20.7u 0 20.702u {vdd} 21.2u {vdd} 21.202u 0 21.3u 0 21.302u {vdd}
++ 21.8u {vdd} 21.802u 0 21.9u 0 21.902u {vdd} 22.4u {vdd} 22.402u 0 22.5u 0 22.502u {vdd}
++ 23u {vdd} 23.002u 0 23.1u 0 23.102u {vdd} 23.6u {vdd} 23.602u 0 23.7u 0 23.702u {vdd})
+vt1 t1_src 0 pwl(0 0 5u 0 5.002u {vdd} 11u {vdd} 11.002u 0 15u 0 15.002u {vdd}
++ 20u {vdd} 20.002u 0 20.1u 0 20.102u {vdd} 20.2u {vdd} 20.202u 0 20.7u 0 20.702u {vdd}
++ 20.8u {vdd} 20.802u 0 21.2u 0 21.202u {vdd} 21.3u {vdd} 21.302u 0 21.4u 0 21.402u {vdd}
++ 21.9u {vdd} 21.902u 0 22u 0 22.002u {vdd} 22.5u {vdd} 22.502u 0 22.6u 0 22.602u {vdd}
++ 23.1u {vdd} 23.102u 0 23.2u 0 23.202u {vdd} 23.7u {vdd} 23.702u 0 23.8u 0 23.802u {vdd})
+vt2 t2_src 0 pwl(0 0 5u 0 5.002u {vdd} 9u {vdd} 9.002u 0 11u 0 11.002u {vdd} 13u {vdd} 13.002u 0 16u 0 16.002u {vdd}
++ 20u {vdd} 20.002u 0 20.2u 0 20.202u {vdd} 20.3u {vdd} 20.302u 0 20.8u 0 20.802u {vdd}
++ 20.9u {vdd} 20.902u 0 21.4u 0 21.402u {vdd} 21.5u {vdd} 21.502u 0 21.8u 0 21.802u {vdd}
++ 22u {vdd} 22.002u 0 22.1u 0 22.102u {vdd} 22.6u {vdd} 22.602u 0 22.7u 0 22.702u {vdd}
++ 23.2u {vdd} 23.202u 0 23.3u 0 23.302u {vdd} 23.8u {vdd} 23.802u 0 23.9u 0 23.902u {vdd})
+vt3 t3_src 0 pwl(0 0 7u 0 7.002u {vdd} 9u {vdd} 9.002u 0 17u 0 17.002u {vdd}
++ 20u {vdd} 20.002u 0 20.3u 0 20.302u {vdd} 20.4u {vdd} 20.402u 0 20.9u 0 20.902u {vdd}
++ 21u {vdd} 21.002u 0 21.5u 0 21.502u {vdd} 21.6u {vdd} 21.602u 0 22.1u 0 22.102u {vdd}
++ 22.2u {vdd} 22.202u 0 22.4u 0 22.402u {vdd} 22.7u {vdd} 22.702u 0 22.8u 0 22.802u {vdd}
++ 23.3u {vdd} 23.302u 0 23.4u 0 23.402u {vdd} 23.9u {vdd} 23.902u 0 24u 0 24.002u {vdd})
+vt4 t4_src 0 pwl(0 0 7u 0 7.002u {vdd} 9u {vdd} 9.002u 0 18u 0 18.002u {vdd}
++ 20u {vdd} 20.002u 0 20.4u 0 20.402u {vdd} 20.5u {vdd} 20.502u 0 21u 0 21.002u {vdd}
++ 21.1u {vdd} 21.102u 0 21.6u 0 21.602u {vdd} 21.7u {vdd} 21.702u 0 22.2u 0 22.202u {vdd}
++ 22.3u {vdd} 22.302u 0 22.8u 0 22.802u {vdd} 22.9u {vdd} 22.902u 0 23u 0 23.002u {vdd}
++ 23.4u {vdd} 23.402u 0 23.5u 0 23.502u {vdd} 24u {vdd} 24.002u 0 24.1u 0 24.102u {vdd})
+vt5 t5_src 0 pwl(0 0 7u 0 7.002u {vdd} 9u {vdd} 9.002u 0 19u 0 19.002u {vdd}
++ 20u {vdd} 20.002u 0 20.5u 0 20.502u {vdd} 20.6u {vdd} 20.602u 0 21.1u 0 21.102u {vdd}
++ 21.2u {vdd} 21.202u 0 21.7u 0 21.702u {vdd} 21.8u {vdd} 21.802u 0 22.3u 0 22.302u {vdd}
++ 22.4u {vdd} 22.402u 0 22.9u 0 22.902u {vdd} 23u {vdd} 23.002u 0 23.5u 0 23.502u {vdd}
++ 24.1u {vdd} 24.102u 0)
 rdrive drive_src drive 100
 rt0 t0_src t0 100
 rt1 t1_src t1 100
@@ -76,10 +100,12 @@ bc5 c5 0 v = max(v(xdut.ngate5) - min(v(r5), v(stim)), max(v(r5), v(stim)) - v(x
 bc6 c6 0 v = max(v(xdut.ngate6) - min(v(r6), v(stim)), max(v(r6), v(stim)) - v(xdut.pgate6))
 bcount count 0 v = u(v(c0)-0.5) + u(v(c1)-0.5) + u(v(c2)-0.5) + u(v(c3)-0.5) + u(v(c4)-0.5) + u(v(c5)-0.5) + u(v(c6)-0.5)
 
+.options klu
+
 .control
 save v(t0) v(t3) v(stim) v(error) v(sense) v(count) v(c0) v(c2) v(c3) v(c6) i(vgate_src)
 save v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6)
-tran 0.1n 20u 0 1n
+tran 0.1n 24.2u 0 1n
 let half = vdd_value/2
 
 * switching time, t pin to stim settled within 10% of the step
@@ -154,10 +180,22 @@ echo "ron3 = $&ron3"
 echo "ron6 = $&ron6"
 echo "ron_max = $&ron_max"
 
+* largest rail error from one wrong bit, stim read 90 ns into each case
+let bubble_error_max = 0
+let bubble = 0
+while bubble < 42
+  let sample_time = 20u + bubble*100n + 90n
+  meas tran stim_case find v(stim) at=$&sample_time
+  let error = abs(floor(stim_case/(vtop_value/6) + 0.5) - floor(bubble/6))
+  let bubble_error_max = bubble_error_max + (error - bubble_error_max)*(error gt bubble_error_max)
+  let bubble = bubble + 1
+end
+echo "bubble_error_max = $&bubble_error_max"
+
 * gates on with a bubble, during power-up, and at any time
 meas tran bubble_on find v(count) at=12.5u
 meas tran powerup_on max v(count) from=0 to=4.5u
-meas tran on_max max v(count) from=0 to=20u
+meas tran on_max max v(count) from=0 to=24.2u
 echo "bubble_on = $&bubble_on"
 echo "powerup_on = $&powerup_on"
 echo "on_max = $&on_max"

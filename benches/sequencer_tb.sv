@@ -6,6 +6,8 @@ module sequencer_tb;
     localparam int READY_EDGE = 22;
     localparam int PRESET_CYCLES = 8;
     localparam int WINDUP_CYCLES = 32;
+    localparam logic [5:0] IDLE_CODE = 6'd63;
+    localparam real RAIL0_NS = 50.0;
 
     logic       clk = 1'b0;
     logic       enable = 1'b0;
@@ -71,7 +73,7 @@ module sequencer_tb;
         ready_model = 1'b0;
         compliance_model = 1'b0;
         trim_model = 5'd16;
-        code_q_model = '0;
+        code_q_model = IDLE_CODE;
         cint_q_model = '0;
         start_q_model = 3'd1;
     endtask
@@ -160,6 +162,20 @@ module sequencer_tb;
     // every mid-cycle, before the inputs move
     always @(negedge clk) compare_model();
 
+    // no bit of code_q may fall until stim has had time to reach rail0
+    realtime    drive_fell_at = -1.0e9;
+    logic       drive_last = 1'b0;
+    logic [5:0] code_q_last = IDLE_CODE;
+
+    always @(drive or code_q) begin
+        if (drive_last === 1'b1 && drive === 1'b0) drive_fell_at = $realtime;
+        drive_last = drive;
+        if ((code_q_last & ~code_q) != 0)
+            expect_true(drive === 1'b0 && $realtime - drive_fell_at >= RAIL0_NS,
+                        $sformatf("code_q fell from %0d to %0d %0.1f ns after drive", code_q_last, code_q, $realtime - drive_fell_at));
+        code_q_last = code_q;
+    end
+
     task automatic cycles(input int count);
         repeat (count) @(negedge clk);
     endtask
@@ -224,7 +240,7 @@ module sequencer_tb;
         cycles(15);
         start_pulse(6'd32, 4'd1, 3'd3);
         cycles(30);
-        expect_true(ready && hold && !drive && code_q == 0, "a pulse that was high at ready started");
+        expect_true(ready && hold && !drive && code_q == IDLE_CODE, "a pulse that was high at ready started");
         pulse = 1'b0;
         cycles(3);
 
@@ -314,7 +330,7 @@ module sequencer_tb;
         expect_true(compliance, "guard did not trip");
         top = 1'b0;
         #(PERIOD / 8) enable = 1'b0;
-        #10 expect_true(!bias_on && !cal && hold && !drive && !ready && !compliance && trim == 16 && code_q == 0 && cint_q == 0 && start_q == 1,
+        #10 expect_true(!bias_on && !cal && hold && !drive && !ready && !compliance && trim == 16 && code_q == IDLE_CODE && cint_q == 0 && start_q == 1,
                        "outputs not reset at once by enable");
         pulse = 1'b0;
         cycles(3);
@@ -325,6 +341,17 @@ module sequencer_tb;
         wait_ready(ready_at);
         expect_true(ready_at == READY_EDGE && trim == searched_trim(-2000), "second power-up");
         cycles(3);
+
+        // enable lost while driving
+        scenario = "enable fall while driving";
+        start_pulse(6'd32, 4'd1, 3'd3);
+        cycles(PRESET_CYCLES + 4);
+        expect_true(drive && code_q == 32, "pulse not driving");
+        #(PERIOD / 8) enable = 1'b0;
+        #1 expect_true(!drive && hold && code_q[5], "drive still high, or the sense conductance opened, at once after enable fell");
+        pulse = 1'b0;
+        cycles(3);
+        expect_true(code_q == IDLE_CODE, $sformatf("code_q %0d at rest", code_q));
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);

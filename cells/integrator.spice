@@ -68,7 +68,7 @@ xcp out drive_off src vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=
 * miller compensation, lifted in calibration
 xcc out cz sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF for about 5 MHz crossover with 3 pF of quantizer load
 xrz cz cm vss sky130_fd_pr__res_high_po w=0.69 l=24 $ about 12 kohm, zero near the output pole of the quantizer input filters
-xlift cm cal_b n1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ n1 leaves little gate drive at ss, small junction on n1
+xlift cm cal_b n1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low vt, because n1 sits near 0.9 V at ss with a low supply and a high bias, where a standard nmos is nearly off
 
 * hold preset: out follows vstart while the second stage holds vsum as a follower
 xspre vstart out preset preset_b vdd vss integrator_tgate wn=4 wp=8

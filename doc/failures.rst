@@ -71,9 +71,38 @@ Calibration bench too slow for 90 samples
    a run to 1.2 minutes at trtol 7. Clocked at start 6, its kickback shifted the run-mode offset by about -0.24 mV
    at tt, an effect that the whole-channel rows keep.
 
+Kickback deck read the settling of vref as offset
+   The first kickback deck released hold 1 to 3 us after each preset and took the offset of each copy from the
+   zero of its slopes. Both copies read -2.5 to -6.1 mV at tt, because vref was still recovering through its
+   10 kohm from the hold phase (1.8 mV high, decaying over a microsecond) and vsum was still settling. The deck now
+   takes the difference of the two copies' slopes, in which that settling cancels, and turns it into an input
+   voltage with R2 x Cint from the idle copy.
+
+Kickback figure of the earlier calibration runs
+   A calibration run with the quantizer clocked at start 6 had given a run-mode offset 0.24 mV away from the
+   idle-quantizer run at tt. The clocked run also made its own trim search, so that difference holds a possible
+   change of trim code as well as the kickback. The two-copy kickback deck, with the trim fixed at mid-scale,
+   gives -0.01 mV at start 6 and at most 0.07 mV at any start level (``kickback`` at tt).
+
 Thresholds read before the bias was up
    The model's block deck first read the vstart taps while the integrator was unbiased and in hold, which loaded
    the ladder and gave a first threshold of 0.564 V. The taps are now read after enable, giving 0.599 V.
+
+Sense clamp
+-----------
+
+Diode stacks as the clamp
+   Stacks of diode-connected devices could not both clamp and stay off. Two nfet_01v8 of 100/0.5 in series held
+   1.6 mA at 1.87 V at tt and 1.92 V at ss_cold, but already drew 167 nA at 0.63 V at ff_hot, against 31 nA for
+   0.1% of the code-1 current. A thick-oxide diode under a thin one clamped at 1.95 to 2.07 V. A small diode
+   driving a resistor and a shunt gate clamped at 1.85 to 2.46 V and drew 0.3 to 1.7 uA at 0.63 V. The clamp is
+   now a CMOS trip detector that drives a shunt's gate, with no path from sense at 0.63 V.
+
+Thick-oxide shunt too slow
+   The first active clamp used a 100/0.5 nfet_g5v0d10v5 shunt. It held 1.6 mA at 1.1 V in DC, but with the top
+   rail stepped onto an open sense conductance through 1.8 kohm the sense node overshot to 2.08 V at tt and 2.15 V
+   at ss_cold before the gate came up. A 10/0.5 nfet_01v8 shunt has a tenth of the gate charge and holds the peak
+   at 1.63 V at ff_hot, with 0.03 nA of leakage at 0.2 V (``sense_clamp``).
 
 Quantizer and rail multiplexer
 ------------------------------
@@ -96,8 +125,14 @@ Wrong decisions at large overdrive in the loop
    difference before the latch fired. The tails are now w = 0.5, l = 0.5 (NMOS) and w = 1, l = 0.5 (PMOS). The
    toggling decks then give the right answer for threshold 6 from 50 mV to 250 mV of overdrive at tt, with both
    1 ns and 0.2 ns steps, and for thresholds 2 and 6 at 5 mV at all three corners, within 2.5 ns at ss_cold.
-   Threshold 1 still answers one of its two 5 mV steps wrong at tt, which lies inside the 10 mV that the loop
-   tolerates in its thresholds.
+   Threshold 1 answered one of its two 5 mV steps wrong at tt in a deck with its supply and start inputs driven
+   directly. With those inputs behind 1 ohm and 100 ohm, the ``quantizer_toggle`` deck gives every threshold-1
+   decision right at all three corners, and a row now holds it at zero.
+
+Toggling deck capped by its print step
+   With threshold 1 and the far-below case added, ``quantizer_toggle`` took about 5 CPU-minutes at tt, because
+   the 1 ns print step capped every time step. An explicit 10 ns maximum step (trtol stays 1) gave the same 26
+   decisions at 2.8 times less CPU.
 
 Bench too long
    A full 1,100-cycle ramp did not finish in practice. The quantizer bench ramps 2 mV a cycle within 8 mV of each

@@ -18,6 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 INCLUDE = re.compile(r"""(?im)^\.include\s+['"]?([^'"\s]+)['"]?\s*$""")
 COSIM = re.compile(r'sim_args=\["\$ROOT/([^"]+)"\]')
 SETTLED = 3e-6
+# sense.g63_ms at tt in the sign-off run of commit 832626b, the value that the test trim aims every part at
+FULL_SCALE_TYPICAL = 9.844e-3
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 
@@ -114,14 +116,24 @@ def model_loop(blocks, conductance, vtop, vref=0.2):
                       rail_top=vtop, vref=vref, offset=blocks["offset"])
 
 
+def trimmed_amplitude(conductance, amplitude=0.1):
+    """The sine's vref amplitude on a part whose G spread was trimmed at test through vref."""
+    if conductance <= 0:
+        raise measure.MeasureError("the full-scale conductance must be positive")
+    return amplitude * FULL_SCALE_TYPICAL / conductance
+
+
 def snr(folder):
     """SNR of the 0 to 1.97 mA sine on the model, with every parameter from the block deck at cint 0."""
     header, netlist, vdd, vtop = environment()
     simulate("benches/model_blocks.sp", folder, header, netlist, params="cint_code=0 start_level=1")
     blocks = block_figures(waveform.read(folder / "model_blocks.dat"), vdd)
-    loop = model_loop(blocks, blocks["full_scale_conductance"], vtop)
+    conductance = blocks["full_scale_conductance"]
+    loop = model_loop(blocks, conductance, vtop)
     return {
-        "snr_db": model.sine_snr(loop),
+        "snr_db": model.sine_snr(loop, amplitude=trimmed_amplitude(conductance)),
+        "snr_untrimmed_db": model.sine_snr(loop),
+        "full_scale_ms": conductance * 1e3,
         "loop_gain": model.loop_gain(loop),
         "r2_cint_us": blocks["r2_cint"] * 1e6,
         "offset_mv": blocks["offset"] * 1e3,

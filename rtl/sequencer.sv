@@ -23,6 +23,7 @@ module sequencer (
 );
 
     localparam logic [4:0] MID_SCALE = 5'b10000;
+    localparam logic [5:0] IDLE_CODE = 6'd63;
     localparam int BIAS_CYCLES = 10;
     localparam int SAR_CYCLES = 10;
     localparam int PRESET_CYCLES = 8;
@@ -80,6 +81,9 @@ module sequencer (
         end
 
     // pulse control and wind-up guard
+    // reset drops drive at once, but stim needs up to 35 ns to reach rail0, so code_q resets
+    // to full scale rather than zero: its bits can only turn on, and the sense conductance
+    // never opens under a driven electrode
     pulse_state_t state;
     logic         pulse_last;
     logic         pulse_start;
@@ -95,7 +99,7 @@ module sequencer (
             preset_count <= '0;
             top_count <= '0;
             compliance <= 1'b0;
-            code_q <= '0;
+            code_q <= IDLE_CODE;
             cint_q <= '0;
             start_q <= 3'd1;
             drive <= 1'b0;

@@ -90,3 +90,11 @@ def test_inline_needs_the_compiled_sequencer(tmp_path):
     deck.write_text('title\n.model m d_cosim simulation="ivlng" sim_args=["$ROOT/build/absent.vvp"]\n')
     with pytest.raises(loop_bench.BenchError):
         loop_bench.inline(deck, tmp_path)
+
+
+def test_trimmed_amplitude_scales_with_the_conductance():
+    assert loop_bench.trimmed_amplitude(loop_bench.FULL_SCALE_TYPICAL) == pytest.approx(0.1)
+    assert loop_bench.trimmed_amplitude(loop_bench.FULL_SCALE_TYPICAL * 1.1) == pytest.approx(0.1 / 1.1)
+    assert loop_bench.trimmed_amplitude(loop_bench.FULL_SCALE_TYPICAL / 2) == pytest.approx(0.2)
+    with pytest.raises(measure.MeasureError):
+        loop_bench.trimmed_amplitude(0.0)
