@@ -14,9 +14,9 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HD_TYPICAL := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_AVOID := -dont_use *probe* -dont_use *lpflow* -dont_use *clkdly* -dont_use *_bleeder*
 
-.PHONY: all rtl logic flow gates channel crossings test clean
+.PHONY: all rtl logic flow gates layout channel crossings test clean
 
-all: rtl gates
+all: rtl gates layout
 
 rtl: $(RTL_BUILD)/sequencer.vvp
 
@@ -42,6 +42,12 @@ logic: $(LOGIC_BUILD)/sequencer_tb.vvp $(LOGIC_BUILD)/sequencer_reset_tb.vvp
 flow:
 	flow/run.sh
 
+# integrator layout, drawn from its schematic's devices
+layout: $(BUILD)/gds/integrator.gds
+
+$(BUILD)/gds/integrator.gds: layout/integrator.py cells/integrator.spice
+	$(PYTHON_EXE) layout/integrator.py
+
 # gate netlist for the power deck
 gates: $(RTL_BUILD)/sequencer_gates.spice
 
@@ -64,7 +70,8 @@ channel: all
 
 # each block's shortest bench, and full scale, at the crossings of the corners' ranges; outside CI
 CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high
-CROSSING_BENCHES := sense bias integrator_ac quantizer_toggle rail_mux calibration snr full_scale
+CROSSING_BENCHES := sense bias integrator_ac quantizer_toggle sense_clamp rail_mux mux_enable mux_vgate_first mux_vdd_first \
+  calibration snr full_scale
 
 crossings: all
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(CORES) \

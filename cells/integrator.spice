@@ -215,10 +215,4 @@ xnc3 sel3_b cal bank3_on vdd vss integrator_nor2
 xcmpn decide cal cmp_b vdd vss integrator_nand2
 xcmpi cmp_b cmp vdd vss integrator_inv wn=0.84 wp=1.68
 
-* wire loads
-cwvsum vsum vss 20f
-cwn1 n1 vss 10f
-cwnd nd vss 10f
-cwout out vss 30f
-cwr2 r2far vss 10f
 .ends integrator
