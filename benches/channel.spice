@@ -6,6 +6,12 @@
 
 .param rs=1.8k cdl=1u
 
+* breakpoints every 0.5 ns over the first 2.5 ns of each clock edge, where the comparators and their latches
+* switch: with xtrtol 7 the steps there grew to about 0.5 ns, and Newton left a latch in its other state at
+* precharge
+vbreak breaks 0 pwl(0 0 1.25u 0 1.2505u 0 1.251u 0 1.2515u 0 1.252u 0 1.2525u 0 1.5005u 0 1.501u 0 1.5015u 0
++ 1.502u 0 1.5025u 0 1.75u 0 r=1.25u)
+
 * KLU factors this netlist about four times faster than the default sparse solver
 .options klu
 

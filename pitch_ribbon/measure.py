@@ -102,3 +102,71 @@ def worst(values):
     if not values:
         raise MeasureError("no values")
     return max(values, key=abs)
+
+
+def rail_index(stim, rail_top):
+    """The rail that stim sits on, 0 to 6, with rail k at k x rail_top / 6."""
+    if rail_top <= 0:
+        raise MeasureError("the top rail is not up")
+    return np.clip(np.rint(6 * np.asarray(stim) / rail_top), 0, 6).astype(int)
+
+
+def output_changes(time, signals, level):
+    """Every crossing of level, either way, by any of the signals."""
+    found = [crossings(time, signal, level, edge) for signal in signals for edge in ("rise", "fall")]
+    return np.sort(np.concatenate(found)) if found else np.array([])
+
+
+def step_changes(time, steps):
+    """Moments at which an integer-valued waveform takes a new value."""
+    steps = np.asarray(steps)
+    return time[1:][steps[1:] != steps[:-1]]
+
+
+def late_cycles(edges, changes, settle, lead=0.0):
+    """Rising edges of the cycles in which a change comes more than settle after the edge.
+
+    A change up to lead ahead of an edge belongs to that edge, and one before the first edge (power-up) belongs to
+    no cycle.
+    """
+    if edges.size < 2:
+        raise MeasureError("fewer than two clock edges")
+    changes = np.asarray(changes, dtype=float)
+    cycle = np.searchsorted(edges, changes + lead, side="right") - 1
+    changes, cycle = changes[cycle >= 0], cycle[cycle >= 0]
+    return np.unique(edges[cycle[changes - edges[cycle] > settle]])
+
+
+def largest_jump(time, edges, rails, driven, lead=0.0):
+    """Largest rail change between consecutive cycles that share a drive state.
+
+    A cycle's rail and drive state are read lead ahead of the rising edge that ends it, before the comparators act
+    on that edge, so the jumps onto the start rail and back to rail0 at the ends of a pulse are left out.
+    """
+    if edges.size < 3:
+        raise MeasureError("fewer than three clock edges")
+    index = np.searchsorted(time, edges[1:] - lead, side="right") - 1
+    held = np.asarray(rails)[index]
+    state = np.asarray(driven)[index]
+    same = state[1:] == state[:-1]
+    if not same.any():
+        raise MeasureError("no two consecutive cycles share a drive state")
+    return int(np.max(np.abs(np.diff(held))[same]))
+
+
+def rail_excursions(time, edges, rails, settle, lead=0.0):
+    """Rising edges at which stim visits a rail above both the one it leaves and the one it settles on.
+
+    The rails are read lead ahead of the edge and settle after it.
+    """
+    if edges.size < 2:
+        raise MeasureError("fewer than two clock edges")
+    rails = np.asarray(rails)
+    found = []
+    for edge in edges:
+        begin, end = np.searchsorted(time, [edge - lead, edge + settle], side="right") - 1
+        if begin < 0 or end >= time.size - 1:
+            continue
+        if rails[begin:end + 1].max() > max(rails[begin], rails[end]):
+            found.append(edge)
+    return np.array(found)

@@ -8,9 +8,18 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import measure, waveform
 
 RAILS = range(1, 7)
+COMPARATORS = [f"v(xdut.t{k})" for k in range(6)]
+
+# comparators decide and the multiplexer settles within 50 ns of the rising clock edge, so a change later than
+# this is a latch that flipped away from its decision, and a change inside the 2 ns rising ramp, before clk
+# reaches mid-supply, belongs to that edge
+SETTLE = 100e-9
+LEAD = 2e-9
 
 
 def _level(record):
@@ -24,6 +33,29 @@ def pulse_current(record, cycles):
     conductance = -measure.average(record.time, record["i(vtwin)"], start, stop) / 0.2
     reference = measure.average(record.time, record["v(vref)"], start, stop)
     return start, stop, current, reference * conductance
+
+
+def channel_events(record):
+    """Cycles with a late comparator or rail change, the sense node's peak over the whole record, stim's largest
+    rail jump between consecutive cycles, and the edges at which stim passes through a rail above both neighbours.
+
+    Comparator changes count in driven cycles alone, because a comparator whose input is still outside its
+    common-mode range during bias start-up decides late, and with drive low stim stays on rail0 whatever it decides.
+    """
+    time, level = record.time, _level(record)
+    _, edges = measure.clock_period(time, record["v(clk)"], level)
+    rails = measure.rail_index(record["v(stim)"], float(record["v(rail6)"][-1]))
+    driven = record["v(xdut.drive)"] > level
+    outputs = measure.late_cycles(edges, measure.output_changes(time, [record[name] for name in COMPARATORS], level),
+                                  SETTLE, LEAD)
+    outputs = outputs[np.interp(outputs + SETTLE, time, driven.astype(float)) > 0.5]
+    late = np.union1d(outputs, measure.late_cycles(edges, measure.step_changes(time, rails), SETTLE, LEAD))
+    return {
+        "late_events": float(late.size),
+        "sense_peak_v": float(record["v(sense)"].max()),
+        "stim_jump_max": float(measure.largest_jump(time, edges, rails, driven, LEAD)),
+        "rail_excursions": float(measure.rail_excursions(time, edges, rails, SETTLE, LEAD).size),
+    }
 
 
 def loop(folder):
@@ -40,6 +72,7 @@ def loop(folder):
         "error_1ma_pct": measure.error_pct(current, target),
         "efficiency_pct": measure.efficiency_pct(load, drawn),
         "analog_power_mw": control * 1e3,
+        **channel_events(record),
     }
 
 
@@ -47,24 +80,22 @@ def steady_code(name, cycles):
     def bench(folder):
         record = waveform.read(folder / f"{name}.dat")
         start, stop, current, target = pulse_current(record, cycles)
-        inside = (record.time >= start) & (record.time <= stop)
         return {
             "current_ua": current * 1e6,
             "target_ua": target * 1e6,
             "error_pct": measure.error_pct(current, target),
-            "sense_peak_v": float(record["v(sense)"][inside].max()),
+            "vref_mv": measure.average(record.time, record["v(vref)"], start, stop) * 1e3,
+            **channel_events(record),
         }
     return bench
 
 
-def offset_after(record, enable_rise):
-    """Input offset from the slope of out with sense 2 mV above and then 2 mV below vref, in the pulse after enable."""
-    time, level = record.time, _level(record)
-    pulse = measure.first_crossing(time, record["v(pulse)"], level, "rise", after=enable_rise)
-    release = measure.first_crossing(time, record["v(hold)"], level, "fall", after=pulse)
-    step = measure.first_crossing(time, record["v(sense)"], 0.2, "fall", after=release + 1e-6)
-    end = measure.first_crossing(time, record["v(pulse)"], level, "fall", after=step)
-    windows = [(release + 0.3e-6, step - 0.1e-6), (step + 0.3e-6, end - 0.1e-6)]
+def offset_after(record, windows):
+    """Input offset from the slopes of out in two windows of a pulse, one with sense above vref and one below it."""
+    time = record.time
+    for start, stop in windows:
+        if stop - start < 0.2e-6:
+            raise measure.MeasureError(f"the slope window from {start * 1e6:.4g} to {stop * 1e6:.4g} us is shorter than 0.2 us")
     difference = record["v(sense)"] - record["v(vref)"]
     levels = [measure.average(time, difference, *window) for window in windows]
     slopes = [measure.slope(time, record["v(out)"], *window) for window in windows]
@@ -72,16 +103,44 @@ def offset_after(record, enable_rise):
 
 
 def calibration(folder):
+    """Offsets and calibration time from the one power-up of benches/calibration.sp.
+
+    After calibration, one pulse holds sense above and then below vref with the calibrated trim. trim_hold_late then
+    rises, the trim goes to mid-scale at the next rising clock edge, and sense stays below vref and then goes above it
+    again for the untrimmed offset. Each slope window opens 0.3 us after hold falls, sense steps or the trim changes,
+    and closes 0.1 us before the next of these or the pulse's end.
+    """
+    settle, margin = 0.3e-6, 0.1e-6
     record = waveform.read(folder / "calibration.dat")
     time, level = record.time, _level(record)
+    difference = record["v(sense)"] - record["v(vref)"]
+
+    def edge(name, value, threshold, kind, after):
+        try:
+            return measure.first_crossing(time, value, threshold, kind, after)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{name}: {error}") from None
+
     enables = measure.crossings(time, record["v(enable)"], level, "rise")
-    if enables.size != 2:
-        raise measure.MeasureError(f"expected two enable edges, found {enables.size}")
-    ready = measure.first_crossing(time, record["v(ready)"], level, "rise", after=enables[1])
+    if enables.size != 1:
+        raise measure.MeasureError(f"expected one enable edge, found {enables.size}")
+    enable = enables[0]
+    ready = edge("ready", record["v(ready)"], level, "rise", enable)
+    pulse = edge("pulse", record["v(pulse)"], level, "rise", ready)
+    release = edge("hold", record["v(hold)"], level, "fall", pulse)
+    below = edge("sense below vref", difference, 0.0, "fall", release)
+    late = edge("trim_hold_late", record["v(trim_hold_late)"], level, "rise", below)
+    switch = edge("clk", record["v(clk)"], level, "rise", late)
+    above = edge("sense above vref", difference, 0.0, "rise", switch)
+    end = edge("end of the pulse", record["v(pulse)"], level, "fall", above)
+    holds = measure.crossings(time, record["v(hold)"], level, "rise")
+    holds = holds[(holds > release) & (holds < end)]
+    if holds.size:
+        raise measure.MeasureError(f"hold rose at {holds[0] * 1e6:.4g} us, before the pulse ended")
     return {
-        "offset_raw_mv": offset_after(record, enables[0]) * 1e3,
-        "offset_mv": offset_after(record, enables[1]) * 1e3,
-        "cal_time_us": (ready - enables[1]) * 1e6,
+        "offset_raw_mv": offset_after(record, [(switch + settle, above - margin), (above + settle, end - margin)]) * 1e3,
+        "offset_mv": offset_after(record, [(release + settle, below - margin), (below + settle, switch - margin)]) * 1e3,
+        "cal_time_us": (ready - enable) * 1e6,
     }
 
 
@@ -107,9 +166,9 @@ def code0(folder):
     if not inside.any():
         raise measure.MeasureError("the record ends before the pulse")
     return {
-        "sense_peak_v": float(record["v(sense)"][inside].max()),
         "stim_peak_v": float(record["v(stim)"][inside].max()),
         "drive_rises": float(measure.crossings(time, record["v(xdut.drive)"], level, "rise").size),
+        **channel_events(record),
     }
 
 

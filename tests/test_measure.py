@@ -94,3 +94,64 @@ def test_worst_in_both_orders():
     assert measure.worst([-2.0, 3.0]) == 3.0
     with pytest.raises(measure.MeasureError):
         measure.worst([])
+
+
+def test_rail_index_rounds_to_the_nearest_rail():
+    assert list(measure.rail_index([0.02, 0.70, 1.20, 3.60, 4.70, -0.3], 4.5)) == [0, 1, 2, 5, 6, 0]
+    with pytest.raises(measure.MeasureError):
+        measure.rail_index([1.0], 0.0)
+
+
+def test_late_cycles_against_their_own_edge():
+    edges = np.arange(5) * 500e-9
+    # 30 ns after edge 1 is on time, 260 ns after edge 2 is late, and a change before edge 0 belongs to no cycle
+    changes = [-100e-9, 530e-9, 1260e-9, 1230e-9, 1290e-9]
+    assert measure.late_cycles(edges, changes, 100e-9) == pytest.approx([1000e-9])
+    assert measure.late_cycles(edges, changes[::-1], 100e-9) == pytest.approx([1000e-9])
+    assert measure.late_cycles(edges, [2150e-9], 100e-9) == pytest.approx([2000e-9])
+    assert measure.late_cycles(edges, [], 100e-9).size == 0
+    # 0.5 ns ahead of edge 3 is late for cycle 2 unless it may lead the edge by 2 ns
+    assert measure.late_cycles(edges, [1499.5e-9], 100e-9) == pytest.approx([1000e-9])
+    assert measure.late_cycles(edges, [1499.5e-9], 100e-9, lead=2e-9).size == 0
+    assert measure.late_cycles(edges, [1490e-9], 100e-9, lead=2e-9) == pytest.approx([1000e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.late_cycles(edges[:1], changes, 100e-9)
+
+
+def test_step_and_output_changes():
+    time = np.arange(6) * 1.0
+    assert list(measure.step_changes(time, [0, 0, 3, 3, 2, 2])) == [2.0, 4.0]
+    rising, falling = np.array([0, 0, 2, 2, 2, 2.0]), np.array([2, 2, 2, 2, 0, 0.0])
+    assert list(measure.output_changes(time, [falling, rising], 1.0)) == [1.5, 3.5]
+
+
+def test_largest_jump_in_both_orders():
+    time = np.arange(0, 10, 0.25)
+    edges = np.arange(10) * 1.0
+    rails = np.repeat([0, 0, 3, 4, 6, 3, 4, 0, 0, 0], 4)
+    driven = np.repeat([0, 0, 1, 1, 1, 1, 1, 0, 0, 0], 4)
+    # the steps onto rail 3 and back to rail0 change the drive state, so 6 to 3 is the largest
+    assert measure.largest_jump(time, edges, rails, driven) == 3
+    assert measure.largest_jump(time, edges, rails[::-1].copy(), driven[::-1].copy()) == 3
+    # read half a sample ahead of each edge, every cycle's rail is the one before it
+    assert measure.largest_jump(time, edges, rails, driven, lead=0.3) == 3
+    # a glitch to rail 1 at the instant of edge 5 is read only without a lead
+    glitch = rails.copy()
+    glitch[20] = 1
+    assert measure.largest_jump(time, edges, glitch, driven) == 5
+    assert measure.largest_jump(time, edges, glitch, driven, lead=0.1) == 3
+    with pytest.raises(measure.MeasureError):
+        measure.largest_jump(time, edges[:2], rails, driven)
+
+
+def test_rail_excursions_above_both_neighbours():
+    time = np.arange(0, 5, 0.01)
+    edges = np.arange(1, 5) * 1.0
+    rails = np.where(time < 2, 3, 2)
+    assert measure.rail_excursions(time, edges, rails, 0.1, 0.02).size == 0
+    # rail 5 for 30 ms after edge 3, and a step down and back up at edge 4, which is no excursion
+    rails = np.where((time >= 3.0) & (time < 3.03), 5, rails)
+    rails = np.where((time >= 4.0) & (time < 4.05), 1, rails)
+    assert measure.rail_excursions(time, edges, rails, 0.1, 0.02) == pytest.approx([3.0])
+    with pytest.raises(measure.MeasureError):
+        measure.rail_excursions(time, edges[:1], rails, 0.1)

@@ -5,6 +5,7 @@ from pitch_ribbon import post
 
 LOOP_NAMES = ["v(clk)", "v(xdut.drive)", "v(vref)", "v(stim)", "v(sense)", "v(vdd)", "v(vgate)", "i(vielectrode)", "i(vtwin)",
               "i(vivdd)", "i(vivgate)"] + [f"v(rail{k})" for k in range(1, 7)] + [f"i(virail{k})" for k in range(1, 7)]
+COMPARATOR_NAMES = [f"v(xdut.t{k})" for k in range(6)]
 
 
 def write(path, columns):
@@ -26,7 +27,7 @@ TIME = np.arange(0, 62e-6, 5e-9)
 def loop_record(current=1.01e-3, twin=1e-3, drive_at=10.003e-6):
     clock = np.where((TIME % 500e-9) < 250e-9, 1.8, 0.0)
     drive = np.where(TIME > drive_at, 1.8, 0.0)
-    columns = {name: np.zeros_like(TIME) for name in LOOP_NAMES}
+    columns = {name: np.zeros_like(TIME) for name in LOOP_NAMES + COMPARATOR_NAMES}
     columns.update({"v(clk)": clock, "v(xdut.drive)": drive, "v(vref)": np.full_like(TIME, 0.2), "v(vdd)": np.full_like(TIME, 1.8)})
     columns["i(vielectrode)"] = np.where(drive > 0, current, 0.0)
     columns["i(vtwin)"] = np.full_like(TIME, -twin)
@@ -34,6 +35,7 @@ def loop_record(current=1.01e-3, twin=1e-3, drive_at=10.003e-6):
     columns["v(stim)"] = np.full_like(TIME, 2.2)
     columns["v(sense)"] = np.full_like(TIME, 0.2)
     columns["v(rail3)"] = np.full_like(TIME, 2.5)
+    columns["v(rail6)"] = np.full_like(TIME, 4.5)
     columns["i(virail3)"] = columns["i(vielectrode)"]
     columns["v(vgate)"] = np.full_like(TIME, 5.0)
     columns["i(vivgate)"] = np.full_like(TIME, 20e-6)
@@ -79,19 +81,27 @@ def test_unknown_bench_and_missing_folder(monkeypatch):
     assert post.main(["post", "nothing"]) == 2
 
 
-def calibration_record(raw=3e-3, trimmed=-0.2e-3):
-    time = np.arange(0, 50e-6, 5e-9)
-    enable = np.where(((time > 3e-6) & (time < 26e-6)) | (time > 27e-6), 1.8, 0.0)
-    ready = np.where(((time > 14e-6) & (time < 26e-6)) | (time > 38.5e-6), 1.8, 0.0)
-    pulse = np.where(((time > 15e-6) & (time < 25e-6)) | ((time > 39e-6) & (time < 49.5e-6)), 1.8, 0.0)
-    hold = np.where(((time > 19.25e-6) & (time < 25.25e-6)) | ((time > 43.25e-6) & (time < 49.75e-6)), 0.0, 1.8)
-    sense = np.where(((time > 15e-6) & (time < 22e-6)) | ((time > 39e-6) & (time < 46e-6)), 0.202, 0.198)
-    offset = np.where(time < 26e-6, raw, trimmed)
+def calibration_record(raw=3e-3, trimmed=-0.2e-3, enables=((1.5e-6, 1.0),), late=18.65e-6, hold_rise=21.25e-6, stop=21.5e-6):
+    """The record of benches/calibration.sp: one power-up, one pulse, the trim at mid-scale from the clock edge
+    after trim_hold_late rises. Each of enables is (rise, fall) in seconds."""
+    time = np.arange(0, stop, 5e-9)
+    enable = np.zeros_like(time)
+    for rise, fall in enables:
+        enable = np.where((time > rise) & (time < fall), 1.8, enable)
+    clock = np.where((time > 1.25e-6) & ((time - 1.25e-6) % 500e-9 < 250e-9), 1.8, 0.0)
+    ready = np.where(time > 12.253e-6, 1.8, 0.0)
+    pulse = np.where((time > 12.3e-6) & (time < 20.75e-6), 1.8, 0.0)
+    hold = np.where((time > 16.753e-6) & (time < hold_rise), 0.0, 1.8)
+    trim_hold_late = np.where(time > late, 1.8, 0.0)
+    sense = np.where((time > 17.75e-6) & (time < 19.75e-6), 0.198, np.where(time > 12.3e-6, 0.202, 0.2))
+    switch = 1.25e-6 + 500e-9 * np.ceil((late - 1.25e-6) / 500e-9)
+    offset = np.where(time < switch, trimmed, raw)
     # out falls at (sense - vref - offset) / tau while hold is low
     rate = np.where(hold < 0.9, -(sense - 0.2 - offset) / 13e-6, 0.0)
     out = 0.525 + np.concatenate(([0.0], np.cumsum((rate[1:] + rate[:-1]) / 2 * np.diff(time))))
-    return {"__time__": time, "v(enable)": enable, "v(ready)": ready, "v(hold)": hold, "v(out)": out, "v(sense)": sense,
-            "v(vref)": np.full_like(time, 0.2), "v(vdd)": np.full_like(time, 1.8), "v(pulse)": pulse}
+    return {"__time__": time, "v(enable)": enable, "v(ready)": ready, "v(pulse)": pulse, "v(hold)": hold, "v(clk)": clock,
+            "v(trim_hold_late)": trim_hold_late, "v(out)": out, "v(sense)": sense, "v(vref)": np.full_like(time, 0.2),
+            "v(vdd)": np.full_like(time, 1.8)}
 
 
 def test_calibration_figures(tmp_path):
@@ -99,15 +109,58 @@ def test_calibration_figures(tmp_path):
     figures = post.calibration(tmp_path)
     assert figures["offset_raw_mv"] == pytest.approx(3.0, abs=0.01)
     assert figures["offset_mv"] == pytest.approx(-0.2, abs=0.01)
-    assert figures["cal_time_us"] == pytest.approx(11.5, abs=0.01)
+    assert figures["cal_time_us"] == pytest.approx(10.75, abs=0.01)
 
 
-def test_calibration_needs_two_enables(tmp_path):
-    columns = calibration_record()
-    columns["v(enable)"] = np.where(columns["__time__"] > 3e-6, 1.8, 0.0)
-    write(tmp_path / "calibration.dat", columns)
+def test_calibration_offsets_by_sign(tmp_path):
+    write(tmp_path / "calibration.dat", calibration_record(raw=-2.5e-3, trimmed=0.3e-3))
+    figures = post.calibration(tmp_path)
+    assert figures["offset_raw_mv"] == pytest.approx(-2.5, abs=0.01)
+    assert figures["offset_mv"] == pytest.approx(0.3, abs=0.01)
+
+
+@pytest.mark.parametrize("enables", [(), ((1.5e-6, 5e-6), (6e-6, 1.0))], ids=["none", "two"])
+def test_calibration_needs_one_enable(tmp_path, enables):
+    write(tmp_path / "calibration.dat", calibration_record(enables=enables))
+    with pytest.raises(post.measure.MeasureError, match="enable"):
+        post.calibration(tmp_path)
+
+
+@pytest.mark.parametrize("late", [1.0, 17.5e-6], ids=["never", "before the step below vref"])
+def test_calibration_needs_trim_hold_late_after_the_trimmed_windows(tmp_path, late):
+    write(tmp_path / "calibration.dat", calibration_record(late=late))
     with pytest.raises(post.measure.MeasureError):
         post.calibration(tmp_path)
+
+
+def test_calibration_short_window_fails(tmp_path):
+    # the trim changes at 18.25 us, so the trimmed window below vref is 0.1 us long
+    write(tmp_path / "calibration.dat", calibration_record(late=17.8e-6))
+    with pytest.raises(post.measure.MeasureError, match="shorter"):
+        post.calibration(tmp_path)
+
+
+def test_calibration_record_ending_in_the_pulse_fails(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "calibration.dat", calibration_record(stop=20.5e-6))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "calibration"]) == 1
+    assert "error:" in capsys.readouterr().err
+
+
+def test_calibration_hold_rising_in_the_pulse_fails(tmp_path):
+    write(tmp_path / "calibration.dat", calibration_record(hold_rise=19e-6))
+    with pytest.raises(post.measure.MeasureError, match="hold rose"):
+        post.calibration(tmp_path)
+
+
+@pytest.mark.parametrize("case", ["calibration_garbled.dat", "calibration_two_power_ups.dat"])
+def test_calibration_bad_record_fails(tmp_path, monkeypatch, capsys, case):
+    from pathlib import Path
+
+    (tmp_path / "calibration.dat").write_bytes((Path(__file__).parent / "cases" / case).read_bytes())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "calibration"]) == 1
+    assert "error:" in capsys.readouterr().err
 
 
 def sequencer_record(drive_at=16.6e-6, current=1.2e-6):
@@ -138,8 +191,11 @@ def code0_record(sense_peak=0.05, drive=False):
     time = np.arange(0, 28e-6, 10e-9)
     pulse = np.where(time > 16e-6, 1.8, 0.0)
     sense = np.where(time > 17e-6, sense_peak * np.exp(-(time - 17e-6) / 1e-6), 0.0)
+    clock = np.where(((time - 0.25e-6) % 500e-9) < 250e-9, 1.8, 0.0)
+    comparators = {name: np.zeros_like(time) for name in COMPARATOR_NAMES}
     return {"__time__": time, "v(pulse)": pulse, "v(xdut.drive)": np.where(drive & (time > 20e-6), 1.8, 0.0),
-            "v(vdd)": np.full_like(time, 1.8), "v(sense)": sense, "v(stim)": sense / 2}
+            "v(vdd)": np.full_like(time, 1.8), "v(sense)": sense, "v(stim)": sense / 2, "v(clk)": clock,
+            "v(rail6)": np.full_like(time, 4.5), **comparators}
 
 
 def test_code0_figures(tmp_path):
@@ -150,3 +206,103 @@ def test_code0_figures(tmp_path):
     assert figures["drive_rises"] == 0
     write(tmp_path / "code0.dat", code0_record(drive=True))
     assert post.code0(tmp_path)["drive_rises"] == 1
+
+
+def channel_record(levels, flips=(), late_rail=(), drive_cycles=(4, 40), sense_end_peak=0.9, idle_flips=()):
+    """Stim on levels[k] from 20 ns after rising edge k, and the comparators' thermometer code from 10 ns.
+
+    A cycle in flips has t5 set at its falling edge and stim on rail 6 10 ns later; a cycle in late_rail moves stim
+    one rail up 200 ns after its edge with no comparator change. Sense peaks once, 1 us after the pulse ends.
+    """
+    time = np.arange(0, 25e-6, 2e-9)
+    phase = (time - 0.25e-6) % 500e-9
+    cycle = np.floor((time - 0.25e-6) / 500e-9).astype(int)
+    clock = np.where(phase < 250e-9, 1.8, 0.0)
+    levels = np.asarray(levels)
+    current = np.where(cycle >= 0, levels[np.clip(cycle, 0, None)], 0)
+    before = np.where(cycle >= 1, levels[np.clip(cycle - 1, 0, None)], 0)
+    flipped = np.isin(cycle - 1, flips) & (phase < 10e-9)
+    thermometer = np.where(phase >= 10e-9, current, np.where(flipped, 6, before))
+    rail = np.where(phase >= 20e-9, current, np.where(np.isin(cycle - 1, flips), 6, before))
+    for k in flips:
+        thermometer = np.where((cycle == k) & (phase >= 250e-9), 6, thermometer)
+        rail = np.where((cycle == k) & (phase >= 260e-9), 6, rail)
+    for k in late_rail:
+        rail = np.where((cycle == k) & (phase >= 200e-9), rail + 1, rail)
+    for k in idle_flips:
+        thermometer = np.where((cycle == k) & (phase >= 250e-9), 6, thermometer)
+    drive = np.where((cycle >= drive_cycles[0]) & (cycle < drive_cycles[1]) & (phase >= 3e-9), 1.8, 0.0)
+    end = 0.25e-6 + drive_cycles[1] * 500e-9
+    sense = 0.2 + 0.1 * np.sin(2 * np.pi * time / 500e-9) + sense_end_peak * np.exp(-((time - end - 1e-6) / 50e-9) ** 2)
+    columns = {"__time__": time, "v(clk)": clock, "v(xdut.drive)": drive, "v(vdd)": np.full_like(time, 1.8),
+               "v(rail6)": np.full_like(time, 4.275), "v(stim)": rail * 4.275 / 6 - 0.05, "v(sense)": sense}
+    for k, name in enumerate(COMPARATOR_NAMES):
+        columns[name] = np.where(thermometer > k, 1.8, 0.0)
+    return columns
+
+
+def steady_levels():
+    levels = np.zeros(50, dtype=int)
+    levels[4:40] = np.where(np.arange(36) % 2, 3, 4)
+    return levels
+
+
+def test_channel_events_quiet_loop(tmp_path):
+    write(tmp_path / "channel.dat", channel_record(steady_levels()))
+    figures = post.channel_events(post.waveform.read(tmp_path / "channel.dat"))
+    assert figures["late_events"] == 0
+    assert figures["stim_jump_max"] == 1
+    assert figures["sense_peak_v"] == pytest.approx(1.1, abs=0.01)
+
+
+def test_channel_events_count_flips_and_late_rails(tmp_path):
+    write(tmp_path / "channel.dat", channel_record(steady_levels(), flips=(10, 21)))
+    figures = post.channel_events(post.waveform.read(tmp_path / "channel.dat"))
+    assert figures["late_events"] == 2
+    # rail 3 to rail 6 in cycle 21, and back to 3 or 4
+    assert figures["stim_jump_max"] == 3
+    write(tmp_path / "channel.dat", channel_record(steady_levels(), late_rail=(30,)))
+    assert post.channel_events(post.waveform.read(tmp_path / "channel.dat"))["late_events"] == 1
+
+
+def test_channel_events_skip_comparators_while_idle(tmp_path):
+    # a late decision with drive low leaves stim on rail0, and a rail change with drive low still counts
+    write(tmp_path / "channel.dat", channel_record(steady_levels(), idle_flips=(2, 44)))
+    assert post.channel_events(post.waveform.read(tmp_path / "channel.dat"))["late_events"] == 0
+    write(tmp_path / "channel.dat", channel_record(steady_levels(), late_rail=(2, 44)))
+    assert post.channel_events(post.waveform.read(tmp_path / "channel.dat"))["late_events"] == 2
+
+
+def test_channel_events_leave_out_the_pulse_ends(tmp_path):
+    # stim leaves rail0 for rail 6 at the pulse's first edge and returns at its last, which is no jump of the loop
+    levels = np.zeros(50, dtype=int)
+    levels[4:40] = 6
+    write(tmp_path / "channel.dat", channel_record(levels, sense_end_peak=0.0))
+    figures = post.channel_events(post.waveform.read(tmp_path / "channel.dat"))
+    assert figures["stim_jump_max"] == 0
+    assert figures["late_events"] == 0
+    assert figures["sense_peak_v"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_channel_events_need_every_signal(tmp_path):
+    columns = channel_record(steady_levels())
+    del columns["v(xdut.t5)"]
+    write(tmp_path / "channel.dat", columns)
+    with pytest.raises(post.waveform.WaveformError):
+        post.channel_events(post.waveform.read(tmp_path / "channel.dat"))
+    columns = channel_record(steady_levels())
+    columns["v(clk)"] = np.zeros_like(columns["v(clk)"])
+    write(tmp_path / "channel.dat", columns)
+    with pytest.raises(post.measure.MeasureError):
+        post.channel_events(post.waveform.read(tmp_path / "channel.dat"))
+
+
+def test_channel_events_on_a_recorded_flip():
+    # 3 us of the 1 mA pulse at tt with xtrtol 7 and no breakpoints at the clock edges: comparator 2's latch
+    # drops t1 at the falling edge of 55.5 us, and the multiplexer's decode keeps stim on rail 3
+    from pathlib import Path
+    record = post.waveform.read(Path(__file__).parent / "cases" / "channel_precharge_flip.dat")
+    figures = post.channel_events(record)
+    assert figures["late_events"] == 1
+    assert figures["stim_jump_max"] == 1
+    assert figures["sense_peak_v"] == pytest.approx(0.224, abs=0.001)
