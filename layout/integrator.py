@@ -25,6 +25,13 @@ CINT = [["bank1", "bank3", "bank2", "bank3"],
         ["bank2", "bank3", "bank0", "bank3"],
         ["bank3", "bank2", "bank3", "bank1"]]
 
+# devices on n1 and nd, placed together under the quad
+TO_N1 = [f"xb{bit}/xset" for bit in range(5)]
+FIRST_STAGE = ["xg2", "xlift", "xkdrv", "xlo", "xld"]
+TO_ND = [f"xb{bit}/xclr" for bit in range(5)] + ["xhset", "xhdump"]
+FIRST = set(TO_N1 + FIRST_STAGE + TO_ND)
+NEAR = ("n1", "nd")
+
 SD = 0.29           # source and drain length
 TRACK = 0.6         # channel track pitch
 TRUNK = 0.8         # trunk pitch
@@ -117,13 +124,16 @@ def flatten(subcircuits, name, nets=None, values=None, prefix=""):
 
 # devices
 
-def mos(kind, w, l, drain, gate, source):
-    """One finger with a vertical gate, the source on its left and the gate contact above the channel."""
+def mos(kind, w, l, drain, gate, source, narrow=False):
+    """One finger with a vertical gate, the source on its left and the gate contact above the channel.
+
+    A narrow gate contact head keeps the poly small on a long device whose gate is a sensitive node.
+    """
     sketch = Sketch()
     length = SD + l + SD
     sketch.box("diff", 0, 0, length, w)
     cx = snap(SD + l / 2)
-    half = max(l / 2, 0.165)
+    half = 0.165 if narrow else max(l / 2, 0.165)
     sketch.box("poly", SD, -0.13, SD + l, w + 0.22)
     sketch.box("poly", cx - half, w + 0.22, cx + half, w + 0.55)
     sketch.box("licon", cx - 0.085, w + 0.30, cx + 0.085, w + 0.47)
@@ -280,8 +290,8 @@ class Block:
     """Rows stacked upwards, each between two channels of met2 tracks.
 
     Every net has one track in each channel that it enters. A net in more than one channel, and every port,
-    also has a met3 trunk at the block's left edge. Pins reach their tracks on met1, down from sources, drains
-    and lower ends, and up from gates and upper ends.
+    also has a met3 trunk at the block's left edge, unless it is given a local strap. Pins reach their tracks
+    on met1, down from sources, drains and lower ends, and up from gates and upper ends.
     """
 
     def __init__(self):
@@ -293,6 +303,15 @@ class Block:
         row = side_by_side(items)
         down = list(dict.fromkeys(net for net, *_, way in row.pins if way == "down"))
         up = list(dict.fromkeys(net for net, *_, way in row.pins if way == "up"))
+
+        # n1 and nd take the tracks next to the row, with an empty track between them and the rest,
+        # because every femtofarad on n1 slows the comparator decision in calibration
+        near = [net for net in NEAR if net in down]
+        others = [net for net in down if net not in NEAR]
+        down = others + [None] + near if near and others else others + near
+        near = [net for net in NEAR if net in up]
+        others = [net for net in up if net not in NEAR]
+        up = near + [None] + others if near and others else near + others
         _, low, _, high = row.extent()
         shift = self.y + 0.3 + TRACK * len(down) + 0.8 - low
         self.channel(row, down, self.y + 0.3 - shift, "down", shift)
@@ -302,6 +321,8 @@ class Block:
 
     def channel(self, row, nets, y0, way, shift):
         for k, net in enumerate(nets):
+            if net is None:
+                continue
             ty = y0 + TRACK * k
             pins = [(x, y) for n, x, y, w in row.pins if n == net and w == way]
             self.tracks.setdefault(net, []).append((ty + shift, min(pins)[0], max(pins)[0]))
@@ -312,13 +333,24 @@ class Block:
                 else:
                     row.box("met1", x - 0.13, y - 0.05, x + 0.13, ty + 0.31)
 
-    def trunks(self, ports):
-        """Tracks, and trunks for the nets that leave their channel or are ports."""
+    def trunks(self, ports, straps=None):
+        """Tracks, and trunks for the nets that leave their channel or are ports.
+
+        A net in straps joins its tracks with a met3 strap at the given x instead of a trunk.
+        """
         sketch, order = self.sketch, 0
         for net, tracks in self.tracks.items():
             if len(tracks) == 1 and net not in ports:
                 y, left, right = tracks[0]
                 sketch.box("met2", left - 0.25, y, right + 0.25, y + 0.3)
+                continue
+            if net in (straps or {}):
+                x = straps[net]
+                ys = [y for y, _, _ in tracks]
+                for y, left, right in tracks:
+                    sketch.box("met2", min(left, x) - 0.25, y, max(right, x) + 0.25, y + 0.3)
+                    sketch.box("via2", x - 0.1, y + 0.05, x + 0.1, y + 0.25)
+                sketch.box("met3", x - 0.2, min(ys) - 0.1, x + 0.2, max(ys) + 0.4)
                 continue
             x = -2.2 - TRUNK * order
             order += 1
@@ -406,10 +438,10 @@ def trim_array(trim):
     return lines
 
 
-def transistor(device, gate=None):
+def transistor(device, gate=None, narrow=False):
     drain, wired, source, _ = device.nets
     kind = "nlvt" if device.short.endswith("_lvt") else device.short[0]
-    return mos(kind, device.values["w"], device.values["l"], drain, gate or wired, source)
+    return mos(kind, device.values["w"], device.values["l"], drain, gate or wired, source, narrow)
 
 
 def dummy(like, net):
@@ -429,23 +461,36 @@ def build():
     # resistors, then cint and cc
     block.row([(resistors(by_name), 6.0)] + capacitors(by_name))
 
-    # loads, second stage and trim reference, then the switches and gates with the low-vt xlift first
+    # second stage and trim reference, then the switches and gates
+    nmos = [d for d in nmos if d.name not in FIRST]
     loads = bank([(transistor(d), GAP) for d in nmos if d.values["l"] >= 2], kind="n", tap="vss")
-    switches = sorted((d for d in nmos if d.values["l"] < 2), key=lambda d: not d.short.endswith("_lvt"))
-    gates = bank([(transistor(d), 1.0 if d.short.endswith("_lvt") else GAP) for d in switches], kind="n", tap="vss")
+    gates = bank([(transistor(d), GAP) for d in nmos if d.values["l"] < 2], kind="n", tap="vss")
     block.row([(loads, 3.0), (gates, 0)])
 
-    # pmos of the gates and the trim steering, then the bias mirror
-    steering = bank([(transistor(d), GAP) for d in pmos if d.values["l"] == 0.15], kind="p", tap="vdd")
+    # pmos of the gates, then the bias mirror
+    logic = bank([(transistor(d), GAP) for d in pmos if d.values["l"] == 0.15 and d.name not in FIRST],
+                 kind="p", tap="vdd")
     mirror = bank([(transistor(d), GAP) for d in pmos if d.values["l"] == 1], kind="p", tap="vdd")
-    block.row([(steering, 3.0), (mirror, 0)])
+    block.row([(logic, 3.0), (mirror, 0)])
+
+    # trim steering and first-stage load right under the quad, so that n1 and nd stay short
+    to_nd = bank([(transistor(by_name[name]), GAP) for name in TO_ND], kind="p", tap="vdd")
+    first = [by_name[name] for name in FIRST_STAGE]
+    stage = bank([(transistor(d, narrow=True), 1.0 if d.short.endswith("_lvt") else GAP) for d in first],
+                 kind="n", tap="vss")
+    to_n1 = bank([(transistor(by_name[name]), GAP) for name in TO_N1], kind="p", tap="vdd")
+    block.row([(to_n1, 3.0), (stage, 3.0), (to_nd, 0)])
 
     # cross quad halves at the left of the first two trim rows
     halves = quad(by_name)
     for k, line in enumerate(trim_array([d for d in pmos if d.values["l"] == 15])):
         block.row([(halves[k], 3.0), (line, 0)] if k < len(halves) else [(line, 0)])
 
-    block.trunks(schematic["integrator"][0])
+    # local straps, n1 between the quad drains and nd at the xumid drain (its topmost pin),
+    # so that the two seldom run side by side
+    quad_drains = [x for _, x, _ in block.tracks["n1"][-2:]]
+    _, unit, _ = block.tracks["nd"][-1]
+    block.trunks(schematic["integrator"][0], {"n1": snap(sum(quad_drains) / 2), "nd": unit - 0.5})
     return block
 
 
