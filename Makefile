@@ -14,7 +14,7 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HD_TYPICAL := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_AVOID := -dont_use *probe* -dont_use *lpflow* -dont_use *clkdly* -dont_use *_bleeder*
 
-.PHONY: all rtl logic flow gates layout channel crossings test clean
+.PHONY: all rtl logic flow gates layout layout-picture channel crossings test clean
 
 all: rtl gates layout
 
@@ -47,6 +47,10 @@ layout: $(BUILD)/gds/integrator.gds
 
 $(BUILD)/gds/integrator.gds: layout/integrator.py cells/integrator.spice
 	$(PYTHON_EXE) layout/integrator.py
+
+# the layout picture of the datasheet, committed
+layout-picture: layout
+	klayout -zz -r layout/picture.py
 
 # gate netlist for the power deck
 gates: $(RTL_BUILD)/sequencer_gates.spice
