@@ -67,7 +67,9 @@ Power-up and calibration
    integrator's amplifier runs open loop as a comparator, with its Miller capacitor lifted, Cint held and both
    inputs at vref, and a five-bit successive-approximation search sets the first-stage trim from the amplifier's
    decision, two cycles a bit. A half-step of trim is present only during the search, so the residual offset in
-   run is centred within ±0.25 mV. ready rises at the 22nd clock edge after enable.
+   run is centred on zero. ready rises at the 22nd clock edge after enable. The offsets in the table below are
+   taken with the quantizer present on out and idle (its clock held low). The quantizer's clock, as in a pulse,
+   shifts the offset by the kickback given under Kickback.
 
 Pulse
    A rising edge of pulse, taken once ready is high, latches code, cint and start. For 8 cycles hold stays high,
@@ -75,7 +77,20 @@ Pulse
    Cint unit to it. Then hold falls and drive rises. At each rising clock edge six comparators sample the
    integrator output, and the rail multiplexer moves the electrode to the selected rail with break-before-make
    timing. When pulse falls, drive falls and hold rises at the next edge. While the code is 0 or ready is low, drive
-   stays low and the multiplexer holds the electrode on rail0 through G.
+   stays low and the multiplexer holds the electrode on rail0 through G. When enable falls, drive falls at once and
+   code_q returns to 63, so G can only grow while the electrode returns to rail0. code_q also idles at 63 after
+   power-up, and keeps the latched code after a pulse.
+
+Supplies
+   The supplies may come up and go down in any order. While vdd is below 1.15 to 1.5 V, a detector in the vgate
+   domain holds rail0's switch on and every other rail switch off, so no current flows between rails and the
+   electrode returns to rail0 within 0.5 µs of a vdd loss. The detector draws 2 µA from vgate.
+
+Sense clamp
+   A detector on sense trips near 1 V (0.9 V at ss_cold, 1.3 V at ff_hot) and turns on a shunt to vss, which holds
+   the sense node below 1.8 V when a fault opens G or selects a high rail, for example a start of 6 at code 1 or
+   an electrode that reconnects during the wind-up guard. It draws under 0.04 nA from sense at 0.2 V and at the
+   code-1 peak of 0.65 V at 85 °C.
 
 Loop gain
    The change of the integrator output for one rail step, in threshold steps, is
@@ -92,7 +107,7 @@ Test conditions
 
 Unless a figure says otherwise, the electrode is 1.8 kohm in series with 1 µF, discharged at the start. Rails and
 vgate are fed through 1 ohm with 100 nF at the pin, vref through 10 kohm with 100 pF at the pin, and clk and the
-logic inputs through 100 ohm with 2 ns edges. vdd comes up first, then vgate and the rails, before enable. The
+logic inputs through 100 ohm with 2 ns edges. Unless a bench tests the supply order, vdd comes up first, then vgate and the rails, before enable. The
 corners are tt (1.8 V, 37 °C, vtop 4.5 V, vgate 5.0 V), ss_cold (ss, 1.71 V, 0 °C, resistors and capacitors high,
 vtop 4.275 V, vgate 4.75 V) and ff_hot (ff, 1.89 V, 85 °C, resistors and capacitors low, vtop 4.725 V,
 vgate 5.25 V).

@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who received only the requirements and the plan,
-and again by a second reading of the plan and the specification. Each finding below is a failing case that was
-worked through by hand or in a cycle model. Nothing in the first review was simulated. The table gives the fix
+The first review worked concrete cases through the plan alone, by hand and in a cycle model of the plan's own
+equations, before any circuit was drawn. The second review read the plan again against the specification. The
+third review read the design as built (netlists, benches and the sign-off run's waveforms) and reran short block
+benches and the crossings of the corners' ranges. Each finding below is a failing case. The table gives the fix
 and the run or test that covers it now. Findings marked *not covered yet* are also rows of ``signoff/pending``.
 
 First review
@@ -59,9 +60,9 @@ First review
    * - 7
      - Full scale saturates at ff, 85 C, 1.71 V, rails -5%, res low, with G untrimmed: -1.75 to -4.7%.
      - major
-     - G's spread is trimmed at test by vref, so the crossing runs at full scale use vref x G_nominal / G_corner and
-       record the untrimmed figure beside.
-     - Crossing runs, *not covered yet*.
+     - G's spread is trimmed at test by vref, so full scale runs with vref x G(63, tt) / G(63, corner), the vref of a
+       part trimmed at test.
+     - ``full_scale`` row at every corner, and ``make crossings`` (results in the crossings document).
    * - 8
      - Stability was shown only at cint 0. At cint 14 the feedback factor rises to 0.97, and a design that just
        meets 55 degrees at cint 0 may fall to 40 to 47 degrees.
@@ -110,13 +111,125 @@ Second review
      - The wind-up guard waits 32 cycles. If the electrode reconnects in that time at code 1, the sense node goes
        to 3.5 V on the off nfet_01v8 switches.
      - major
-     - A sense clamp that is off at 0.6 V and carries the top rail's current through Rs below 1.95 V, and a
-       reconnection bench.
-     - *Not covered yet.*
+     - A sense clamp (``cells/sense_clamp.spice``) that trips near 1 V and sinks the top rail's current through Rs.
+     - ``sense_clamp`` bench and its rows. The whole-channel reconnection run is *not covered yet*.
    * - 14
      - A fixed half-step in the trim DAC only shifts the raw offset, so the SAR leaves 0 to 0.5 mV on one side
        (0.25% of vref), and the code-1 budget reaches 1.04%.
      - major
      - The half-step is present only while cal is high, in the direction that raises out, and the SAR keeps a bit
-       while cmp stays high, so the run-mode residue is centred within +-0.25 mV.
-     - ``offset_trimmed`` rows, and ``integrator_trim`` (half_step_mv).
+       while cmp stays high, so the run-mode residue is centred on zero.
+     - ``offset_trimmed`` rows (90 samples within -0.46 to 0.39 mV in the sign-off run of commit 832626b).
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 15
+     - In the sign-off run's 1 mA pulse at tt, comparator 6's latch set t5 at the clock's falling edge with out 0.4 V
+       below its threshold, and stim sat on rail 6 for half a period. ngspice crossed the falling edge in two steps
+       of about 0.5 ns, and Newton left the NAND latch in its other state.
+     - major
+     - A bench-side 0 V source in the channel fixture puts breakpoints every 0.5 ns over the first 2.5 ns of each
+       clock edge. The 1 mA deck at tt then shows no such event in 100 cycles. bypass stays off, because it let
+       the rail jump by 6 levels even with the breakpoints.
+     - ``late_events_*`` rows on every whole-channel bench. Code 1 still shows 2 events in 500 cycles, listed in
+       ``signoff/pending``.
+   * - 16
+     - The decode let the highest comparator win, so one wrong comparator (t = 100001) put the electrode on rail 6.
+     - major
+     - A ones-count decode through a 12-comparator sorting network, so one wrong bit moves the rail by one level.
+     - ``rail_bubble_error`` (all 42 single-bit errors in ``rail_mux``).
+   * - 17
+     - Enable dropped at code 63 on rail 6: the asynchronous reset cleared code_q with drive, so G opened 9 ns
+       before stim left rail 6, and sense reached 3.76 V.
+     - major
+     - code_q resets to 63, so enable can only close G's branches. After a pulse code_q keeps its code.
+     - ``enable_drop_*`` rows (``mux_enable``), and the logic bench's watcher on code_q after drive falls.
+   * - 18
+     - With vdd lost mid-pulse on rail 6, the vgate-domain latches kept rail 6's switch on, and sense sat at 4.49 V.
+     - major
+     - A vgate-domain vdd detector of thick-oxide devices forces every level shifter to its off state and turns
+       rail0 on while vdd is below 1.15 to 1.5 V.
+     - ``vdd_loss_*`` rows (``mux_vgate_first``).
+   * - 19
+     - With vgate and the rails up 6 us before vdd, every rail switch conducted and 22 mA flowed between rails.
+     - critical
+     - The same detector holds every switch but rail0's off while vdd is absent.
+     - ``vgate_first_*`` and ``vdd_first_*`` rows.
+   * - 20
+     - A host that sets start 6 at code 1 puts 2.9 V on sense for 500 ns, and G opened on the top rail sends sense
+       toward the rail.
+     - major
+     - The sense clamp of finding 13.
+     - ``clamp_sense_peak``, ``clamp_leakage`` and ``clamp_leakage_at_peak``.
+   * - 21
+     - The offset rows leave out the quantizer's kickback, and the model took its offset with out on an unclocked
+       input.
+     - major
+     - The documents say that the offset rows are taken with the quantizer present and idle. A two-copy block deck
+       gives the kickback at each start level, and the model's block deck now loads out with the clocked quantizer
+       at the start level of the bench that reads it.
+     - ``kickback`` bench (outside CI, results in the datasheet), ``loop`` and ``snr``.
+   * - 22
+     - The bias bench loaded ibias with one reference diode, 24 of the 169 um2 of PMOS gate that it drives.
+     - minor
+     - The bias bench loads ibias with the integrator itself.
+     - ``bias_startup``.
+   * - 23
+     - The model's block deck and the toggling quantizer deck drove their inputs straight from ideal sources.
+     - minor
+     - Supplies through 1 ohm with 100 nF, logic through 100 ohm, and out on the quantizer.
+     - ``snr``, ``loop`` and ``quantizer_toggle``.
+   * - 24
+     - full_scale and snr used the untrimmed G, so the hardest case (1.97 mA against the low top rail at ss_cold)
+       was never run.
+     - major
+     - Both run with vref x G(63, tt) / G(63, corner) and print the untrimmed figure beside.
+     - ``full_scale`` and ``snr`` rows, ``snr_untrimmed``.
+   * - 25
+     - The hold follower, in which the second stage drives vsum with all 16 Cint units, had no stability shown.
+     - major
+     - ``integrator_ac`` measures its loop gain in hold by the same double injection.
+     - ``phase_margin_hold``.
+   * - 26
+     - The toggling deck did not try threshold 1 (the PMOS-input comparator) or comparator 6 with its input far
+       below its threshold.
+     - minor
+     - Both cases were added.
+     - ``quantizer_decisions_th1`` and ``quantizer_far_below``.
+   * - 27
+     - At ss, 0 C, 1.71 V with resistors and capacitors low (a crossing), the bias rose to 12.2 uA, n1 sat at 0.88 V,
+       and the Miller switch xlift was nearly off, so the hold follower's margin fell to 20 degrees.
+     - major
+     - xlift is a low-vt nfet_01v8_lvt. The margin at that crossing is 58 degrees.
+     - ``phase_margin_hold`` at every corner, and ``make crossings``.
+   * - 28
+     - The model took the full-scale conductance as the plain mean of unevenly spaced samples that include vdd's
+       ramp, 1.7% low.
+     - major
+     - A time average over the settled part of the record.
+     - ``tests/test_loop_bench.py``.
+   * - 29
+     - On the first extracted integrator, n1 and nd carried 136 and 130 fF, and the calibration's first decision at
+       0.25 mV overdrive did not settle in two cycles. The nominal trimmed offset read 0.57 mV at tt against
+       0.07 mV on the schematic.
+     - major
+     - The trim steering, the first-stage load and the calibration stage sit in one row beside the quad, so n1 and
+       nd are routed locally (25 and 34 fF). The nominal trimmed offset on the extracted netlist is 0.068 mV.
+     - Calibration bench at tt on the extracted integrator, outside CI. The channel rows still run the schematic
+       integrator, listed in ``signoff/pending``.
+   * - 30
+     - At the crossing of ff, 85 C and 1.71 V with the rails low, the schematic's nominal trimmed offset reads
+       0.66 mV, one trim step off, because two cycles a decision leave too little time at 0.25 mV overdrive.
+     - major
+     - *Not mended yet.*
+     - ``make crossings``, and ``signoff/pending`` (calibration_settling).

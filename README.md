@@ -68,10 +68,12 @@ On a fresh machine with the tools below, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make channel` | builds the sequencer, then runs the whole channel at the typical corner (calibration, the 1 mA, full-scale, code-1 and code-2 pulses, and the SNR model) and prints every figure |
+| `make channel` | builds the sequencer and the layout, then runs the whole channel at the typical corner (calibration, the 1 mA, full-scale, code-1 and code-2 pulses, and the SNR model) and prints every figure |
+| `make crossings` | each block's shortest bench, calibration and full scale at the four crossings of the corners' ranges, outside CI |
 | `make test` | the check that CI runs: pytest on the measurement code and the loop model, then `signoff run` on each configuration in `signoff/` |
 
-`.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, pytest from PyPI), runs `make test`,
+`.ci/run` installs `make` and `patch` from Debian if they are missing and the Python packages of
+`requirements.txt` (numpy, scipy, pytest from PyPI), checks that the machine's tools are there, runs `make test`,
 and prints `signoff/pending`.
 
 ## Sign-off
@@ -80,51 +82,77 @@ The project needs the machine's `signoff` command, which judges every row of the
 benches at the typical, slow and fast corners, with a fixed-seed mismatch run for the offset rows. Its last line
 is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed
 in `signoff/pending`, which holds every row, block and planted fault that is not met or not built yet, with its
-reason. The locked limits are `signoff/pitch_ribbon.limits.toml`, an unchanged copy of the specification's limits,
-and `signoff/pitch_ribbon.toml` adds the cells, benches, the project's own rows and the planted faults.
+reason. There are two configurations. `signoff/pitch_ribbon.toml` (kind models) includes
+`signoff/pitch_ribbon.limits.toml`, an unchanged copy of the specification's limits, and adds the cells, benches,
+the project's own rows and the planted faults. `signoff/integrator.toml` (kind analog) includes
+`signoff/integrator.limits.toml` and judges the drawn integrator alone: DRC in the kit's KLayout deck and in
+Magic, LVS, and the phase margin on the extracted netlist, with the bias and the quantizer as schematic parts of
+the testbench.
 
 Other tools used where they lie on the machine: ngspice 45 with d_cosim and Icarus Verilog, Yosys, OpenROAD and
-the OpenROAD flow scripts, and the sky130A PDK under `$PDK_ROOT`.
+the OpenROAD flow scripts, Magic, Netgen, KLayout with the klayout module of `$PYTHON_EXE`, and the sky130A PDK
+under `$PDK_ROOT`.
 
 ## Blocks
 
 | block | file | contents |
 |---|---|---|
 | sense_conductance | `cells/sense_conductance.spice` | six binary-weighted bits of 6.4 kohm unit branches, res_high_po with nfet_01v8 switches |
-| integrator | `cells/integrator.spice` | R2 = 200 kohm, PMOS-input two-stage Miller amplifier, 16-unit Cint bank, five-bit trim DAC, hold and calibration switches, cmp output |
-| bias | `cells/bias.spice` | beta multiplier with start-up and power-down, 10 µA out |
+| sense_clamp | `cells/sense_clamp.spice` | CMOS trip detector near 1 V driving a 10/0.5 nfet_01v8 shunt from sense to vss |
+| integrator | `cells/integrator.spice`, `layout/integrator.py` | R2 = 200 kohm, PMOS-input two-stage Miller amplifier, 16-unit Cint bank, five-bit trim DAC, hold and calibration switches, cmp output; drawn with a common-centroid input quad, a trim array and an interleaved Cint array |
+| bias | `cells/bias.spice` | beta multiplier with start-up and power-down, 10 µA out at tt |
 | quantizer | `cells/quantizer.spice` | 24-segment ladder, six StrongARM comparators with SR latches, vstart tap mux, clock buffer |
-| rail_mux | `cells/rail_mux.spice` | bubble-safe decode, break-before-make, seven latch level shifters, seven g5v0d10v5 transmission gates |
+| rail_mux | `cells/rail_mux.spice` | ones-count decode, break-before-make, seven latch level shifters with a vgate-domain vdd detector that holds rail0 on and every other switch off while vdd is missing, seven g5v0d10v5 transmission gates |
 | top level | `cells/pitch_ribbon.spice` | wires the blocks; the sequencer's model comes from the testbench |
-| sequencer | `rtl/sequencer.sv` | power-up wait, SAR trim search, pulse latching and preset, wind-up guard |
+| sequencer | `rtl/sequencer.sv` | power-up wait, SAR trim search, pulse latching and preset, wind-up guard; code_q idles at 63 |
 
-The datasheet is `doc/datasheet.rst`. The design review is `doc/design_review.rst`, and the design failures met on
-the way are in `doc/failures.rst`.
+The integrator's layout is written by `make layout` to `build/gds/integrator.gds` (never committed), and
+`make layout-picture` draws `doc/integrator_layout.png` from it. The datasheet is `doc/datasheet.rst`. The design
+review is `doc/design_review.rst`, the design failures met on the way are in `doc/failures.rst`, and the runs at
+the crossings of the corners' ranges are in `doc/crossings.rst`.
 
 ## Benches
 
-| bench | kind | what it runs | CPU time at tt |
-|---|---|---|---|
-| sense | deck | the sense conductance at each bit, code 32 and code 63 | under 1 s |
-| bias | deck | bias start-up from every node at 0 V, loaded by the integrator's reference diode | 5 s |
-| integrator_ac | deck | loop gain at cint 0 and cint 15 by double injection, output loaded by the quantizer | 36 s |
-| quantizer_toggle | deck | comparator decisions with the input toggling 5 to 250 mV across thresholds 2 and 6 | under 1 min |
-| rail_mux | deck | switching time, dead time, gate energy, switch resistance, a bubble and power-up | 2.5 min |
-| calibration | deck and post | trim_hold run and slope offset, then calibration and slope offset; bias, integrator, sequencer, quantizer as load | 2.3 min a sample |
-| loop | command | block deck for the model's parameters, the whole channel at code 32 for 50 µs, the gate-level sequencer's power (tt only), the model | 24 min (17 min wall) |
-| full_scale | deck and post | whole channel, 50 µs at code 63 | 7.5 min |
-| code1, code2 | deck and post | whole channel, 250 µs at code 1 or code 2 | 32 min (code1) |
-| code0 | deck and post | whole channel, a pulse requested at code 0 | 3 min |
-| snr | command | block deck at cint 0, then the 0 to 1.97 mA sine on the model | 4 min |
-| logic | command, no corners | self-checking sequencer bench and reset test in Icarus | seconds |
-| flow | command, no corners | stock OpenROAD flow on the sequencer, slow and fast Liberty with a 5% derate | 4 min on 2 cores |
+| bench | kind | what it runs | CPU at tt | runs in a sign-off |
+|---|---|---|---|---|
+| sense | deck | the sense conductance at each bit, code 32 and code 63 | under 1 s | 3 |
+| sense_clamp | deck | rail 5 for one period at code 1 and the top rail into an open G, each through 1.8 kohm into 1 pF; leakage at 0.2 and 0.65 V | 3 s | 3 |
+| bias | deck | bias start-up from every node at 0 V, loaded by the integrator | 23 s | 6 (3 with the start-up fault) |
+| integrator_ac | deck | loop gain by double injection at cint 0, at cint 15 and in hold, output loaded by the quantizer | 33 s | 6 (3 on the schematic, 3 on the extracted integrator) |
+| quantizer_toggle | deck | comparator decisions with the input toggling 5 to 250 mV across thresholds 1, 2 and 6, and comparator 6 far below its threshold | 1.8 min | 3 |
+| rail_mux | deck | switching time, dead time, gate energy, switch resistance, all 42 single-bit errors of t and power-up | 3.3 min | 3 |
+| mux_enable, mux_vgate_first, mux_vdd_first | deck and post | rail_mux, sense conductance and electrode with enable dropped on rail 6, vgate and rails before vdd then vdd lost, and vdd first | 0.7, 0.2 and 0.2 min | 3 each |
+| calibration | deck and post | one power-up: calibration, then slope offsets with the trim and with trim_hold; bias, integrator, sequencer, quantizer present and idle | 0.44 to 0.63 min | 93 (30 samples and the nominal at each corner) |
+| loop | command | block deck for the model's parameters, the whole channel at code 32 for 50 µs, the gate-level sequencer's power (tt only), the model | 12.1 min channel deck, 2.5 min block deck, 4.9 min gate-level deck | 3 |
+| full_scale | deck and post | whole channel, 50 µs at code 63 with vref trimmed as at test | 12.3 min | 3 |
+| code1, code2 | deck and post | whole channel, 250 µs at code 1 or code 2 | 41.5 and 43.5 min | 1 each |
+| code0 | deck and post | whole channel, a pulse requested at code 0 | 4.1 min | 1 |
+| snr | command | block deck at cint 0, then the 0 to 1.97 mA sine on the model | 2.2 to 4 min | 6 (3 with the Cint fault) |
+| logic | command, no corners | self-checking sequencer bench and reset test in Icarus | seconds | 2 (1 with the SAR fault) |
+| flow | command, no corners | stock OpenROAD flow on the sequencer, slow and fast Liberty with a 5% derate | 4 min on 2 cores | 1 |
+| kickback | deck | two copies of bias, integrator and quantizer, one clocked and one idle, at each start level | 3.4 min | 0 (no row) |
 
-The CPU times were taken from single runs at tt with `signoff sim signoff/pitch_ribbon.toml BENCH --corner tt -j 1`
-on this machine. ``benches/integrator_trim.sp``, ``benches/quantizer.sp`` and ``benches/sequencer_cosim_check.sp``
-are design benches that no row uses, so `signoff run` does not run them.
+The CPU times are single runs at tt on this machine with `signoff sim signoff/pitch_ribbon.toml BENCH --corner tt
+-j 1`, taken on 2026-12-21 while other simulations shared the machine, which stretched some of them by up to 1.5
+times. ``benches/integrator_trim.sp``, ``benches/quantizer.sp``, ``benches/sequencer_cosim_check.sp`` and
+``benches/kickback.sp`` are design benches that no row uses, so `signoff run` does not run them.
 
-The whole-channel decks set ngspice's `xtrtol` to 7 and use KLU, which cut a 72 µs run from over 30 minutes to
-7 minutes. The calibration and quantizer decks keep trtol at 1, because at 7 the co-simulation's clock edges met
-a time reversal at ss_cold and a comparator could decide on the wrong side of a time step. A whole `signoff run` on
-8 cores took 93 minutes, which is over the 30 minutes aimed at. Most of it goes to the 90 calibration runs of
-the offset rows and to the two 250 µs low-code pulses.
+The whole-channel decks set ngspice's `xtrtol` to 7, use KLU and an explicit 100 ns maximum step, and put
+breakpoints every 0.5 ns over the first 2.5 ns of each clock edge through a 0 V source in the testbench. Without
+the breakpoints ngspice crossed the quantizer clock's falling edge in 0.5 ns steps and Newton could leave a
+comparator's latch in its other state. They cost 1.56 times the CPU on the 1 mA deck (364 to 569 s, error -0.195 to
+-0.144% on the same cells). The calibration and quantizer decks keep trtol at 1, because at 7 the co-simulation's
+clock edges met a time reversal at ss_cold and a comparator could decide on the wrong side of a time step. The
+calibration deck also keeps the 20 ns print step as its maximum step, because a 50 to 250 ns step changed a SAR
+decision on sample 3 at ff_hot.
+
+Speed changes and their figures on the same waveform:
+
+| change | CPU before and after | figure before and after |
+|---|---|---|
+| sequencer fixture: receivers only on cmp and top, flop-size inverters as output stages (56 kit transistors instead of 220) | part of the calibration and channel figures below | trim code 21 in the co-simulation check, as before |
+| calibration in one power-up, 0.6 µs slope windows, trim_hold raised inside the pulse | 0.73 to 1.0 min to 0.44 to 0.63 min a run | trimmed offsets within 0.0032 mV and untrimmed within 0.0092 mV on all 90 samples |
+| gate-level power deck with KLU and a 100 ns maximum step | 798 s to 293 s | 2.2024 µW to 2.2085 µW |
+| quantizer_toggle with a 10 ns maximum step | 345 s to 105 s | the same 26 decisions |
+| model block deck with a 50 ns maximum step (the 10 ns print step capped every step before) | 209 s to about 120 s, run side by side | R2 × Cint 153.9 to 154.9 ns, offset 0.023 to -0.019 mV, thresholds within 0.1 mV, switch resistances within 1.2 ohm |
+| rail_mux bench with KLU | about 1.22 times faster | the same figures |
