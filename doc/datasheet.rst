@@ -245,6 +245,52 @@ this IP. The conductance at code 32 and code 63, from the ``sense`` bench, is:
      - 8.903 mS
      - 11.04 mS
 
+Kickback
+--------
+
+The offset rows are taken with the quantizer present and idle. Clocked, as in a pulse, its comparators kick back
+onto out, and the ``kickback`` bench gives the shift of the run offset at each start level from two copies of
+bias, integrator and quantizer, one clocked and one idle, with the trim at mid-scale. The figures are from one run
+at tt (``signoff sim signoff/pitch_ribbon.toml kickback --corner tt``, 2026-12-21, schematic, before the Miller
+switch became a low-vt device). The loop model takes its offset from a block deck whose quantizer is clocked at
+the start level of the bench, so the kickback is in the model's offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - start level
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+   * - offset shift
+     - 0.074 mV
+     - 0.043 mV
+     - 0.031 mV
+     - -0.005 mV
+     - -0.009 mV
+     - -0.012 mV
+
+R2 × Cint in this deck is taken from the idle copy's two slopes while vref and vsum still settle from the preset,
+so the shifts carry an error of up to about a factor of two. They stay under 0.1 mV at every start level.
+
+Layout
+------
+
+.. image:: integrator_layout.png
+
+The integrator is drawn by ``layout/integrator.py`` with klayout.db, 242.5 × 378.9 µm. From the bottom up it holds
+R2's eight segments with xrz and xrg and a dummy bar at each end, the 16 Cint units as a 4 × 4 MIM array in which
+banks 1 to 3 are centred on the array and the base unit and bank 0 face each other across its centre, Cc on its
+own plate, the NMOS and PMOS rows, one row that holds the trim steering, the first-stage load and the calibration
+stage beside the input quad, the input pair as a common-centroid cross quad with dummies in its own n-well tied
+to tail, and the trim array of 8 × 8 positions with the 31 reference units and the 33 trim units on a
+checkerboard and dummies at the row ends. The block is clean in the kit's KLayout deck and in Magic's full rules,
+and matches its schematic in LVS (196 devices). Antenna rules are not run. The picture is drawn by
+``layout/picture.py`` (``make layout-picture``).
+
 Plots
 -----
 

@@ -50,6 +50,11 @@ Bias bench passed a dead bias
    A 5% band around zero current reported a start-up of 0.16 us for a bias that never started. The bench now
    reports the whole window when the final current is below 1 uA.
 
+Miller switch at ss with a low supply
+   At ss, 0 °C and 1.71 V with resistors low, a crossing of the corners' ranges, the bias rose to 12.2 uA and n1 to
+   0.88 V, where the Miller switch xlift, a standard nfet_01v8 with 1.71 V on its gate, was nearly off. The hold
+   follower's margin fell to 20.3 degrees. xlift is now an nfet_01v8_lvt, and the margin there is 58.4 degrees.
+
 Whole channel
 -------------
 
@@ -60,6 +65,20 @@ Whole-channel transient over its time limit
    ``xtrtol=7`` (the analog default), use KLU and a 20 ns print step. The 8 us profile went from 188 s to 49 s,
    and the whole ``loop`` deck at tt takes 7.3 minutes.
 
+Latch flips at the quantizer clock's falling edge
+   At xtrtol 7 ngspice crossed the clock's falling edge in two steps of about 0.5 ns, in which the StrongARM's
+   outputs, the two inverters and the NAND latch all moved, and Newton left the latch in its other state: one
+   event in 71 cycles of the 1 mA pulse at tt, which put stim on rail 6 for half a period, and five with bypass and
+   a 100 ns maximum step. The channel fixture now carries a 0 V source whose breakpoints fall every 0.5 ns over the
+   first 2.5 ns of each clock edge. With it the 1 mA deck shows no event in 100 cycles (0.1 and 0.25 ns grids gave
+   the same, at more CPU), and bypass still made the rail jump by 6 levels, so it stays off. A PWL source's repeat
+   time must equal one of its own time points exactly, as written, or ngspice ignores the repeat.
+
+op before tran stops the co-simulation
+   Trimming vref at test needs G(63) at the corner before the pulse. An op before tran left the co-simulated
+   sequencer without a start: bias_on never rose. The full-scale deck instead runs 10 ns of tran, reads the twin
+   conductance, alters vref and resumes.
+
 Time reversal in the co-simulation at ss_cold
    With ``xtrtol=7`` in the calibration deck, 16 of the 30 samples at ss_cold stopped with "time reversal in Icarus
    Shim VPI" at clock edges, where the analog solver stepped back behind an event that Icarus had already taken.
@@ -67,9 +86,19 @@ Time reversal in the co-simulation at ss_cold
 
 Calibration bench too slow for 90 samples
    With the quantizer clocked, one calibration run took 2.9 minutes at tt, about 260 CPU-minutes for the offset
-   rows. The quantizer's clock is held low in this bench, where it only loads out and supplies vstart, which brought
-   a run to 1.2 minutes at trtol 7. Clocked at start 6, its kickback shifted the run-mode offset by about -0.24 mV
-   at tt, an effect that the whole-channel rows keep.
+   rows. The quantizer's clock is held low in this bench, where it only loads out and supplies vstart. The bench
+   now also calibrates once and measures both offsets in one pulse, raising trim_hold inside it, with 0.6 us slope
+   windows. A run went from 0.73 to 1.0 CPU-minutes to 0.44 to 0.63 at tt, and no offset of the 90 samples moved by
+   more than 0.01 mV.
+
+Maximum step in the calibration deck
+   An explicit maximum step of 50, 100 or 250 ns in the calibration deck moved the trimmed offset of sample 3 at
+   ff_hot from -0.131 to +0.460 mV, a SAR decision taken the other way. The deck keeps the 20 ns print step as its
+   maximum step.
+
+trim_hold inside the pulse
+   The trim_hold source of the shared input file can only fall, so the calibration deck drives the sequencer's
+   trim_hold from a source of its own (node trim_hold_late) and leaves the shared one unconnected.
 
 Kickback deck read the settling of vref as offset
    The first kickback deck released hold 1 to 3 us after each preset and took the offset of each copy from the
@@ -87,6 +116,20 @@ Kickback figure of the earlier calibration runs
 Thresholds read before the bias was up
    The model's block deck first read the vstart taps while the integrator was unbiased and in hold, which loaded
    the ladder and gave a first threshold of 0.564 V. The taps are now read after enable, giving 0.599 V.
+
+Layout
+------
+
+Wire loads in the drawn block's schematic
+   The integrator's schematic carried five ideal wire-load capacitors, which LVS refuses as elements that cannot be
+   drawn. They were removed once the block was drawn, and the extracted netlist carries the wiring.
+
+Long n1 and nd in the first layout
+   The first layout placed the trim steering in the trim array, so n1 and nd ran the length of the block and
+   carried 136 and 130 fF against the 10 fF estimated. On the extracted netlist the calibration's first decision
+   at 0.25 mV overdrive did not settle in two cycles, and the nominal trimmed offset read 0.57 mV at tt against
+   0.07 mV on the schematic. The steering, the first-stage load, xg2, xlift and xkdrv now share one row beside the
+   quad, n1 and nd carry 25 and 34 fF, and the nominal trimmed offset on the extracted netlist is 0.068 mV.
 
 Sense clamp
 -----------

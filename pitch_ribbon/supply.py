@@ -4,13 +4,12 @@ Run after a deck as `python3 -m pitch_ribbon.supply BENCH`, in the project's roo
 run's folder. Each figure is printed as `name = value`.
 """
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, waveform
+from . import measure, post, waveform
 
 RAILS = range(7)
 CODE_BITS = range(6)
@@ -88,14 +87,23 @@ def enable(folder):
     }
 
 
+def supply_edges(record, level, first, second):
+    """Times at which vdd and vgate come up, checked to be in the order that the bench names."""
+    time = record.time
+    edges = {
+        "vdd": measure.first_crossing(time, record["v(vdd)"], level, "rise"),
+        "vgate": measure.first_crossing(time, record["v(vgate)"], float(record["v(vgate)"].max()) / 2, "rise"),
+    }
+    if edges[first] >= edges[second]:
+        raise measure.MeasureError(f"{first} does not come up before {second}")
+    return edges
+
+
 def vgate_first(folder):
     """vgate and the rails up before vdd, then vdd lost mid-pulse on rail 6."""
     record = waveform.read(folder / "mux_vgate_first.dat")
     time, level = record.time, _level(record)
-    vdd_up = measure.first_crossing(time, record["v(vdd)"], level, "rise")
-    vgate_up = measure.first_crossing(time, record["v(vgate)"], float(record["v(vgate)"].max()) / 2, "rise")
-    if vgate_up >= vdd_up:
-        raise measure.MeasureError("vgate does not come up before vdd")
+    supply_edges(record, level, "vgate", "vdd")
     drive = measure.first_crossing(time, record["v(drive)"], level, "rise")
     lost = measure.first_crossing(time, record["v(vdd)"], 0.95 * float(record["v(vdd)"].max()), "fall", after=drive)
     rail0 = rail0_reached(record, lost)
@@ -113,10 +121,7 @@ def vdd_first(folder):
     """vdd up before vgate and the rails, then one pulse on rail 6."""
     record = waveform.read(folder / "mux_vdd_first.dat")
     time, level = record.time, _level(record)
-    vdd_up = measure.first_crossing(time, record["v(vdd)"], level, "rise")
-    vgate_up = measure.first_crossing(time, record["v(vgate)"], float(record["v(vgate)"].max()) / 2, "rise")
-    if vdd_up >= vgate_up:
-        raise measure.MeasureError("vdd does not come up before vgate")
+    supply_edges(record, level, "vdd", "vgate")
     drive = measure.first_crossing(time, record["v(drive)"], level, "rise")
     between = between_rails(record)
     return {
@@ -135,21 +140,7 @@ BENCHES = {
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m pitch_ribbon.supply {{{','.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        figures = BENCHES[argv[1]](Path(folder))
-    except (waveform.WaveformError, measure.MeasureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.main(argv, BENCHES, "pitch_ribbon.supply")
 
 
 if __name__ == "__main__":
