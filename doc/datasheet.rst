@@ -115,9 +115,10 @@ vgate 5.25 V).
 Characteristics
 ---------------
 
-The figures below are from the sign-off run of `.ci/run` on a clean clone of commit 832626b on 2026-12-20, which ended SIGNOFF PASS. All
-are transistor-level simulations of the schematic netlists (no block is drawn yet) unless the last column says
-model. Offsets are the spread over 30 fixed-seed mismatch samples at each corner.
+The figures below are from the sign-off run of ``.ci/run`` on a clean clone of commit a494968 on 2026-12-21. All are
+transistor-level simulations of the schematic netlists unless the note says model. The integrator is drawn, and
+its own configuration judges the drawn block, but the channel's rows still run its schematic. Offsets are the
+range over 30 fixed-seed mismatch samples at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -128,100 +129,118 @@ model. Offsets are the spread over 30 fixed-seed mismatch samples at each corner
      - ff_hot
      - note
    * - current error, code 32, 100 cycles
-     - -0.18%
-     - -0.17%
-     - -0.48%
+     - -0.47 %
+     - -0.13 %
+     - -0.47 %
      - against vref × G(32) measured in the same run
    * - current error, code 63, 100 cycles
-     - 0.01%
-     - 0.12%
-     - -0.16%
-     - top rail at the corner's level
+     - -0.07 %
+     - -0.09 %
+     - 0.45 %
+     - vref trimmed as at test, so 1.97 mA at every corner
    * - current error, code 1, 500 cycles
-     - -0.29%
-     -
-     -
-     - sense peak 0.63 V
+     - -0.18 %
+     - 
+     - 
+     - 
    * - current error, code 2, 500 cycles
-     - 0.97%
-     -
-     -
-     - stretch limit ±0.5% missed; sense peak 3.06 V, under investigation
+     - -0.14 %
+     - 
+     - 
+     - stretch limit ±0.5%
    * - offset after calibration
-     - -0.36 to 0.29 mV
-     - -0.29 to 0.12 mV
-     - -0.46 to 0.39 mV
-     - σ 0.16, 0.12 and 0.23 mV
+     - -0.33 mV to 0.44 mV
+     - -0.29 mV to 0.49 mV
+     - -0.42 mV to 0.86 mV
+     - 30 fixed-seed mismatch samples, quantizer present and idle
    * - offset with the trim at mid-scale
-     - -2.76 to 2.92 mV
-     - -2.76 to 2.91 mV
-     - -2.75 to 2.94 mV
-     - σ 1.4 mV at each corner
+     - -2.78 mV to 2.91 mV
+     - -2.78 mV to 2.90 mV
+     - -2.77 mV to 2.93 mV
+     - 30 samples
    * - enable to ready
-     - 10.75 µs
-     - 10.75 µs
-     - 10.75 µs
+     - 10.8 µs
+     - 10.8 µs
+     - 10.8 µs
      - bias start-up included
    * - bias start-up
-     - 0.44 µs
-     - 0.63 µs
-     - 0.28 µs
-     - to within 5% of 10 µA
-   * - integrator phase margin, cint 0 / cint 15
-     - 93.5° / 81.8°
-     - 102.6° / 92.5°
-     - 88.3° / 75.3°
+     - 0.436 µs
+     - 0.625 µs
+     - 0.276 µs
+     - to within 5% of its own final current
+   * - integrator phase margin, cint 0
+     - 92.7°
+     - 96.8°
+     - 88.2°
      - loaded by the quantizer
+   * - integrator phase margin, cint 15
+     - 81.0°
+     - 86.0°
+     - 75.3°
+     - 
+   * - hold follower phase margin
+     - 74.8°
+     - 77.4°
+     - 75.4°
+     - all 16 Cint units on vsum
    * - efficiency, 50 µs pulse at code 32
-     - 87.7%
-     - 86.6%
-     - 88.7%
+     - 87.21 %
+     - 86.26 %
+     - 88.29 %
      - load energy over rail and vgate energy
    * - 1.8 V domain power during the pulse
      - 0.144 mW
-     - 0.104 mW
-     - 0.210 mW
-     - tt includes the gate-level sequencer (2.2 µW), the other corners the analog blocks alone
+     - 
+     - 
+     - includes the gate-level sequencer
    * - SNR, 0 to 1.97 mA sine, 10 kHz band
-     - 58.1 dB
-     - 58.3 dB
-     - 59.2 dB
+     - 56.8 dB
+     - 54.7 dB
+     - 58.8 dB
      - model, quantization noise only
+   * - SNR with vref at 200 mV
+     - 56.9 dB
+     - 58.4 dB
+     - 59.7 dB
+     - model, full scale follows G at the corner
    * - loop gain at code 63, cint 0
-     - 0.87
-     - 0.78
-     - 0.99
+     - 0.853
+     - 0.781
+     - 0.983
      - model, from the block deck
    * - model against transistors, code 32
-     - 0.06%
-     - -0.21%
-     - 0.25%
+     - -0.02 %
+     - -0.25 %
+     - -0.11 %
      - average current
    * - rail switching time
-     - 9.4 ns
-     - 12.1 ns
-     - 7.4 ns
+     - 9.9 ns
+     - 11.9 ns
+     - 7.9 ns
      - t change to stim within 10%
-   * - break-before-make dead time
-     - 6.8 to 7.3 ns
-     - 9.3 to 9.8 ns
-     - 5.2 to 5.4 ns
-     -
-   * - gate energy for one change of rail
-     - 13.8 pJ
-     - 12.1 pJ
-     - 16.1 pJ
-     - from vgate
-   * - rail switch resistance, worst rail, 2 mA
-     - 50.2 ohm
-     - 48.9 ohm
-     - 54.4 ohm
-     -
-   * - sense node after a code-0 pulse request
-     - 17 µV
-     -
-     -
-     - drive never rises
+   * - break-before-make dead time, shortest
+     - 7.2 ns
+     - 9.0 ns
+     - 5.2 ns
+     - 
+   * - break-before-make dead time, longest
+     - 7.5 ns
+     - 9.6 ns
+     - 5.7 ns
+     - 
+   * - sense peak, rail 5 at code 1 or top rail into open G
+     - 1.58 V
+     - 1.54 V
+     - 1.63 V
+     - sense clamp
+   * - sense peak over the 1 mA pulse
+     - 0.29 V
+     - 0.25 V
+     - 0.29 V
+     - pulse end included
+
+The 250 µs code-1 and code-2 pulses run at tt only. The sense node stays under 0.96 V in them, and under 0.3 V in
+the 50 µs pulses. All rows of the channel and their corners are in the README.
 
 Sense conductance
 -----------------

@@ -25,42 +25,88 @@ Stimuli" (Rashidi et al., IEEE BioCAS 2023, Sections II and III).
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of commit 832626b on 2026-12-20, which ran
-`signoff run signoff/pitch_ribbon.toml` on 8 cores and ended SIGNOFF PASS. Later commits changed only
-documentation, plots, comments and rows of `signoff/pending` without a colon, which signoff does not read. "Schematic" means the hand-written
-transistor netlists with junction areas and estimated wire loads, simulated in ngspice 45; no block is drawn yet.
-"Model" means the cycle model of `pitch_ribbon/model.py`, with its parameters taken from block decks at the same
-corner in the same bench.
+Every figure below is from one run of `.ci/run` on a clean clone of commit a494968 on 2026-12-21, with an empty
+HOME, on 8 cores. It ran `signoff run` on `signoff/integrator.toml`, which ended SIGNOFF PASS, and on
+`signoff/pitch_ribbon.toml`, which ended SIGNOFF PASS (49 of 49 rows, 3 of 3 faults). The whole `.ci/run` took
+280 CPU-minutes (16,664 s user and 162 s system, children included, from `/usr/bin/time -v`) and 69.6 minutes of
+wall time. That is over the 200 CPU-minute budget, so a two-core machine would need about 140 minutes, over CI's
+120; it is listed in `signoff/pending`. Later commits changed only
+documentation, a refactoring of `pitch_ribbon/supply.py` that pytest covers, and rows of `signoff/pending`
+without a colon, which signoff does not read. "Schematic" means the hand-written transistor netlists with
+junction areas, simulated in ngspice 45; the integrator's schematic carries no wire-load estimates since it was
+drawn. "Model" means the cycle model of `pitch_ribbon/model.py`, with its parameters taken from block decks at the
+same corner in the same bench. The drawn integrator's own figures (DRC, LVS and the phase margin on its extracted
+netlist) follow the table.
 
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
-| current_1ma, error of the 1 mA pulse | ±1% | -0.18% | -0.17% | -0.48% | schematic |
-| offset_trimmed, 30 samples a corner | ±1 mV | -0.36 to 0.29 mV | -0.29 to 0.12 mV | -0.46 to 0.39 mV | schematic |
-| offset_untrimmed, 30 samples a corner | reported | -2.76 to 2.92 mV | -2.76 to 2.91 mV | -2.75 to 2.94 mV | schematic |
-| calibration_time | 25 µs | 10.75 µs | 10.75 µs | 10.75 µs | schematic |
-| phase_margin, cint 0 | 55° | 93.5° | 102.6° | 88.3° | schematic |
-| phase_margin_cint15 (project) | 55° | 81.8° | 92.5° | 75.3° | schematic |
-| efficiency_1ma | 70% | 87.7% | 86.6% | 88.7% | schematic |
-| control_power | 0.6 mW, tt | 0.144 mW | | | schematic, with the gate-level sequencer (2.2 µW) |
-| snr | 50 dB | 58.1 dB | 58.3 dB | 59.2 dB | model |
-| snr_stretch | 56 dB | met | met | met | model |
-| full_scale, error at code 63 | ±1% | 0.01% | 0.12% | -0.16% | schematic |
-| lowest_code, error at code 1 | ±1%, tt | -0.29%, sense peak 0.63 V | | | schematic |
-| code2_stretch, error at code 2 | ±0.5%, tt | 0.97% (missed), sense peak 3.06 V | | | schematic |
-| bias_startup | 5 µs | 0.44 µs | 0.63 µs | 0.28 µs | schematic |
-| model_agreement | ±1% | 0.06% | -0.21% | 0.25% | model against schematic |
-| loop_gain_full_scale (project) | 0.67 to 1.25 | 0.87 | 0.78 | 0.99 | model |
-| quantizer_decisions (project) | 0 | 0 | 0 | 0 | schematic |
-| rail_switch_time (project) | 35 ns | 9.4 ns | 12.1 ns | 7.4 ns | schematic |
-| rail_dead_time, rail_dead_time_max (project) | 5 to 10 ns | 6.8 to 7.3 ns | 9.3 to 9.8 ns | 5.2 to 5.4 ns | schematic |
-| rail_single_switch (project) | 1 | 1 | 1 | 1 | schematic |
-| code0_sense_peak, code0_no_drive (project) | 0.6 V, 0 | 17 µV, drive never rises | | | schematic |
-| logic_bench, logic_reset | 0, 0 | 0 failures of 7,740 checks, 0 unknown outputs | | | Icarus |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | 0 violations, 0.557 ns slow, 0.208 ns fast | | | OpenROAD flow |
+| current_1ma, error of the 1 mA pulse | ±1% | -0.47 % | -0.13 % | -0.47 % | schematic |
+| offset_trimmed, 30 samples a corner | ±1 mV | -0.33 mV to 0.44 mV | -0.29 mV to 0.49 mV | -0.42 mV to 0.86 mV | schematic |
+| offset_untrimmed, 30 samples a corner | reported | -2.78 mV to 2.91 mV | -2.78 mV to 2.90 mV | -2.77 mV to 2.93 mV | schematic |
+| calibration_time | 25 µs | 10.8 µs | 10.8 µs | 10.8 µs | schematic |
+| phase_margin, cint 0 | 55° | 92.7° | 96.8° | 88.2° | schematic |
+| phase_margin_cint15, project | 55° | 81.0° | 86.0° | 75.3° | schematic |
+| phase_margin_hold, project | 55° | 74.8° | 77.4° | 75.4° | schematic |
+| efficiency_1ma | 70% | 87.21 % | 86.26 % | 88.29 % | schematic |
+| control_power | 0.6 mW, tt | 0.144 mW |  |  | schematic, with the gate-level sequencer |
+| snr, sine trimmed as at test | 50 dB | 56.8 dB | 54.7 dB | 58.8 dB | model |
+| snr_stretch | 56 dB (stretch) | 56.8 dB | 54.7 dB | 58.8 dB | model |
+| snr_untrimmed, vref 200 mV | reported | 56.9 dB | 58.4 dB | 59.7 dB | model |
+| full_scale, error at code 63, vref trimmed as at test | ±1% | -0.07 % | -0.09 % | 0.45 % | schematic |
+| lowest_code, error at code 1 | ±1%, tt | -0.18 % |  |  | schematic |
+| code2_stretch, error at code 2 | ±0.5%, tt (stretch) | -0.14 % |  |  | schematic |
+| bias_startup, to within 5% of its final current | 5 µs | 0.436 µs | 0.625 µs | 0.276 µs | schematic |
+| model_agreement | ±1% | -0.02 % | -0.25 % | -0.11 % | model against schematic |
+| loop_gain_full_scale, project | 0.67 to 1.25 | 0.853 | 0.781 | 0.983 | model |
+| quantizer_decisions, project, thresholds 2 and 6 | 0 | 0 | 0 | 0 | schematic |
+| quantizer_decisions_th1, project, threshold 1 | 0 | 0 | 0 | 0 | schematic |
+| quantizer_far_below, project | 0 | 0 | 0 | 0 | schematic |
+| rail_switch_time, project | 35 ns | 9.9 ns | 11.9 ns | 7.9 ns | schematic |
+| rail_dead_time, project, shortest | 5 ns | 7.2 ns | 9.0 ns | 5.2 ns | schematic |
+| rail_dead_time_max, project, longest | 10 ns | 7.5 ns | 9.6 ns | 5.7 ns | schematic |
+| rail_single_switch, project | 1 | 1 | 1 | 1 | schematic |
+| rail_bubble_error, project, one wrong comparator | 1 level | 1 | 1 | 1 | schematic |
+| enable_drop_sense_peak, project | 1.8 V | 0.24 V | 0.25 V | 0.22 V | schematic |
+| enable_drop_conductance_margin, project, rail0 to G opening | 0 ns | 993.4 ns | 993.1 ns | 993.6 ns | schematic |
+| enable_drop_between_rails, project | 1000 µA | 236 µA | 211 µA | 263 µA | schematic |
+| vgate_first_sense_peak, project | 1.8 V | 0.45 V | 0.47 V | 0.37 V | schematic |
+| vgate_first_between_rails, project | 1000 µA | 9 µA | 3 µA | 3 µA | schematic |
+| vdd_loss_sense_peak, project | 1.8 V | 0.33 V | 0.35 V | 0.32 V | schematic |
+| vdd_loss_between_rails, project | 1000 µA | 9 µA | 6 µA | 25 µA | schematic |
+| vdd_loss_rail0_time, project | 1 µs | 0.458 µs | 0.408 µs | 0.508 µs | schematic |
+| vdd_first_sense_peak, project | 1.8 V | 0.25 V | 0.26 V | 0.23 V | schematic |
+| vdd_first_between_rails, project | 1000 µA | 165 µA | 82 µA | 148 µA | schematic |
+| clamp_sense_peak, project | 1.8 V | 1.58 V | 1.54 V | 1.63 V | schematic |
+| clamp_leakage, project, at 0.2 V | 0.1% | 4.7e-06 % | 8.8e-07 % | 9.0e-05 % | schematic |
+| clamp_leakage_at_peak, project, at 0.65 V | 0.1% | 6.7e-06 % | 2.5e-06 % | 1.0e-04 % | schematic |
+| late_events_loop, project | 0 | 0 | 0 | 0 | schematic |
+| late_events_full_scale, project | 0 | 0 | 0 | 0 | schematic |
+| late_events_code1, project, printed | 0 (stretch) | 0 |  |  | schematic |
+| late_events_code2, project, printed | 0 (stretch) | 1 |  |  | schematic |
+| late_events_code0, project | 0 | 0 |  |  | schematic |
+| sense_peak_loop, project | 1.8 V | 0.29 V | 0.25 V | 0.29 V | schematic |
+| sense_peak_full_scale, project | 1.8 V | 0.26 V | 0.27 V | 0.22 V | schematic |
+| sense_peak_code1, project | 1.8 V | 0.95 V |  |  | schematic |
+| sense_peak_code2, project | 1.8 V | 0.47 V |  |  | schematic |
+| code0_sense_peak, project | 0.6 V | 1.8 mV |  |  | schematic |
+| code0_no_drive, project | 0 | 0 |  |  | schematic |
+| sense_conductance_32, reported |  | 5.001 mS | 4.526 mS | 5.597 mS | schematic |
+| sense_conductance_63, reported |  | 9.844 mS | 8.903 mS | 11.04 mS | schematic |
+| logic_bench, failed checks | 0 | 0 |  |  | Icarus |
+| logic_reset, unknown outputs | 0 | 0 |  |  | Icarus |
+| flow_violations | 0 | 0 |  |  | OpenROAD flow |
+| flow_slack_slow | 0 ns | 0.528 ns |  |  | OpenROAD flow |
+| flow_slack_fast | 0 ns | 0.215 ns |  |  | OpenROAD flow |
 
-The sense conductance is 5.001 mS at code 32 at tt, 4.526 mS at ss_cold and 5.597 mS at ff_hot (9.844, 8.903 and
-11.04 mS at code 63), so the untrimmed full-scale current spreads from 1.78 to 2.21 mA. Its spread is trimmed at
-test through vref. What is not built yet is listed in `signoff/pending`.
+The drawn integrator (`signoff/integrator.toml`, same run) is clean in the kit's KLayout deck and in Magic's full
+rules, matches its schematic in LVS, and has a phase margin at cint 0 of 77.8 to 94.0 degrees on its extracted
+netlist over the three corners; its area is 91,881 µm². The layout fault (one quad member's gate on vref) fails
+LVS.
+
+The sense conductance is trimmed at test through vref, so full scale and the SNR sine run with
+vref × G(63, tt) / G(63, corner). The snr_stretch row (56 dB) is missed at ss_cold (54.7 dB); it gates nothing.
+The code-2 pulse showed one late event at tt; that row is printed and does not gate yet (see `signoff/pending`).
+What is not built or not met yet is listed in `signoff/pending`.
 
 ## Use
 
