@@ -315,7 +315,8 @@ Plots
 
 .. image:: pulse_1ma.png
 
-The first 12 µs of the 1 mA pulse at tt, schematic, from the ``loop`` bench of the sign-off run. The dashed line
+The first 12 µs of the 1 mA pulse at tt, schematic, from the ``loop`` bench of the sign-off run of commit 832626b
+(the earlier design, before this landing's changes; the plot was not redrawn). The dashed line
 is vref × G. The plots are written by ``doc/plots.py``.
 
 .. image:: sine_spectrum.png
