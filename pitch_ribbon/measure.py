@@ -96,14 +96,6 @@ def slope(time, value, start, stop):
     return float(np.polyfit(time[inside], value[inside], 1)[0])
 
 
-def worst(values):
-    """The value farthest from zero."""
-    values = list(values)
-    if not values:
-        raise MeasureError("no values")
-    return max(values, key=abs)
-
-
 def rail_index(stim, rail_top):
     """The rail that stim sits on, 0 to 6, with rail k at k x rail_top / 6."""
     if rail_top <= 0:

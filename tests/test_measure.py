@@ -87,15 +87,6 @@ def test_slope_of_a_ramp():
     assert measure.slope(time, value, 0.1, 0.9) == pytest.approx(2.0)
 
 
-def test_worst_in_both_orders():
-    assert measure.worst([-3.0, 2.0]) == -3.0
-    assert measure.worst([2.0, -3.0]) == -3.0
-    assert measure.worst([3.0, -2.0]) == 3.0
-    assert measure.worst([-2.0, 3.0]) == 3.0
-    with pytest.raises(measure.MeasureError):
-        measure.worst([])
-
-
 def test_rail_index_rounds_to_the_nearest_rail():
     assert list(measure.rail_index([0.02, 0.70, 1.20, 3.60, 4.70, -0.3], 4.5)) == [0, 1, 2, 5, 6, 0]
     with pytest.raises(measure.MeasureError):
