@@ -87,9 +87,10 @@ Supplies
    electrode returns to rail0 within 0.5 µs of a vdd loss. The detector draws 2 µA from vgate.
 
 Sense clamp
-   A detector on sense trips near 1 V (0.9 V at ss_cold, 1.3 V at ff_hot) and turns on a shunt to vss, which holds
-   the sense node below 1.8 V when a fault opens G or selects a high rail, for example a start of 6 at code 1 or
-   an electrode that reconnects during the wind-up guard. It draws under 0.04 nA from sense at 0.2 V and at the
+   A detector on sense trips at 1.02 V at tt (0.86 V at ss_cold, 1.22 V at ff_hot, from a DC sweep of the cell on
+   2026-12-21) and turns on a shunt to vss, which holds the sense node below 1.8 V when a fault opens G or
+   selects a high rail, for example a start of 6 at code 1 or an electrode that reconnects during the wind-up
+   guard. It draws under 0.04 nA from sense at 0.2 V and at the
    code-1 peak of 0.65 V at 85 °C.
 
 Loop gain
