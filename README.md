@@ -31,7 +31,7 @@ HOME, on 8 cores. It ran `signoff run` on `signoff/integrator.toml`, which ended
 280 CPU-minutes (16,664 s user and 162 s system, children included, from `/usr/bin/time -v`) and 69.6 minutes of
 wall time. That is over the 200 CPU-minute budget, so a two-core machine would need about 140 minutes, over CI's
 120; it is listed in `signoff/pending`. Later commits changed only
-documentation, a refactoring of `pitch_ribbon/supply.py` and the removal of the unused `measure.worst`, which pytest covers, and rows of `signoff/pending`
+documentation, a refactoring of `pitch_ribbon/supply.py` and the removal of the unused `measure.worst`, which pytest covers, comments of the sense clamp, and rows of `signoff/pending`
 without a colon, which signoff does not read. "Schematic" means the hand-written transistor netlists with
 junction areas, simulated in ngspice 45; the integrator's schematic carries no wire-load estimates since it was
 drawn. "Model" means the cycle model of `pitch_ribbon/model.py`, with its parameters taken from block decks at the
