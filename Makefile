@@ -14,9 +14,9 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HD_TYPICAL := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_AVOID := -dont_use *probe* -dont_use *lpflow* -dont_use *clkdly* -dont_use *_bleeder*
 
-.PHONY: all rtl logic flow gates layout layout-picture channel crossings test clean
+.PHONY: all rtl logic flow gates layout extraction layout-picture channel crossings test clean
 
-all: rtl gates layout
+all: rtl gates layout extraction
 
 rtl: $(RTL_BUILD)/sequencer.vvp
 
@@ -47,6 +47,13 @@ layout: $(BUILD)/gds/integrator.gds
 
 $(BUILD)/gds/integrator.gds: layout/integrator.py cells/integrator.spice
 	$(PYTHON_EXE) layout/integrator.py
+
+# the extraction that the channel simulates
+extraction: $(BUILD)/extracted/integrator_channel.spice
+
+$(BUILD)/extracted/integrator_channel.spice: $(BUILD)/gds/integrator.gds layout/reduce_extraction.py
+	signoff extract signoff/integrator.toml integrator
+	python3 layout/reduce_extraction.py $(BUILD)/extracted/integrator.spice $@
 
 # the layout picture of the datasheet, committed
 layout-picture: layout

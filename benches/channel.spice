@@ -8,9 +8,14 @@
 
 * breakpoints every 0.5 ns over the first 2.5 ns of each clock edge, where the comparators and their latches
 * switch: with xtrtol 7 the steps there grew to about 0.5 ns, and Newton left a latch in its other state at
-* precharge
-vbreak breaks 0 pwl(0 0 1.25u 0 1.2505u 0 1.251u 0 1.2515u 0 1.252u 0 1.2525u 0 1.5005u 0 1.501u 0 1.5015u 0
-+ 1.502u 0 1.5025u 0 1.75u 0 r=1.25u)
+* precharge. They come from pulse sources, because a repeating pwl source lost its corners in some periods and let
+* a 1 ns step cross a rising edge
+vbreak_rise break_rise 0 pulse(0 1m 1.2505u 0.5n 0.5n 0.5n 500n)
+rbreak_rise break_rise 0 1meg
+vbreak_fall break_fall 0 pulse(0 1m 1.5005u 0.5n 0.5n 0.5n 500n)
+rbreak_fall break_fall 0 1meg
+vbreak_end break_end 0 pulse(0 1m 1.2525u 1p 249.999n 1p 500n)
+rbreak_end break_end 0 1meg
 
 * KLU factors this netlist about four times faster than the default sparse solver
 .options klu

@@ -78,7 +78,8 @@ First review
      - An open electrode winds the loop up. If it reconnects, the sense node sees up to 3.5 V at code 1.
      - major
      - The sequencer ends a pulse after 32 cycles in a row at level 6 and raises compliance.
-     - Logic bench case. The transistor run with the electrode opened mid-pulse is *not covered yet*.
+     - Logic bench case, and the whole-channel ``reconnect`` bench at code 1 (``reconnect_compliance`` and
+       ``reconnect_drive_off``).
 
 Second review
 -------------
@@ -112,7 +113,7 @@ Second review
        to 3.5 V on the off nfet_01v8 switches.
      - major
      - A sense clamp (``cells/sense_clamp.spice``) that trips near 1 V and sinks the top rail's current through Rs.
-     - ``sense_clamp`` bench and its rows. The whole-channel reconnection run is *not covered yet*.
+     - ``sense_clamp`` bench and its rows, and the whole-channel ``reconnect`` bench (``sense_peak_reconnect``).
    * - 14
      - A fixed half-step in the trim DAC only shifts the raw offset, so the SAR leaves 0 to 0.5 mV on one side
        (0.25% of vref), and the code-1 budget reaches 1.04%.
@@ -138,11 +139,11 @@ Third review
        below its threshold, and stim sat on rail 6 for half a period. ngspice crossed the falling edge in two steps
        of about 0.5 ns, and Newton left the NAND latch in its other state.
      - major
-     - A bench-side 0 V source in the channel fixture puts breakpoints every 0.5 ns over the first 2.5 ns of each
-       clock edge. The 1 mA deck at tt then shows no such event in 100 cycles. bypass stays off, because it let
-       the rail jump by 6 levels even with the breakpoints.
-     - ``late_events_*`` rows on every whole-channel bench. Code 1 still shows 2 events in 500 cycles, listed in
-       ``signoff/pending``.
+     - Bench-side pulse sources in the channel fixture put breakpoints every 0.5 ns over the first 2.5 ns of each
+       clock edge. A repeating PWL source did this at first, but lost its corners in some periods. bypass stays
+       off, because it let the rail jump by 6 levels even with the breakpoints.
+     - ``late_events_*`` rows on every whole-channel bench. The code-2 pulse still shows events of comparator 1
+       late in its evaluation phase, printed and listed in ``signoff/pending``.
    * - 16
      - The decode let the highest comparator win, so one wrong comparator (t = 100001) put the electrode on rail 6.
      - major
@@ -170,7 +171,9 @@ Third review
        toward the rail.
      - major
      - The sense clamp of finding 13.
-     - ``clamp_sense_peak``, ``clamp_leakage`` and ``clamp_leakage_at_peak``.
+     - ``clamp_sense_peak``, ``clamp_leakage`` and ``clamp_leakage_at_peak``, and the whole-channel ``reconnect``
+       bench at code 1 (electrode reconnected on rail 6 while the wind-up guard counts, then left open until
+       compliance): ``sense_peak_reconnect``, ``reconnect_compliance`` and ``reconnect_drive_off``.
    * - 21
      - The offset rows leave out the quantizer's kickback, and the model took its offset with out on an unclocked
        input.
@@ -225,11 +228,14 @@ Third review
      - major
      - The trim steering, the first-stage load and the calibration stage sit in one row beside the quad, so n1 and
        nd are routed locally (25 and 34 fF). The nominal trimmed offset on the extracted netlist is 0.068 mV.
-     - Calibration bench at tt on the extracted integrator, outside CI. The channel rows still run the schematic
-       integrator, listed in ``signoff/pending``.
+     - Every row of the channel configuration, which simulates the extracted integrator with parallel fingers
+       merged and wiring under 0.5 fF left out.
    * - 30
      - At the crossing of ff, 85 C and 1.71 V with the rails low, the schematic's nominal trimmed offset reads
        0.66 mV, one trim step off, because two cycles a decision leave too little time at 0.25 mV overdrive.
      - major
-     - *Not mended yet.*
+     - *Not mended yet.* In calibration vsum floats on r2 and closes a 10 MHz loop through the quad's gate
+       capacitance, the tail and the decide stage's kick on ibias. On the drawn integrator the trim cells' wiring
+       on n1 also gives a 1.2 us time constant. Tying vsum to vref in calibration and giving each decision three
+       cycles trimmed the crossing to 0.072 mV on a copy, and is the planned fix.
      - ``make crossings``, and ``signoff/pending`` (calibration_settling).

@@ -80,7 +80,7 @@ def simulate(deck, folder, header, netlist, params=""):
     return finish(start(deck, folder, header, netlist, params))
 
 
-def block_figures(record, vdd):
+def block_figures(record):
     """Thresholds, switch resistances, integration rate and offset from the block deck's waveform."""
     time, value = record.time, record["v(vstart)"]
     taps = [float(np.interp(at, time, value)) for at in (5.9e-6, 7.9e-6, 9.9e-6, 11.9e-6, 13.9e-6, 15.9e-6)]
@@ -125,9 +125,9 @@ def trimmed_amplitude(conductance, amplitude=0.1):
 
 def snr(folder):
     """SNR of the 0 to 1.97 mA sine on the model, with every parameter from the block deck at cint 0."""
-    header, netlist, vdd, vtop = environment()
+    header, netlist, vtop = environment()
     simulate("benches/model_blocks.sp", folder, header, netlist, params="cint_code=0 start_level=1")
-    blocks = block_figures(waveform.read(folder / "model_blocks.dat"), vdd)
+    blocks = block_figures(waveform.read(folder / "model_blocks.dat"))
     conductance = blocks["full_scale_conductance"]
     loop = model_loop(blocks, conductance, vtop)
     return {
@@ -142,18 +142,17 @@ def snr(folder):
 
 def environment():
     try:
-        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VTOP"]))
+        return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VTOP"])
     except KeyError as missing:
         raise BenchError(f"{missing} is not set") from None
 
 
 def pulse(folder):
     """The 1 mA pulse on transistors, and the model's current for the same pulse."""
-    header, netlist, vdd, vtop = environment()
+    header, netlist, vtop = environment()
     simulate("benches/model_blocks.sp", folder, header, netlist, params="cint_code=1 start_level=3")
-    blocks = block_figures(waveform.read(folder / "model_blocks.dat"), vdd)
-    # the gate-level sequencer takes 13 minutes, and control power is judged at tt alone
+    blocks = block_figures(waveform.read(folder / "model_blocks.dat"))
+    # the gate-level sequencer runs beside the channel deck, and control power is judged at tt alone
     gates = start("benches/sequencer_power.sp", folder, header, netlist) if os.environ.get("SIGNOFF_CORNER") == "tt" else None
     simulate("benches/loop.sp", folder, header, netlist)
     figures = post.loop(folder)

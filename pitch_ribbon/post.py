@@ -161,15 +161,62 @@ def code0(folder):
     """A pulse requested at code 0 must leave the electrode on rail0 with the sense node near ground."""
     record = waveform.read(folder / "code0.dat")
     time, level = record.time, _level(record)
-    start = measure.first_crossing(time, record["v(pulse)"], level, "rise")
-    inside = time >= start
-    if not inside.any():
-        raise measure.MeasureError("the record ends before the pulse")
+    inside = time >= measure.first_crossing(time, record["v(pulse)"], level, "rise")
     return {
         "stim_peak_v": float(record["v(stim)"][inside].max()),
         "drive_rises": float(measure.crossings(time, record["v(xdut.drive)"], level, "rise").size),
         **channel_events(record),
     }
+
+
+def reconnect(folder):
+    """A code-1 pulse during which the electrode's lead is opened and reconnected twice.
+
+    The first reconnection comes while the wind-up guard is still counting, and its stim rail is read 2 ns ahead of
+    it. top_cycles is the guard's count at that moment: the rising edges in a row at which top was set, each read
+    from the cycle before the edge. The sense peak after it is taken up to the second opening. The second opening
+    lasts until compliance rises. Drive counts as falling with compliance if it falls within 100 ns of compliance's
+    rise, since the sequencer sets both at the same clock edge.
+    """
+    record = waveform.read(folder / "reconnect.dat")
+    time, level = record.time, _level(record)
+    connect = record["v(connect)"]
+    opens = measure.crossings(time, connect, level, "fall")
+    closes = measure.crossings(time, connect, level, "rise")
+    if opens.size != 2 or closes.size != 2 or not opens[0] < closes[0] < opens[1] < closes[1]:
+        raise measure.MeasureError(f"expected the lead opened and reconnected twice in turn, found {opens.size} "
+                                   f"openings and {closes.size} reconnections")
+
+    drive = record["v(xdut.drive)"]
+    if measure.first_crossing(time, drive, level, "rise") > opens[0]:
+        raise measure.MeasureError("drive rises after the lead is first opened")
+    falls = measure.crossings(time, drive, level, "fall")
+    if np.any(falls < opens[1]):
+        raise measure.MeasureError(f"drive fell at {falls[0] * 1e6:.4g} us, before the lead was opened again")
+
+    # guard count and rail at the first reconnection
+    _, edges = measure.clock_period(time, record["v(clk)"], level)
+    decided = edges[edges < closes[0]][:-1]
+    top = np.interp(decided + SETTLE, time, record["v(xdut.t5)"]) > level
+    top_cycles = top.size - 1 - np.flatnonzero(~top)[-1] if not top.all() else top.size
+    stim = float(np.interp(closes[0] - LEAD, time, record["v(stim)"]))
+    rail = measure.rail_index(stim, float(record["v(rail6)"][-1]))
+    recovery = (time >= closes[0]) & (time <= opens[1])
+
+    figures = {
+        "reconnect_rail": float(rail),
+        "reconnect_stim_v": stim,
+        "top_cycles": float(top_cycles),
+        "reconnect_peak_v": float(record["v(sense)"][recovery].max()),
+    }
+
+    rises = measure.crossings(time, record["v(compliance)"], level, "rise")
+    rises = rises[rises > opens[1]]
+    figures["compliance"] = float(rises.size > 0)
+    figures["drive_fell"] = float(rises.size > 0 and np.any(np.abs(falls - rises[0]) < SETTLE))
+    if rises.size:
+        figures["compliance_us"] = (rises[0] - opens[1]) * 1e6
+    return {**figures, **channel_events(record)}
 
 
 BENCHES = {
@@ -180,6 +227,7 @@ BENCHES = {
     "full_scale": steady_code("full_scale", 100),
     "code1": steady_code("code1", 500),
     "code2": steady_code("code2", 500),
+    "reconnect": reconnect,
 }
 
 

@@ -52,6 +52,26 @@ def test_pulse_window_starts_at_the_edge_before_drive():
     assert stop - start == pytest.approx(50e-6, rel=1e-6)
 
 
+def test_pulse_window_needs_a_clock_edge_before_drive():
+    # the clock is high from time zero, so its first rising edge is at 0.5 us
+    time, clock, drive = clock_and_drive(drive_at=0.2e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.pulse_window(time, clock, drive, 0.9, 100)
+
+
+def test_clock_period_needs_three_edges():
+    time = np.arange(0, 1.3e-6, 1e-9)
+    clock = np.where((time % 500e-9) < 250e-9, 0.0, 1.8)
+    period, edges = measure.clock_period(time, clock, 0.9)
+    assert period == pytest.approx(500e-9, abs=1e-9)
+    assert edges == pytest.approx([250e-9, 750e-9, 1250e-9], abs=1e-9)
+    inside = time < 1.2e-6
+    with pytest.raises(measure.MeasureError):
+        measure.clock_period(time[inside], clock[inside], 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.clock_period(time, np.zeros_like(time), 0.9)
+
+
 def test_pulse_window_needs_the_whole_pulse():
     time, clock, drive = clock_and_drive(drive_until=40e-6)
     with pytest.raises(measure.MeasureError):
@@ -64,6 +84,13 @@ def test_pulse_window_needs_the_whole_pulse():
 def test_error_sign_and_size():
     assert measure.error_pct(1.01e-3, 1e-3) == pytest.approx(1.0)
     assert measure.error_pct(0.98e-3, 1e-3) == pytest.approx(-2.0)
+
+
+def test_error_refuses_a_zero_target():
+    with pytest.raises(measure.MeasureError):
+        measure.error_pct(1e-3, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.error_pct(np.float64(1e-3), np.float64(-0.0))
 
 
 def test_efficiency():
@@ -82,9 +109,25 @@ def test_zero_slope_offset():
         measure.zero_slope_offset(levels, [1.0, 1.0])
 
 
+def test_zero_slope_offset_needs_two_levels():
+    with pytest.raises(measure.MeasureError):
+        measure.zero_slope_offset((0.2, 0.2), (-1e3, 1e3))
+    with pytest.raises(measure.MeasureError):
+        measure.zero_slope_offset((0.2, 0.2), (1e3, -1e3))
+
+
 def test_slope_of_a_ramp():
     time, value = ramp()
     assert measure.slope(time, value, 0.1, 0.9) == pytest.approx(2.0)
+
+
+def test_slope_needs_three_points():
+    time, value = ramp(points=11)
+    assert measure.slope(time, value, 0.05, 0.35) == pytest.approx(2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.slope(time, value, 0.05, 0.25)
+    with pytest.raises(measure.MeasureError):
+        measure.slope(time, value, 0.42, 0.48)
 
 
 def test_rail_index_rounds_to_the_nearest_rail():

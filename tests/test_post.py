@@ -306,3 +306,172 @@ def test_channel_events_on_a_recorded_flip():
     assert figures["late_events"] == 1
     assert figures["stim_jump_max"] == 1
     assert figures["sense_peak_v"] == pytest.approx(0.224, abs=0.001)
+
+
+def test_loop_efficiency_counts_rails_1_and_6(tmp_path):
+    # on top of rail 3 and vgate, rail 1 gives 0.4 mA at 0.75 V and rail 6 20 uA at 4.5 V
+    columns = loop_record()
+    driven = columns["v(xdut.drive)"] > 0.9
+    columns["v(rail1)"] = np.full_like(TIME, 0.75)
+    columns["i(virail1)"] = np.where(driven, 0.4e-3, 0.0)
+    columns["i(virail6)"] = np.where(driven, 20e-6, 0.0)
+    write(tmp_path / "loop.dat", columns)
+    drawn = 2.5 * 1.01e-3 + 5.0 * 20e-6 + 0.75 * 0.4e-3 + 4.5 * 20e-6
+    assert post.loop(tmp_path)["efficiency_pct"] == pytest.approx(100 * 2.0 * 1.01e-3 / drawn, rel=1e-3)
+
+
+def test_loop_without_twin_current_fails(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "loop.dat", loop_record(twin=0.0))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "loop"]) == 1
+    assert "target is zero" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("glitch", [0.0, 0.6], ids=["clean", "drive_glitch"])
+def test_steady_code_figures(tmp_path, glitch):
+    columns = loop_record(current=0.72e-3)
+    columns["v(vref)"] = np.full_like(TIME, 0.15)
+    columns["v(sense)"] = np.where((TIME > 30e-6) & (TIME < 30.1e-6), 0.35, 0.2)
+    columns["v(xdut.drive)"] = np.where((TIME > 4e-6) & (TIME < 4.2e-6), glitch, columns["v(xdut.drive)"])
+    write(tmp_path / "full_scale.dat", columns)
+    figures = post.BENCHES["full_scale"](tmp_path)
+    # the twin gives G = 5 mS, so the target at vref 0.15 V is 0.75 mA
+    assert figures["current_ua"] == pytest.approx(720.0, rel=1e-3)
+    assert figures["target_ua"] == pytest.approx(750.0, rel=1e-6)
+    assert figures["error_pct"] == pytest.approx(-4.0, abs=0.02)
+    assert figures["vref_mv"] == pytest.approx(150.0, rel=1e-6)
+    assert figures["sense_peak_v"] == pytest.approx(0.35)
+    assert figures["late_events"] == 0
+    assert figures["stim_jump_max"] == 0
+
+
+
+def reconnect_record(opens=(5.35e-6, 20.35e-6), closes=(12.35e-6, 40.35e-6), guard=32, drive_lag=0, stop=41e-6):
+    """A code-1 pulse driven from the rising edge of cycle 4, the cycles 500 ns long from 0.25 us.
+
+    Connected, stim takes rail 1 every third cycle and rail0 otherwise, or steps down a rail a cycle from a higher
+    one, and sags by 0.3 V above rail 1. Open, it steps up a rail a cycle to rail 6. The edge after guard decisions
+    on rail 6 in a row raises compliance, and drive falls drive_lag cycles later (never if None). Sense peaks at
+    1.5 V at 1 us and at 1.3 V 20 ns after the first reconnection. Samples are 5 ns apart, and 0.5 ns apart within
+    20 ns of each opening and reconnection.
+    """
+    events = np.concatenate((opens, closes))
+    fine = np.concatenate([np.arange(moment - 20e-9, moment + 20e-9, 0.5e-9) for moment in events])
+    time = np.unique(np.round(np.concatenate((np.arange(0, stop, 5e-9), fine)) / 1e-12) * 1e-12)
+    edges = 0.25e-6 + 500e-9 * np.arange(int(stop / 500e-9))
+
+    def connected(moment):
+        return not any(start <= moment < end for start, end in zip(opens, closes))
+
+    levels, drives, compliances = [], [], []
+    level, count, driving, complied = 0, 0, False, None
+    for k, edge in enumerate(edges):
+        driving = driving or k == 4
+        if driving and complied is None and count == guard:
+            complied = k
+        if complied is not None and drive_lag is not None and k >= complied + drive_lag:
+            driving = False
+        if not driving:
+            level = 0
+        elif not connected(edge):
+            level = min(level + 1, 6)
+        elif level > 1:
+            level -= 1
+        else:
+            level = int(k % 3 == 0)
+        count = count + 1 if driving and level == 6 else 0
+        levels.append(level)
+        drives.append(driving)
+        compliances.append(complied is not None)
+
+    cycle = np.floor((time - 0.25e-6) / 500e-9).astype(int)
+    phase = time - 0.25e-6 - 500e-9 * cycle
+
+    def held(values, delay):
+        values = np.asarray(values, dtype=float)
+        now = np.where(cycle >= 0, values[np.clip(cycle, 0, None)], 0.0)
+        before = np.where(cycle >= 1, values[np.clip(cycle - 1, 0, None)], 0.0)
+        return np.where(phase >= delay, now, before)
+
+    lead = np.array([connected(moment) for moment in time])
+    thermometer = held(levels, 10e-9)
+    rail = held(levels, 20e-9)
+    stim = rail * 0.75 - np.where(lead & (rail > 1), 0.3, 0.0)
+    sense = np.where(lead, np.minimum(0.58 * rail, 1.0), 0.0)
+    for peak, moment in ((1.5, 1e-6), (1.3, closes[0] + 20e-9)):
+        sense = np.maximum(sense, peak * np.exp(-((time - moment) / 5e-9) ** 2))
+    columns = {"__time__": time, "v(clk)": np.where((cycle >= 0) & (phase < 250e-9), 1.8, 0.0),
+               "v(xdut.drive)": 1.8 * held(drives, 3e-9), "v(compliance)": 1.8 * held(compliances, 3e-9),
+               "v(connect)": np.where(lead, 1.8, 0.0), "v(vdd)": np.full_like(time, 1.8),
+               "v(rail6)": np.full_like(time, 4.5), "v(stim)": stim, "v(sense)": sense}
+    for k, name in enumerate(COMPARATOR_NAMES):
+        columns[name] = np.where(thermometer > k, 1.8, 0.0)
+    return columns
+
+
+def test_reconnect_figures(tmp_path):
+    write(tmp_path / "reconnect.dat", reconnect_record())
+    figures = post.reconnect(tmp_path)
+    # rail 6 from cycle 16, reconnected in cycle 24 after the guard has seen top at edges 17 to 24
+    assert figures["reconnect_rail"] == 6
+    assert figures["reconnect_stim_v"] == pytest.approx(4.5, abs=1e-6)
+    assert figures["top_cycles"] == 8
+    assert figures["reconnect_peak_v"] == pytest.approx(1.3, abs=1e-3)
+    assert figures["sense_peak_v"] == pytest.approx(1.5, abs=1e-3)
+    # opened in cycle 40, rail 6 from cycle 46, and the guard ends the pulse at the edge of cycle 78
+    assert figures["compliance"] == 1
+    assert figures["drive_fell"] == 1
+    assert figures["compliance_us"] == pytest.approx(39.2525 - 20.35, abs=0.001)
+    assert figures["late_events"] == 0
+
+
+@pytest.mark.parametrize("close, rail, top_cycles", [(7.35e-6, 4, 0), (9.85e-6, 6, 3), (12.35e-6, 6, 8)])
+def test_reconnect_reads_the_rail_and_the_count_before_the_reconnection(tmp_path, close, rail, top_cycles):
+    # stim sags 0.3 V once reconnected, and top of the cycle in progress is not yet counted
+    write(tmp_path / "reconnect.dat", reconnect_record(closes=(close, 40.35e-6)))
+    figures = post.reconnect(tmp_path)
+    assert figures["reconnect_rail"] == rail
+    assert figures["reconnect_stim_v"] == pytest.approx(0.75 * rail, abs=1e-6)
+    assert figures["top_cycles"] == top_cycles
+
+
+def test_reconnect_compliance_time_from_the_second_opening(tmp_path):
+    write(tmp_path / "reconnect.dat", reconnect_record(opens=(5.35e-6, 18.85e-6)))
+    assert post.reconnect(tmp_path)["compliance_us"] == pytest.approx(37.7525 - 18.85, abs=0.001)
+
+
+@pytest.mark.parametrize("guard, drive_lag, compliance", [(100, 0, 0), (32, None, 1), (32, 1, 1)],
+                         ids=["no compliance", "drive stays", "drive a cycle late"])
+def test_reconnect_drive_falls_only_with_compliance(tmp_path, guard, drive_lag, compliance):
+    write(tmp_path / "reconnect.dat", reconnect_record(guard=guard, drive_lag=drive_lag))
+    figures = post.reconnect(tmp_path)
+    assert figures["compliance"] == compliance
+    assert figures["drive_fell"] == 0
+    assert ("compliance_us" in figures) == bool(compliance)
+
+
+def test_reconnect_guard_firing_in_the_first_opening_fails(tmp_path):
+    write(tmp_path / "reconnect.dat", reconnect_record(guard=5))
+    with pytest.raises(post.measure.MeasureError, match="before the lead was opened again"):
+        post.reconnect(tmp_path)
+
+
+@pytest.mark.parametrize("opens, closes", [((5.35e-6,), (12.35e-6,)), ((5.35e-6, 20.35e-6), (4e-6, 12.35e-6))],
+                         ids=["one opening", "reconnected first"])
+def test_reconnect_needs_two_openings_in_turn(tmp_path, opens, closes):
+    write(tmp_path / "reconnect.dat", reconnect_record(opens=opens, closes=closes))
+    with pytest.raises(post.measure.MeasureError, match="twice in turn"):
+        post.reconnect(tmp_path)
+
+
+def test_reconnect_needs_the_lead_and_compliance(tmp_path, monkeypatch, capsys):
+    for name in ("v(connect)", "v(compliance)"):
+        columns = reconnect_record()
+        del columns[name]
+        write(tmp_path / "reconnect.dat", columns)
+        with pytest.raises(post.waveform.WaveformError, match="no signal"):
+            post.reconnect(tmp_path)
+    (tmp_path / "reconnect.dat").write_text("time v(connect)\n0 1.8\n1e-9 open\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "reconnect"]) == 1
+    assert "error:" in capsys.readouterr().err

@@ -29,6 +29,16 @@ def rails(delivered=None, returned=None):
     return currents
 
 
+def test_peak_needs_two_points():
+    # samples every 1 ns on a ramp that falls 1 V per microsecond
+    value = 3.0 - TIME * 1e6
+    assert supply.peak(TIME, value, 1.0005e-6, 1.0025e-6) == pytest.approx(1.999)
+    with pytest.raises(measure.MeasureError):
+        supply.peak(TIME, value, 1.0005e-6, 1.0015e-6)
+    with pytest.raises(measure.MeasureError):
+        supply.peak(TIME, value, 1.0001e-6, 1.0002e-6)
+
+
 def test_between_rails_counts_only_current_that_returns_into_a_rail(tmp_path):
     # rail 6 gives 22 mA, rails 0 and 2 take back 15 and 5 mA, the electrode the other 2 mA
     columns = rails({6: np.full_like(TIME, 22e-3)}, {0: np.full_like(TIME, 15e-3), 2: np.full_like(TIME, 5e-3)})
@@ -142,6 +152,16 @@ def test_vdd_first_windows(tmp_path):
     write(tmp_path / "mux_vdd_first.dat", supply_record(0.1e-6, 1.5e-6, 3e-6))
     with pytest.raises(measure.MeasureError, match="before vgate"):
         supply.vdd_first(tmp_path)
+
+
+def test_vdd_first_drive_glitch_below_mid_supply(tmp_path):
+    # drive couples up to 0.6 V as vgate comes up, which must not end the power-up window before its 0.9 V sense peak
+    columns = supply_record(1.5e-6, 0.1e-6, 3e-6, powerup_sense=0.9, end_stim=RAIL6)
+    columns["v(drive)"] = np.where((TIME > 1.7e-6) & (TIME < 1.75e-6), 0.6, columns["v(drive)"])
+    write(tmp_path / "mux_vdd_first.dat", columns)
+    figures = supply.vdd_first(tmp_path)
+    assert figures["powerup_sense_peak_v"] == pytest.approx(0.9)
+    assert figures["powerup_between_ua"] == pytest.approx(3000.0)
 
 
 def test_missing_or_garbled_waveform_fails(tmp_path, monkeypatch):

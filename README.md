@@ -173,6 +173,7 @@ the crossings of the corners' ranges are in `doc/crossings.rst`.
 | full_scale | deck and post | whole channel, 50 µs at code 63 with vref trimmed as at test | 12.3 min | 3 |
 | code1, code2 | deck and post | whole channel, 250 µs at code 1 or code 2 | 41.5 and 43.5 min | 1 each |
 | code0 | deck and post | whole channel, a pulse requested at code 0 | 4.1 min | 1 |
+| reconnect | deck and post | whole channel at code 1, the electrode opened, reconnected on rail 6 while the wind-up guard counts, then opened until compliance | 20.5 min | 1 |
 | snr | command | block deck at cint 0, then the 0 to 1.97 mA sine on the model | 2.2 to 4 min | 6 (3 with the Cint fault) |
 | logic | command, no corners | self-checking sequencer bench and reset test in Icarus | seconds | 2 (1 with the SAR fault) |
 | flow | command, no corners | stock OpenROAD flow on the sequencer, slow and fast Liberty with a 5% derate | 4 min on 2 cores | 1 |
@@ -184,10 +185,11 @@ times. ``benches/integrator_trim.sp``, ``benches/quantizer.sp``, ``benches/seque
 ``benches/kickback.sp`` are design benches that no row uses, so `signoff run` does not run them.
 
 The whole-channel decks set ngspice's `xtrtol` to 7, use KLU and an explicit 100 ns maximum step, and put
-breakpoints every 0.5 ns over the first 2.5 ns of each clock edge through a 0 V source in the testbench. Without
-the breakpoints ngspice crossed the quantizer clock's falling edge in 0.5 ns steps and Newton could leave a
+breakpoints every 0.5 ns over the first 2.5 ns of each clock edge through three pulse sources in the testbench.
+Without the breakpoints ngspice crossed the quantizer clock's falling edge in 0.5 ns steps and Newton could leave a
 comparator's latch in its other state. They cost 1.56 times the CPU on the 1 mA deck (364 to 569 s, error -0.195 to
--0.144% on the same cells). The calibration and quantizer decks keep trtol at 1, because at 7 the co-simulation's
+-0.144% on the same cells). A repeating PWL source gave them at first, but ngspice dropped its corners in some
+periods (steps of 1.09 to 1.53 ns across a rising edge), see ``doc/failures.rst``. The calibration and quantizer decks keep trtol at 1, because at 7 the co-simulation's
 clock edges met a time reversal at ss_cold and a comparator could decide on the wrong side of a time step. The
 calibration deck also keeps the 20 ns print step as its maximum step, because a 50 to 250 ns step changed a SAR
 decision on sample 3 at ff_hot.
