@@ -50,7 +50,9 @@ The figures come from ``signoff sim benches/crossings.toml`` runs of 2026-12-21 
 rail multiplexer's benches, calibration, full_scale, integrator_ac and snr ran on the cells of the landing that
 carries this document. sense, bias, sense_clamp and quantizer_toggle ran a few hours earlier, before the rail
 multiplexer's ones-count decode and the low-vt Miller switch, which do not enter those benches except as the
-quantizer's load.
+quantizer's load. All of them ran the integrator's schematic. The crossing configuration includes the channel's,
+so ``make crossings`` now runs the extracted integrator, and the whole-channel decks now take their breakpoints
+from pulse sources. The table has not been run again since.
 
 .. list-table::
    :header-rows: 1

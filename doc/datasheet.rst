@@ -116,10 +116,10 @@ vgate 5.25 V).
 Characteristics
 ---------------
 
-The figures below are from the sign-off run of ``.ci/run`` on a clean clone of commit a494968 on 2026-12-21. All are
-transistor-level simulations of the schematic netlists unless the note says model. The integrator is drawn, and
-its own configuration judges the drawn block, but the channel's rows still run its schematic. Offsets are the
-range over 30 fixed-seed mismatch samples at each corner.
+The figures below are from the sign-off run of ``.ci/run`` on a clean clone of commit 0158573 on 2026-12-21. All are
+transistor-level simulations unless the note says model. The integrator is its drawn layout, from Magic's
+extraction with parallel fingers merged and wiring under 0.5 fF left out, and the other blocks are their
+schematic netlists. Offsets are the range over 30 fixed-seed mismatch samples at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -131,33 +131,33 @@ range over 30 fixed-seed mismatch samples at each corner.
      - note
    * - current error, code 32, 100 cycles
      - -0.47 %
-     - -0.13 %
      - -0.47 %
+     - -0.40 %
      - against vref × G(32) measured in the same run
    * - current error, code 63, 100 cycles
-     - -0.07 %
-     - -0.09 %
-     - 0.45 %
+     - -0.19 %
+     - -0.19 %
+     - -0.08 %
      - vref trimmed as at test, so 1.97 mA at every corner
    * - current error, code 1, 500 cycles
-     - -0.18 %
+     - -0.31 %
      - 
      - 
      - 
    * - current error, code 2, 500 cycles
-     - -0.14 %
+     - -0.03 %
      - 
      - 
      - stretch limit ±0.5%
    * - offset after calibration
-     - -0.33 mV to 0.44 mV
-     - -0.29 mV to 0.49 mV
-     - -0.42 mV to 0.86 mV
+     - -0.59 mV to 0.35 mV
+     - -0.40 mV to 0.30 mV
+     - -0.64 mV to 0.74 mV
      - 30 fixed-seed mismatch samples, quantizer present and idle
    * - offset with the trim at mid-scale
-     - -2.78 mV to 2.91 mV
-     - -2.78 mV to 2.90 mV
-     - -2.77 mV to 2.93 mV
+     - -2.30 mV to 3.49 mV
+     - -2.26 mV to 3.49 mV
+     - -2.38 mV to 3.51 mV
      - 30 samples
    * - enable to ready
      - 10.8 µs
@@ -166,53 +166,53 @@ range over 30 fixed-seed mismatch samples at each corner.
      - bias start-up included
    * - bias start-up
      - 0.436 µs
-     - 0.625 µs
+     - 0.626 µs
      - 0.276 µs
      - to within 5% of its own final current
    * - integrator phase margin, cint 0
-     - 92.7°
-     - 96.8°
-     - 88.2°
+     - 87.4°
+     - 94.4°
+     - 78.1°
      - loaded by the quantizer
    * - integrator phase margin, cint 15
-     - 81.0°
-     - 86.0°
-     - 75.3°
+     - 74.5°
+     - 82.6°
+     - 63.1°
      - 
    * - hold follower phase margin
-     - 74.8°
-     - 77.4°
-     - 75.4°
+     - 70.4°
+     - 74.1°
+     - 71.5°
      - all 16 Cint units on vsum
    * - efficiency, 50 µs pulse at code 32
-     - 87.21 %
-     - 86.26 %
-     - 88.29 %
+     - 87.31 %
+     - 86.25 %
+     - 88.41 %
      - load energy over rail and vgate energy
    * - 1.8 V domain power during the pulse
-     - 0.144 mW
+     - 0.143 mW
      - 
      - 
      - includes the gate-level sequencer
    * - SNR, 0 to 1.97 mA sine, 10 kHz band
-     - 56.8 dB
-     - 54.7 dB
-     - 58.8 dB
+     - 56.3 dB
+     - 53.4 dB
+     - 58.0 dB
      - model, quantization noise only
    * - SNR with vref at 200 mV
-     - 56.9 dB
-     - 58.4 dB
-     - 59.7 dB
+     - 56.3 dB
+     - 56.8 dB
+     - 59.0 dB
      - model, full scale follows G at the corner
    * - loop gain at code 63, cint 0
-     - 0.853
-     - 0.781
-     - 0.983
+     - 0.743
+     - 0.699
+     - 0.839
      - model, from the block deck
    * - model against transistors, code 32
      - -0.02 %
-     - -0.25 %
-     - -0.11 %
+     - 0.10 %
+     - -0.18 %
      - average current
    * - rail switching time
      - 9.9 ns
@@ -235,13 +235,15 @@ range over 30 fixed-seed mismatch samples at each corner.
      - 1.63 V
      - sense clamp
    * - sense peak over the 1 mA pulse
-     - 0.29 V
-     - 0.25 V
-     - 0.29 V
+     - 0.24 V
+     - 0.24 V
+     - 0.22 V
      - pulse end included
 
-The 250 µs code-1 and code-2 pulses run at tt only. The sense node stays under 0.96 V in them, and under 0.3 V in
-the 50 µs pulses. All rows of the channel and their corners are in the README.
+The 250 µs code-1 and code-2 pulses run at tt only. The sense node stays under 0.58 V in them, and under 0.3 V in
+the 50 µs pulses. With the electrode reconnected on rail 6 at code 1 while the wind-up guard counts, the sense
+clamp holds the sense node at 1.52 V, and with the electrode left open the guard raises compliance and drops drive
+24.4 µs after the opening (``reconnect`` bench at tt). All rows of the channel and their corners are in the README.
 
 Sense conductance
 -----------------

@@ -83,7 +83,8 @@ Breakpoints lost by a repeating PWL source
    wrong decisions in 47 cycles, each at an edge with a 1.09 ns step, and none with trtol 1 or with the
    breakpoints taken from three pulse sources (largest step in the edge windows 0.225 ns, 20% more time points).
    The channel fixture now uses the pulse sources. The reconnection run at tt then shows compliance 24.4 us after
-   the second opening, and no rail excursion at a rising edge in the 1 mA, full-scale or reconnection pulses.
+   the second opening, and the sign-off run of commit 0158573 shows no rail excursion at a rising edge in any
+   whole-channel pulse at any corner, where the run of commit a494968 had 6 in the 1 mA pulse at tt.
 
 op before tran stops the co-simulation
    Trimming vref at test needs G(63) at the corner before the pulse. An op before tran left the co-simulated

@@ -25,39 +25,39 @@ Stimuli" (Rashidi et al., IEEE BioCAS 2023, Sections II and III).
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of commit a494968 on 2026-12-21, with an empty
+Every figure below is from one run of `.ci/run` on a clean clone of commit 0158573 on 2026-12-21, with an empty
 HOME, on 8 cores. It ran `signoff run` on `signoff/integrator.toml`, which ended SIGNOFF PASS, and on
-`signoff/pitch_ribbon.toml`, which ended SIGNOFF PASS (49 of 49 rows, 3 of 3 faults). The whole `.ci/run` took
-280 CPU-minutes (16,664 s user and 162 s system, children included, from `/usr/bin/time -v`) and 69.6 minutes of
-wall time. That is over the 200 CPU-minute budget, so a two-core machine would need about 140 minutes, over CI's
-120; it is listed in `signoff/pending`. Later commits changed only
-documentation, a refactoring of `pitch_ribbon/supply.py` and the removal of the unused `measure.worst`, which pytest covers, comments of the sense clamp, and rows of `signoff/pending`
-without a colon, which signoff does not read. "Schematic" means the hand-written transistor netlists with
-junction areas, simulated in ngspice 45; the integrator's schematic carries no wire-load estimates since it was
-drawn. "Model" means the cycle model of `pitch_ribbon/model.py`, with its parameters taken from block decks at the
-same corner in the same bench. The drawn integrator's own figures (DRC, LVS and the phase margin on its extracted
-netlist) follow the table.
+`signoff/pitch_ribbon.toml`, which ended SIGNOFF PASS (53 of 53 spec items, 3 of 3 faults). The whole `.ci/run` took
+284 CPU-minutes (16,842 s user and 169 s system, children included, from `/usr/bin/time -v`) and 67.3 minutes of
+wall time. That is over the 200 CPU-minute budget, so a two-core machine would need about 142 minutes, over CI's
+120; it is listed in `signoff/pending`. Later commits changed only documentation and colon-less rows of
+`signoff/pending`, which signoff does not read. "Schematic" means the hand-written transistor netlists with
+junction areas, simulated in ngspice 45. Wherever a bench of the channel holds the integrator, it is the drawn
+one, from Magic's extraction with parallel fingers merged and wiring under 0.5 fF left out
+(`layout/reduce_extraction.py`). "Model" means the cycle model of `pitch_ribbon/model.py`, with its parameters
+taken from block decks at the same corner in the same bench. The drawn integrator's own figures (DRC, LVS and the
+phase margin on Magic's full extracted netlist) follow the table.
 
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
-| current_1ma, error of the 1 mA pulse | ±1% | -0.47 % | -0.13 % | -0.47 % | schematic |
-| offset_trimmed, 30 samples a corner | ±1 mV | -0.33 mV to 0.44 mV | -0.29 mV to 0.49 mV | -0.42 mV to 0.86 mV | schematic |
-| offset_untrimmed, 30 samples a corner | reported | -2.78 mV to 2.91 mV | -2.78 mV to 2.90 mV | -2.77 mV to 2.93 mV | schematic |
+| current_1ma, error of the 1 mA pulse | ±1% | -0.47 % | -0.47 % | -0.40 % | schematic |
+| offset_trimmed, 30 samples a corner | ±1 mV | -0.59 mV to 0.35 mV | -0.40 mV to 0.30 mV | -0.64 mV to 0.74 mV | schematic |
+| offset_untrimmed, 30 samples a corner | reported | -2.30 mV to 3.49 mV | -2.26 mV to 3.49 mV | -2.38 mV to 3.51 mV | schematic |
 | calibration_time | 25 µs | 10.8 µs | 10.8 µs | 10.8 µs | schematic |
-| phase_margin, cint 0 | 55° | 92.7° | 96.8° | 88.2° | schematic |
-| phase_margin_cint15, project | 55° | 81.0° | 86.0° | 75.3° | schematic |
-| phase_margin_hold, project | 55° | 74.8° | 77.4° | 75.4° | schematic |
-| efficiency_1ma | 70% | 87.21 % | 86.26 % | 88.29 % | schematic |
-| control_power | 0.6 mW, tt | 0.144 mW |  |  | schematic, with the gate-level sequencer |
-| snr, sine trimmed as at test | 50 dB | 56.8 dB | 54.7 dB | 58.8 dB | model |
-| snr_stretch | 56 dB (stretch) | 56.8 dB | 54.7 dB | 58.8 dB | model |
-| snr_untrimmed, vref 200 mV | reported | 56.9 dB | 58.4 dB | 59.7 dB | model |
-| full_scale, error at code 63, vref trimmed as at test | ±1% | -0.07 % | -0.09 % | 0.45 % | schematic |
-| lowest_code, error at code 1 | ±1%, tt | -0.18 % |  |  | schematic |
-| code2_stretch, error at code 2 | ±0.5%, tt (stretch) | -0.14 % |  |  | schematic |
-| bias_startup, to within 5% of its final current | 5 µs | 0.436 µs | 0.625 µs | 0.276 µs | schematic |
-| model_agreement | ±1% | -0.02 % | -0.25 % | -0.11 % | model against schematic |
-| loop_gain_full_scale, project | 0.67 to 1.25 | 0.853 | 0.781 | 0.983 | model |
+| phase_margin, cint 0 | 55° | 87.4° | 94.4° | 78.1° | schematic |
+| phase_margin_cint15, project | 55° | 74.5° | 82.6° | 63.1° | schematic |
+| phase_margin_hold, project | 55° | 70.4° | 74.1° | 71.5° | schematic |
+| efficiency_1ma | 70% | 87.31 % | 86.25 % | 88.41 % | schematic |
+| control_power | 0.6 mW, tt | 0.143 mW |  |  | schematic, with the gate-level sequencer |
+| snr, sine trimmed as at test | 50 dB | 56.3 dB | 53.4 dB | 58.0 dB | model |
+| snr_stretch | 56 dB (stretch) | 56.3 dB | 53.4 dB | 58.0 dB | model |
+| snr_untrimmed, vref 200 mV | reported | 56.3 dB | 56.8 dB | 59.0 dB | model |
+| full_scale, error at code 63, vref trimmed as at test | ±1% | -0.19 % | -0.19 % | -0.08 % | schematic |
+| lowest_code, error at code 1 | ±1%, tt | -0.31 % |  |  | schematic |
+| code2_stretch, error at code 2 | ±0.5%, tt (stretch) | -0.03 % |  |  | schematic |
+| bias_startup, to within 5% of its final current | 5 µs | 0.436 µs | 0.626 µs | 0.276 µs | schematic |
+| model_agreement | ±1% | -0.02 % | 0.10 % | -0.18 % | model against schematic |
+| loop_gain_full_scale, project | 0.67 to 1.25 | 0.743 | 0.699 | 0.839 | model |
 | quantizer_decisions, project, thresholds 2 and 6 | 0 | 0 | 0 | 0 | schematic |
 | quantizer_decisions_th1, project, threshold 1 | 0 | 0 | 0 | 0 | schematic |
 | quantizer_far_below, project | 0 | 0 | 0 | 0 | schematic |
@@ -82,14 +82,18 @@ netlist) follow the table.
 | late_events_loop, project | 0 | 0 | 0 | 0 | schematic |
 | late_events_full_scale, project | 0 | 0 | 0 | 0 | schematic |
 | late_events_code1, project, printed | 0 (stretch) | 0 |  |  | schematic |
-| late_events_code2, project, printed | 0 (stretch) | 1 |  |  | schematic |
+| late_events_code2, project, printed | 0 (stretch) | 2 |  |  | schematic |
 | late_events_code0, project | 0 | 0 |  |  | schematic |
-| sense_peak_loop, project | 1.8 V | 0.29 V | 0.25 V | 0.29 V | schematic |
-| sense_peak_full_scale, project | 1.8 V | 0.26 V | 0.27 V | 0.22 V | schematic |
-| sense_peak_code1, project | 1.8 V | 0.95 V |  |  | schematic |
+| sense_peak_loop, project | 1.8 V | 0.24 V | 0.24 V | 0.22 V | schematic |
+| sense_peak_full_scale, project | 1.8 V | 0.26 V | 0.27 V | 0.20 V | schematic |
+| sense_peak_code1, project | 1.8 V | 0.58 V |  |  | schematic |
 | sense_peak_code2, project | 1.8 V | 0.47 V |  |  | schematic |
-| code0_sense_peak, project | 0.6 V | 1.8 mV |  |  | schematic |
+| code0_sense_peak, project | 0.6 V | 2.2 mV |  |  | schematic |
 | code0_no_drive, project | 0 | 0 |  |  | schematic |
+| sense_peak_reconnect, project, code 1, electrode reconnected on rail 6 | 1.8 V | 1.52 V |  |  | schematic |
+| late_events_reconnect, project | 0 | 0 |  |  | schematic |
+| reconnect_compliance, project, electrode left open | 1 | 1 (24.4 µs after opening) |  |  | schematic |
+| reconnect_drive_off, project | 1 | 1 |  |  | schematic |
 | sense_conductance_32, reported |  | 5.001 mS | 4.526 mS | 5.597 mS | schematic |
 | sense_conductance_63, reported |  | 9.844 mS | 8.903 mS | 11.04 mS | schematic |
 | logic_bench, failed checks | 0 | 0 |  |  | Icarus |
@@ -99,14 +103,16 @@ netlist) follow the table.
 | flow_slack_fast | 0 ns | 0.215 ns |  |  | OpenROAD flow |
 
 The drawn integrator (`signoff/integrator.toml`, same run) is clean in the kit's KLayout deck and in Magic's full
-rules, matches its schematic in LVS, and has a phase margin at cint 0 of 77.8 to 94.0 degrees on its extracted
-netlist over the three corners; its area is 91,881 µm². The layout fault (one quad member's gate on vref) fails
-LVS.
+rules, matches its schematic in LVS, and has a phase margin at cint 0 of 87.0, 94.0 and 77.8 degrees at tt,
+ss_cold and ff_hot on Magic's full extracted netlist; its area is 91,881 µm². The layout fault (one quad member's
+gate on vref) fails LVS.
 
 The sense conductance is trimmed at test through vref, so full scale and the SNR sine run with
-vref × G(63, tt) / G(63, corner). The snr_stretch row (56 dB) is missed at ss_cold (54.7 dB); it gates nothing.
-The code-2 pulse showed one late event at tt; that row is printed and does not gate yet (see `signoff/pending`).
-What is not built or not met yet is listed in `signoff/pending`.
+vref × G(63, tt) / G(63, corner). The snr_stretch row (56 dB) is missed at ss_cold (53.4 dB); it gates nothing.
+On the extracted integrator R2 × Cint at cint 0 is 0.179 µs at tt against 0.155 µs on the schematic, because the
+wiring adds to the single Cint unit, so the loop gain per cycle and the SNR fell. The code-2 pulse showed two late
+events at tt, both of comparator 1 late in its evaluation phase; that row is printed and does not gate yet. What
+is not built or not met yet is listed in `signoff/pending`.
 
 ## Use
 
@@ -116,7 +122,7 @@ On a fresh machine with the tools below, from the repository's root:
 |---|---|
 | `make channel` | builds the sequencer and the layout, then runs the whole channel at the typical corner (calibration, the 1 mA, full-scale, code-1 and code-2 pulses, and the SNR model) and prints every figure |
 | `make crossings` | each block's shortest bench, calibration and full scale at the four crossings of the corners' ranges, outside CI |
-| `make test` | the check that CI runs: pytest on the measurement code and the loop model, then `signoff run` on each configuration in `signoff/` |
+| `make test` | the check that CI runs: pytest on the measurement code, the extraction reduction and the loop model, including each deliberate slip of `tests/mutations/` applied to a copy, which must fail its tests, then `signoff run` on each configuration in `signoff/` |
 
 `.ci/run` installs `make` and `patch` from Debian if they are missing and the Python packages of
 `requirements.txt` (numpy, scipy, pytest from PyPI), checks that the machine's tools are there, runs `make test`,
@@ -130,7 +136,9 @@ is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 in `signoff/pending`, which holds every row, block and planted fault that is not met or not built yet, with its
 reason. There are two configurations. `signoff/pitch_ribbon.toml` (kind models) includes
 `signoff/pitch_ribbon.limits.toml`, an unchanged copy of the specification's limits, and adds the cells, benches,
-the project's own rows and the planted faults. `signoff/integrator.toml` (kind analog) includes
+the project's own rows and the planted faults. Its integrator is the drawn one, through
+`build/extracted/integrator_channel.spice`, which signoff matches against the schematic and against Magic's
+capacitance. `signoff/integrator.toml` (kind analog) includes
 `signoff/integrator.limits.toml` and judges the drawn integrator alone: DRC in the kit's KLayout deck and in
 Magic, LVS, and the phase margin on the extracted netlist, with the bias and the quantizer as schematic parts of
 the testbench.
@@ -153,7 +161,9 @@ under `$PDK_ROOT`.
 | sequencer | `rtl/sequencer.sv` | power-up wait, SAR trim search, pulse latching and preset, wind-up guard; code_q idles at 63 |
 
 The integrator's layout is written by `make layout` to `build/gds/integrator.gds` (never committed), and
-`make layout-picture` draws `doc/integrator_layout.png` from it. The datasheet is `doc/datasheet.rst`. The design
+`make layout-picture` draws `doc/integrator_layout.png` from it. `make extraction` extracts it with Magic through
+`signoff extract` and writes `build/extracted/integrator_channel.spice` with `layout/reduce_extraction.py`, the
+netlist that every row of the channel configuration simulates. The datasheet is `doc/datasheet.rst`. The design
 review is `doc/design_review.rst`, the design failures met on the way are in `doc/failures.rst`, and the runs at
 the crossings of the corners' ranges are in `doc/crossings.rst`.
 
@@ -162,26 +172,28 @@ the crossings of the corners' ranges are in `doc/crossings.rst`.
 | bench | kind | what it runs | CPU at tt | runs in a sign-off |
 |---|---|---|---|---|
 | sense | deck | the sense conductance at each bit, code 32 and code 63 | under 1 s | 3 |
-| sense_clamp | deck | rail 5 for one period at code 1 and the top rail into an open G, each through 1.8 kohm into 1 pF; leakage at 0.2 and 0.65 V | 3 s | 3 |
-| bias | deck | bias start-up from every node at 0 V, loaded by the integrator | 23 s | 6 (3 with the start-up fault) |
-| integrator_ac | deck | loop gain by double injection at cint 0, at cint 15 and in hold, output loaded by the quantizer | 33 s | 6 (3 on the schematic, 3 on the extracted integrator) |
-| quantizer_toggle | deck | comparator decisions with the input toggling 5 to 250 mV across thresholds 1, 2 and 6, and comparator 6 far below its threshold | 1.8 min | 3 |
-| rail_mux | deck | switching time, dead time, gate energy, switch resistance, all 42 single-bit errors of t and power-up | 3.3 min | 3 |
+| sense_clamp | deck | rail 5 for one period at code 1 and the top rail into an open G, each through 1.8 kohm into 1 pF; leakage at 0.2 and 0.65 V | 0.1 min | 3 |
+| bias | deck | bias start-up from every node at 0 V, loaded by the integrator | 0.5 min | 6 (3 with the start-up fault) |
+| integrator_ac | deck | loop gain by double injection at cint 0, at cint 15 and in hold, output loaded by the quantizer | 0.5 min | 6 (3 on the schematic, 3 on the extracted integrator) |
+| quantizer_toggle | deck | comparator decisions with the input toggling 5 to 250 mV across thresholds 1, 2 and 6, and comparator 6 far below its threshold | 3.0 min | 3 |
+| rail_mux | deck | switching time, dead time, gate energy, switch resistance, all 42 single-bit errors of t and power-up | 3.7 min | 3 |
 | mux_enable, mux_vgate_first, mux_vdd_first | deck and post | rail_mux, sense conductance and electrode with enable dropped on rail 6, vgate and rails before vdd then vdd lost, and vdd first | 0.7, 0.2 and 0.2 min | 3 each |
-| calibration | deck and post | one power-up: calibration, then slope offsets with the trim and with trim_hold; bias, integrator, sequencer, quantizer present and idle | 0.44 to 0.63 min | 93 (30 samples and the nominal at each corner) |
-| loop | command | block deck for the model's parameters, the whole channel at code 32 for 50 µs, the gate-level sequencer's power (tt only), the model | 12.1 min channel deck, 2.5 min block deck, 4.9 min gate-level deck | 3 |
-| full_scale | deck and post | whole channel, 50 µs at code 63 with vref trimmed as at test | 12.3 min | 3 |
-| code1, code2 | deck and post | whole channel, 250 µs at code 1 or code 2 | 41.5 and 43.5 min | 1 each |
-| code0 | deck and post | whole channel, a pulse requested at code 0 | 4.1 min | 1 |
-| reconnect | deck and post | whole channel at code 1, the electrode opened, reconnected on rail 6 while the wind-up guard counts, then opened until compliance | 20.5 min | 1 |
-| snr | command | block deck at cint 0, then the 0 to 1.97 mA sine on the model | 2.2 to 4 min | 6 (3 with the Cint fault) |
+| calibration | deck and post | one power-up: calibration, then slope offsets with the trim and with trim_hold; bias, integrator, sequencer, quantizer present and idle | 0.6 min nominal, 52 min for all 93 runs | 93 (30 samples and the nominal at each corner) |
+| loop | command | block deck for the model's parameters, the whole channel at code 32 for 50 µs, the gate-level sequencer's power (tt only), the model | 12.9 min for the command (block deck, then the channel deck beside the gate-level deck) | 3 |
+| full_scale | deck and post | whole channel, 50 µs at code 63 with vref trimmed as at test | 8.7 min | 3 |
+| code1, code2 | deck and post | whole channel, 250 µs at code 1 or code 2 | 40.4 and 43.7 min | 1 each |
+| code0 | deck and post | whole channel, a pulse requested at code 0 | 3.5 min | 1 |
+| reconnect | deck and post | whole channel at code 1, the electrode opened, reconnected on rail 6 while the wind-up guard counts, then opened until compliance | 20.6 min | 1 |
+| snr | command | block deck at cint 0, then the 0 to 1.97 mA sine on the model | 3.4 min | 6 (3 with the Cint fault) |
 | logic | command, no corners | self-checking sequencer bench and reset test in Icarus | seconds | 2 (1 with the SAR fault) |
-| flow | command, no corners | stock OpenROAD flow on the sequencer, slow and fast Liberty with a 5% derate | 4 min on 2 cores | 1 |
+| flow | command, no corners | stock OpenROAD flow on the sequencer, slow and fast Liberty with a 5% derate | 3.9 min on 2 cores | 1 |
 | kickback | deck | two copies of bias, integrator and quantizer, one clocked and one idle, at each start level | 3.4 min | 0 (no row) |
 
-The CPU times are single runs at tt on this machine with `signoff sim signoff/pitch_ribbon.toml BENCH --corner tt
--j 1`, taken on 2026-12-21 while other simulations shared the machine, which stretched some of them by up to 1.5
-times. ``benches/integrator_trim.sp``, ``benches/quantizer.sp``, ``benches/sequencer_cosim_check.sp`` and
+The times are each run's wall time at tt in the sign-off run of commit 0158573 (one ngspice thread a run, on a
+machine that ran eight runs side by side, which stretches a run by about 1.5 times against an idle machine: the
+first tt mismatch sample of calibration took 30.6 s alone and 45 s in the sign-off run of commit a494968). The
+kickback figure is a single run outside the sign-off. The
+loop command runs two ngspice processes side by side at tt, so its CPU time is larger than its wall time. ``benches/integrator_trim.sp``, ``benches/quantizer.sp``, ``benches/sequencer_cosim_check.sp`` and
 ``benches/kickback.sp`` are design benches that no row uses, so `signoff run` does not run them.
 
 The whole-channel decks set ngspice's `xtrtol` to 7, use KLU and an explicit 100 ns maximum step, and put
@@ -204,3 +216,5 @@ Speed changes and their figures on the same waveform:
 | quantizer_toggle with a 10 ns maximum step | 345 s to 105 s | the same 26 decisions |
 | model block deck with a 50 ns maximum step (the 10 ns print step capped every step before) | 209 s to about 120 s, run side by side | R2 × Cint 153.9 to 154.9 ns, offset 0.023 to -0.019 mV, thresholds within 0.1 mV, switch resistances within 1.2 ohm |
 | rail_mux bench with KLU | about 1.22 times faster | the same figures |
+| the channel's integrator from Magic's extraction with parallel fingers merged (m and mult) and wiring under 0.5 fF dropped, against Magic's full netlist | calibration deck at tt 52.2 s to 28.6 s (20.1 s on the schematic), on an idle machine | trimmed offset 0.0683 to 0.0681 mV, untrimmed 0.0678 to 0.0679 mV, calibration time 10.7524 µs in both; phase margin at cint 0 87.0° on the full netlist (integrator configuration) and 87.4° on the reduced one |
+| clock-edge breakpoints from three pulse sources instead of one repeating PWL source (a fidelity change, not a speed change) | 4,060 to 4,881 time points in a quantizer deck with the channel's settings | wrong decisions of comparator 6 with its input at 1.7999 V, 8 of 47 to 0; largest step in the edge windows 1.09 to 0.225 ns |
