@@ -75,16 +75,17 @@ Latch flips at the quantizer clock's falling edge
    time must equal one of its own time points exactly, as written, or ngspice ignores the repeat.
 
 Breakpoints lost by a repeating PWL source
-   The breakpoints at the clock edges first came from one PWL source with a repeat. ngspice dropped its corners in
-   some periods and crossed the rising edge in one step of 1.09 to 1.53 ns (10 of 109 rising edges of a code-1
-   record at tt had a step above 0.55 ns). The first reconnection run showed it: with the electrode open, out sat
-   within 2 mV of vdd and comparator 6 still decided low in 4 of 39 cycles, so the wind-up guard never counted to
-   32 and compliance never rose. A quantizer deck with the channel's settings and its input at 1.7999 V gave 8
-   wrong decisions in 47 cycles, each at an edge with a 1.09 ns step, and none with trtol 1 or with the
-   breakpoints taken from three pulse sources (largest step in the edge windows 0.225 ns, 20% more time points).
-   The channel fixture now uses the pulse sources. The reconnection run at tt then shows compliance 24.4 us after
-   the second opening, and the sign-off run of commit 0158573 shows no rail excursion at a rising edge in any
-   whole-channel pulse at any corner, where the run of commit a494968 had 6 in the 1 mA pulse at tt.
+   The breakpoints at the clock edges first came from one PWL source with a repeat. ngspice dropped its corners
+   in some periods and crossed the rising edge in one step of 1.09 to 1.53 ns (10 of 109 rising edges of a code-1
+   record at tt, run by hand from the sign-off deck on 2026-12-21, had a step above 0.55 ns). The first
+   reconnection run showed it: with the electrode open, out sat within 2 mV of vdd and comparator 6 still decided
+   low in 4 of 39 cycles, so the wind-up guard never counted to 32 and compliance never rose. A quantizer deck
+   written for this check (not kept), with the channel's settings and its input at 1.7999 V, gave 8 wrong
+   decisions in 47 cycles, each at an edge with a 1.09 ns step, and none with trtol 1 or with the breakpoints
+   taken from three pulse sources (largest step in the edge windows 0.225 ns, 20% more time points). The channel
+   fixture now uses the pulse sources. The reconnection run at tt then shows compliance 24.4 us after the second
+   opening, and the sign-off run of commit 0158573 shows no rail excursion at a rising edge in any whole-channel
+   pulse at any corner, where the run of commit a494968 had 6 in the 1 mA pulse at tt.
 
 op before tran stops the co-simulation
    Trimming vref at test needs G(63) at the corner before the pulse. An op before tran left the co-simulated
@@ -145,19 +146,21 @@ Long n1 and nd in the first layout
 
 Magic's extraction too slow for the channel
    Magic lists each finger and dummy as its own device and every coupling down to a few aF: 243 transistors and
-   2,563 wiring capacitors against 169 transistors in the schematic. The calibration deck at tt took 52 s on it
-   against 20 s on the schematic, which would have added about 60 CPU-minutes to a sign-off. The channel now
-   simulates a netlist written from Magic's by ``layout/reduce_extraction.py``: parallel fingers of one size merged
-   with m, shorted dummies left out, and wiring capacitors under 0.5 fF dropped (402 remain, 95% of the
-   capacitance). The same deck takes 28.6 s, and its trimmed offset moved from 0.0683 to 0.0681 mV and the
-   untrimmed from 0.0678 to 0.0679 mV. The drawn integrator's own configuration keeps Magic's full netlist.
+   2,563 wiring capacitors against 169 transistors in the schematic. The nominal calibration deck at tt, run by
+   hand on an idle machine on 2026-12-21, took 52 s on it against 20 s on the schematic, which would have added
+   about 60 CPU-minutes to a sign-off. The channel now simulates a netlist written from Magic's by
+   ``layout/reduce_extraction.py``: parallel fingers of one size merged with m, shorted dummies left out, and
+   wiring capacitors under 0.5 fF dropped (402 remain, 95% of the capacitance). The same deck takes 28.6 s, and
+   its trimmed offset moved from 0.0683 to 0.0681 mV and the untrimmed from 0.0678 to 0.0679 mV. The drawn
+   integrator's own configuration keeps Magic's full netlist.
 
 Merged fingers with the mismatch of one finger
    The first reduced netlist merged fingers with m alone. The kit scales a device's mismatch by 1/sqrt(mult), not
    by m, so each merged device kept the mismatch of a single finger: the untrimmed offsets spread to -3.6 to
    5.0 mV and the trimmed ones reached 1.04 mV at ff_hot in 30 samples. Merged devices now carry mult as well as m.
-   Over 8 samples at tt the untrimmed offset's sigma is 1.16 mV on the reduced netlist and 0.90 mV on Magic's full
-   one, and the 30 samples at ff_hot trim to -0.64 to 0.74 mV.
+   Over 8 samples at tt (``signoff sim ... calibration --samples 8``, 2026-12-21) the untrimmed offset's sigma is
+   1.16 mV on the reduced netlist and 0.90 mV on Magic's full one, and in the sign-off run of commit 0158573 the
+   30 samples at ff_hot trim to -0.64 to 0.74 mV.
 
 Sense clamp
 -----------
