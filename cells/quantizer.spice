@@ -91,7 +91,8 @@ xn a en y vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp a enb y vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kohm at the upper taps, where the nmos fades
 .ends
 
-.subckt quantizer vdd vss clk in start_q2 start_q1 start_q0 vstart t5 t4 t3 t2 t1 t0
+* ladder, threshold tap decoupling and start tap mux
+.subckt quantizer_ladder vdd vss start_q2 start_q1 start_q0 vstart tap8 tap10 tap12 tap14 tap16 tap18
 
 * ladder, 24 segments of 7.5 kohm
 xr1 vss tap1 vss sky130_fd_pr__res_high_po w=0.69 l=14.8 $ 7.5 kohm a segment, 10 uA for the string
@@ -127,36 +128,6 @@ xc14 tap14 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pf, kickback settles i
 xc16 tap16 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pf, kickback settles in tens of ns
 xc18 tap18 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pf, kickback settles in tens of ns
 
-* clock buffer
-xck1 clk clkb vdd vss quantizer_inv wn=1 wp=2
-xck2 clkb clkp vdd vss quantizer_inv wn=2 wp=4
-xck3 clkb ck3 vdd vss quantizer_inv wn=1 wp=2
-xck4 ck3 clkn vdd vss quantizer_inv wn=2 wp=4
-
-* input isolation
-* every comparator gets its own copy of in, with the same capacitance as its
-* tap, so the kickback lands on both inputs alike and does not add up on in
-xri1 in in1 vss sky130_fd_pr__res_high_po w=0.69 l=20 $ 10 kohm, 5 ns with the tap-sized capacitor
-xri2 in in2 vss sky130_fd_pr__res_high_po w=0.69 l=20 $ 10 kohm, 5 ns with the tap-sized capacitor
-xri3 in in3 vss sky130_fd_pr__res_high_po w=0.69 l=20 $ 10 kohm, 5 ns with the tap-sized capacitor
-xri4 in in4 vss sky130_fd_pr__res_high_po w=0.69 l=20 $ 10 kohm, 5 ns with the tap-sized capacitor
-xri5 in in5 vss sky130_fd_pr__res_high_po w=0.69 l=20 $ 10 kohm, 5 ns with the tap-sized capacitor
-xri6 in in6 vss sky130_fd_pr__res_high_po w=0.69 l=20 $ 10 kohm, 5 ns with the tap-sized capacitor
-xci1 in1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ equal to the tap capacitor
-xci2 in2 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ equal to the tap capacitor
-xci3 in3 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ equal to the tap capacitor
-xci4 in4 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ equal to the tap capacitor
-xci5 in5 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ equal to the tap capacitor
-xci6 in6 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ equal to the tap capacitor
-
-* comparators
-xcmp1 in1 tap8 clkn t0 vdd vss quantizer_comp_p
-xcmp2 in2 tap10 clkp t1 vdd vss quantizer_comp_n
-xcmp3 in3 tap12 clkp t2 vdd vss quantizer_comp_n
-xcmp4 in4 tap14 clkp t3 vdd vss quantizer_comp_n
-xcmp5 in5 tap16 clkp t4 vdd vss quantizer_comp_n
-xcmp6 in6 tap18 clkp t5 vdd vss quantizer_comp_n
-
 * start tap decoder, 0 acts as 1 and 7 as 6
 xis2 start_q2 s2b vdd vss quantizer_inv
 xis1 start_q1 s1b vdd vss quantizer_inv
@@ -182,11 +153,56 @@ xtg4 tap13 vstart sel4 sel4b vdd vss quantizer_tgate
 xtg5 tap15 vstart sel5 sel5b vdd vss quantizer_tgate
 xtg6 tap17 vstart sel6 sel6b vdd vss quantizer_tgate
 
-* wire loads
+* wire load
+cw_vstart vstart vss 20f $ estimate, six tap switches
+.ends
+
+* every comparator gets its own copy of in, with the same capacitance as its
+* tap, so the kickback lands on both inputs alike and does not add up on in
+.subckt quantizer_inputs in in1 in2 in3 in4 in5 in6 vss
+
+xri1 in in1 vss sky130_fd_pr__res_high_po w=0.69 l=20 $ 10 kohm, 5 ns with the tap-sized capacitor
+xri2 in in2 vss sky130_fd_pr__res_high_po w=0.69 l=20 $ 10 kohm, 5 ns with the tap-sized capacitor
+xri3 in in3 vss sky130_fd_pr__res_high_po w=0.69 l=20 $ 10 kohm, 5 ns with the tap-sized capacitor
+xri4 in in4 vss sky130_fd_pr__res_high_po w=0.69 l=20 $ 10 kohm, 5 ns with the tap-sized capacitor
+xri5 in in5 vss sky130_fd_pr__res_high_po w=0.69 l=20 $ 10 kohm, 5 ns with the tap-sized capacitor
+xri6 in in6 vss sky130_fd_pr__res_high_po w=0.69 l=20 $ 10 kohm, 5 ns with the tap-sized capacitor
+xci1 in1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ equal to the tap capacitor
+xci2 in2 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ equal to the tap capacitor
+xci3 in3 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ equal to the tap capacitor
+xci4 in4 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ equal to the tap capacitor
+xci5 in5 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ equal to the tap capacitor
+xci6 in6 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ equal to the tap capacitor
+
+* wire load
 cw_in in vss 30f $ estimate, six isolation resistors along the comparator row
+.ends
+
+.subckt quantizer vdd vss clk in start_q2 start_q1 start_q0 vstart t5 t4 t3 t2 t1 t0
+
+* ladder and start level
+xladder vdd vss start_q2 start_q1 start_q0 vstart tap8 tap10 tap12 tap14 tap16 tap18 quantizer_ladder
+
+* clock buffer
+xck1 clk clkb vdd vss quantizer_inv wn=1 wp=2
+xck2 clkb clkp vdd vss quantizer_inv wn=2 wp=4
+xck3 clkb ck3 vdd vss quantizer_inv wn=1 wp=2
+xck4 ck3 clkn vdd vss quantizer_inv wn=2 wp=4
+
+* input isolation
+xinputs in in1 in2 in3 in4 in5 in6 vss quantizer_inputs
+
+* comparators
+xcmp1 in1 tap8 clkn t0 vdd vss quantizer_comp_p
+xcmp2 in2 tap10 clkp t1 vdd vss quantizer_comp_n
+xcmp3 in3 tap12 clkp t2 vdd vss quantizer_comp_n
+xcmp4 in4 tap14 clkp t3 vdd vss quantizer_comp_n
+xcmp5 in5 tap16 clkp t4 vdd vss quantizer_comp_n
+xcmp6 in6 tap18 clkp t5 vdd vss quantizer_comp_n
+
+* wire loads
 cw_clkp clkp vss 20f $ estimate, five comparators
 cw_clkn clkn vss 10f $ estimate, one comparator
-cw_vstart vstart vss 20f $ estimate, six tap switches
 cw_t0 t0 vss 10f $ estimate, route to the multiplexer
 cw_t1 t1 vss 10f $ estimate, route to the multiplexer
 cw_t2 t2 vss 10f $ estimate, route to the multiplexer

@@ -68,8 +68,10 @@ Power-up and calibration
    inputs at vref, and a five-bit successive-approximation search sets the first-stage trim from the amplifier's
    decision, two cycles a bit. A half-step of trim is present only during the search, so the residual offset in
    run is centred on zero. ready rises at the 22nd clock edge after enable. The offsets in the table below are
-   taken with the quantizer present on out and idle (its clock held low). The quantizer's clock, as in a pulse,
-   shifts the offset by the kickback given under Kickback.
+   taken with the quantizer present on out and idle (its clock held low). The calibration bench holds the idle
+   quantizer's ladder, start-level selector, input network and the six StrongARMs in their clock-low state, which
+   is all of it that out and vstart reach while the clock is low. The quantizer's clock, as in a pulse, shifts the
+   offset by the kickback given under Kickback.
 
 Pulse
    A rising edge of pulse, taken once ready is high, latches code, cint and start. For 8 cycles hold stays high,

@@ -87,6 +87,16 @@ Breakpoints lost by a repeating PWL source
    opening, and the sign-off run of commit 0158573 shows no rail excursion at a rising edge in any whole-channel
    pulse at any corner, where the run of commit a494968 had 6 in the 1 mA pulse at tt.
 
+A late event after a shorter lead-in
+   Moving enable to 2 us and the pulse to 13 us in every whole-channel deck, 3 us less idle time before the pulse,
+   gave one late event in the reconnection run at tt (``signoff sim signoff/pitch_ribbon.toml reconnect --corner
+   tt``, 2026-12-21). 112 ns after a rising clock edge, with the electrode open and the clock steady, comparator 1's
+   output read 0 and stim read 1.50 V (rail 2) at a single time point reached in a 36 ns step, and both were back
+   at the next point 22 ns later. The full-scale and code-0 decks gave no event with the same change (full-scale
+   error -0.1833% against -0.1901%), and the reconnection deck gave none with a 25 or 50 ns maximum step. The change
+   saved about 4% of a whole-channel deck and was dropped. The run shows that Newton can still leave a latch in its
+   other state at one time point away from the clock edges, where the breakpoints do not reach, so it is listed.
+
 op before tran stops the co-simulation
    Trimming vref at test needs G(63) at the corner before the pulse. An op before tran left the co-simulated
    sequencer without a start: bias_on never rose. The full-scale deck instead runs 10 ns of tran, reads the twin

@@ -217,4 +217,5 @@ Speed changes and their figures on the same waveform:
 | model block deck with a 50 ns maximum step (the 10 ns print step capped every step before) | 209 s to about 120 s, run side by side | R2 × Cint 153.9 to 154.9 ns, offset 0.023 to -0.019 mV, thresholds within 0.1 mV, switch resistances within 1.2 ohm |
 | rail_mux bench with KLU | about 1.22 times faster | the same figures |
 | the channel's integrator from Magic's extraction with parallel fingers merged (m and mult) and wiring under 0.5 fF dropped, against Magic's full netlist | calibration deck at tt 52.2 s to 28.6 s (20.1 s on the schematic), on an idle machine | trimmed offset 0.0683 to 0.0681 mV, untrimmed 0.0678 to 0.0679 mV, calibration time 10.7524 µs in both; phase margin at cint 0 87.0° on the full netlist (integrator configuration) and 87.4° on the reduced one |
+| calibration deck with `benches/quantizer_idle.spice` in place of the whole quantizer: the cell's ladder, start-level selector, input network and six StrongARMs in their clock-low state, with t5 held at vss (122 kit transistors instead of 240) | 38.4 s to 27.5 s a run, mean of the nominal and 3 samples at tt, ss_cold and ff_hot (460 s to 330 s for the 12 runs), two runs side by side on a shared machine | trimmed offsets within 0.00007 mV and untrimmed within 0.00011 mV on all 12 runs, calibration time 10.7524 µs in every run |
 | clock-edge breakpoints from three pulse sources instead of one repeating PWL source (a fidelity change, not a speed change) | 4,060 to 4,881 time points in a quantizer deck with the channel's settings | wrong decisions of comparator 6 with its input at 1.7999 V, 8 of 47 to 0; largest step in the edge windows 1.09 to 0.225 ns |
