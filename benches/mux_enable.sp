@@ -44,6 +44,8 @@ xseq vdd 0 clk enable pulse trim_hold cmp top code5 code4 code3 code2 code1 code
 + start2 start1 start0 bias_on cal hold drive ready compliance trim4 trim3 trim2 trim1 trim0
 + code_q5 code_q4 code_q3 code_q2 code_q1 code_q0 cint_q3 cint_q2 cint_q1 cint_q0 start_q2 start_q1 start_q0 sequencer_io
 
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -34,10 +34,13 @@ rstim stim 0 10k
 
 * the comparators regenerate within a nanosecond, and the default trtol lets a step
 * cross a decision, so this deck keeps the tight setting
-.options trtol=1
+.options trtol=1 klu
 
+* the edges set their own steps through trtol, and the outputs are read 200 ns after a
+* rising edge, so the step is capped at 50 ns only to cross the idle half periods.
+* the run stops 10 ns after the last read, ahead of the clock's next falling edge
 .control
-tran 1n 14.1u 0 10n
+tran 1n 13.96u 0 50n
 let half = 0.5*mean(v(vdd))
 meas tran d0 find v(t5) at=1.45u
 meas tran d1 find v(t5) at=1.95u

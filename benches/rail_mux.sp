@@ -33,38 +33,39 @@ cr4 r4 0 100n
 cr5 r5 0 100n
 cr6 r6 0 100n
 
-* levels 0, 3, 6, 2, a bubble (t0 and t2), then 0 to 6 for the on-resistance, then from 20 us
-* every level with each bit wrong in turn, 100 ns each (level 0 with t0 wrong, t1 wrong, and so on)
+* levels 0, 3, 6, 2, a bubble (t0 and t2), then 0 to 6 for the on-resistance, 0.85 us each, then
+* from 17.45 us every level with each bit wrong in turn, 100 ns each (level 0 with t0 wrong, t1 wrong,
+* and so on). nothing after 11 us is timed, so the bubble and the on-resistance levels are kept short
 vdrive drive_src 0 pwl(0 0 4u 0 4.002u {vdd})
-vt0 t0_src 0 pwl(0 0 5u 0 5.002u {vdd} 13u {vdd} 13.002u 0 14u 0 14.002u {vdd}
-+ 20.1u {vdd} 20.102u 0 20.7u 0 20.702u {vdd} 21.2u {vdd} 21.202u 0 21.3u 0 21.302u {vdd}
-+ 21.8u {vdd} 21.802u 0 21.9u 0 21.902u {vdd} 22.4u {vdd} 22.402u 0 22.5u 0 22.502u {vdd}
-+ 23u {vdd} 23.002u 0 23.1u 0 23.102u {vdd} 23.6u {vdd} 23.602u 0 23.7u 0 23.702u {vdd})
-vt1 t1_src 0 pwl(0 0 5u 0 5.002u {vdd} 11u {vdd} 11.002u 0 15u 0 15.002u {vdd}
-+ 20u {vdd} 20.002u 0 20.1u 0 20.102u {vdd} 20.2u {vdd} 20.202u 0 20.7u 0 20.702u {vdd}
-+ 20.8u {vdd} 20.802u 0 21.2u 0 21.202u {vdd} 21.3u {vdd} 21.302u 0 21.4u 0 21.402u {vdd}
-+ 21.9u {vdd} 21.902u 0 22u 0 22.002u {vdd} 22.5u {vdd} 22.502u 0 22.6u 0 22.602u {vdd}
-+ 23.1u {vdd} 23.102u 0 23.2u 0 23.202u {vdd} 23.7u {vdd} 23.702u 0 23.8u 0 23.802u {vdd})
-vt2 t2_src 0 pwl(0 0 5u 0 5.002u {vdd} 9u {vdd} 9.002u 0 11u 0 11.002u {vdd} 13u {vdd} 13.002u 0 16u 0 16.002u {vdd}
-+ 20u {vdd} 20.002u 0 20.2u 0 20.202u {vdd} 20.3u {vdd} 20.302u 0 20.8u 0 20.802u {vdd}
-+ 20.9u {vdd} 20.902u 0 21.4u 0 21.402u {vdd} 21.5u {vdd} 21.502u 0 21.8u 0 21.802u {vdd}
-+ 22u {vdd} 22.002u 0 22.1u 0 22.102u {vdd} 22.6u {vdd} 22.602u 0 22.7u 0 22.702u {vdd}
-+ 23.2u {vdd} 23.202u 0 23.3u 0 23.302u {vdd} 23.8u {vdd} 23.802u 0 23.9u 0 23.902u {vdd})
-vt3 t3_src 0 pwl(0 0 7u 0 7.002u {vdd} 9u {vdd} 9.002u 0 17u 0 17.002u {vdd}
-+ 20u {vdd} 20.002u 0 20.3u 0 20.302u {vdd} 20.4u {vdd} 20.402u 0 20.9u 0 20.902u {vdd}
-+ 21u {vdd} 21.002u 0 21.5u 0 21.502u {vdd} 21.6u {vdd} 21.602u 0 22.1u 0 22.102u {vdd}
-+ 22.2u {vdd} 22.202u 0 22.4u 0 22.402u {vdd} 22.7u {vdd} 22.702u 0 22.8u 0 22.802u {vdd}
-+ 23.3u {vdd} 23.302u 0 23.4u 0 23.402u {vdd} 23.9u {vdd} 23.902u 0 24u 0 24.002u {vdd})
-vt4 t4_src 0 pwl(0 0 7u 0 7.002u {vdd} 9u {vdd} 9.002u 0 18u 0 18.002u {vdd}
-+ 20u {vdd} 20.002u 0 20.4u 0 20.402u {vdd} 20.5u {vdd} 20.502u 0 21u 0 21.002u {vdd}
-+ 21.1u {vdd} 21.102u 0 21.6u 0 21.602u {vdd} 21.7u {vdd} 21.702u 0 22.2u 0 22.202u {vdd}
-+ 22.3u {vdd} 22.302u 0 22.8u 0 22.802u {vdd} 22.9u {vdd} 22.902u 0 23u 0 23.002u {vdd}
-+ 23.4u {vdd} 23.402u 0 23.5u 0 23.502u {vdd} 24u {vdd} 24.002u 0 24.1u 0 24.102u {vdd})
-vt5 t5_src 0 pwl(0 0 7u 0 7.002u {vdd} 9u {vdd} 9.002u 0 19u 0 19.002u {vdd}
-+ 20u {vdd} 20.002u 0 20.5u 0 20.502u {vdd} 20.6u {vdd} 20.602u 0 21.1u 0 21.102u {vdd}
-+ 21.2u {vdd} 21.202u 0 21.7u 0 21.702u {vdd} 21.8u {vdd} 21.802u 0 22.3u 0 22.302u {vdd}
-+ 22.4u {vdd} 22.402u 0 22.9u 0 22.902u {vdd} 23u {vdd} 23.002u 0 23.5u 0 23.502u {vdd}
-+ 24.1u {vdd} 24.102u 0)
+vt0 t0_src 0 pwl(0 0 5u 0 5.002u {vdd} 11.5u {vdd} 11.502u 0 12.35u 0 12.352u {vdd}
++ 17.55u {vdd} 17.552u 0 18.15u 0 18.152u {vdd} 18.65u {vdd} 18.652u 0 18.75u 0 18.752u {vdd}
++ 19.25u {vdd} 19.252u 0 19.35u 0 19.352u {vdd} 19.85u {vdd} 19.852u 0 19.95u 0 19.952u {vdd}
++ 20.45u {vdd} 20.452u 0 20.55u 0 20.552u {vdd} 21.05u {vdd} 21.052u 0 21.15u 0 21.152u {vdd})
+vt1 t1_src 0 pwl(0 0 5u 0 5.002u {vdd} 11u {vdd} 11.002u 0 13.2u 0 13.202u {vdd}
++ 17.45u {vdd} 17.452u 0 17.55u 0 17.552u {vdd} 17.65u {vdd} 17.652u 0 18.15u 0 18.152u {vdd}
++ 18.25u {vdd} 18.252u 0 18.65u 0 18.652u {vdd} 18.75u {vdd} 18.752u 0 18.85u 0 18.852u {vdd}
++ 19.35u {vdd} 19.352u 0 19.45u 0 19.452u {vdd} 19.95u {vdd} 19.952u 0 20.05u 0 20.052u {vdd}
++ 20.55u {vdd} 20.552u 0 20.65u 0 20.652u {vdd} 21.15u {vdd} 21.152u 0 21.25u 0 21.252u {vdd})
+vt2 t2_src 0 pwl(0 0 5u 0 5.002u {vdd} 9u {vdd} 9.002u 0 11u 0 11.002u {vdd} 11.5u {vdd} 11.502u 0 14.05u 0 14.052u {vdd}
++ 17.45u {vdd} 17.452u 0 17.65u 0 17.652u {vdd} 17.75u {vdd} 17.752u 0 18.25u 0 18.252u {vdd}
++ 18.35u {vdd} 18.352u 0 18.85u 0 18.852u {vdd} 18.95u {vdd} 18.952u 0 19.25u 0 19.252u {vdd}
++ 19.45u {vdd} 19.452u 0 19.55u 0 19.552u {vdd} 20.05u {vdd} 20.052u 0 20.15u 0 20.152u {vdd}
++ 20.65u {vdd} 20.652u 0 20.75u 0 20.752u {vdd} 21.25u {vdd} 21.252u 0 21.35u 0 21.352u {vdd})
+vt3 t3_src 0 pwl(0 0 7u 0 7.002u {vdd} 9u {vdd} 9.002u 0 14.9u 0 14.902u {vdd}
++ 17.45u {vdd} 17.452u 0 17.75u 0 17.752u {vdd} 17.85u {vdd} 17.852u 0 18.35u 0 18.352u {vdd}
++ 18.45u {vdd} 18.452u 0 18.95u 0 18.952u {vdd} 19.05u {vdd} 19.052u 0 19.55u 0 19.552u {vdd}
++ 19.65u {vdd} 19.652u 0 19.85u 0 19.852u {vdd} 20.15u {vdd} 20.152u 0 20.25u 0 20.252u {vdd}
++ 20.75u {vdd} 20.752u 0 20.85u 0 20.852u {vdd} 21.35u {vdd} 21.352u 0 21.45u 0 21.452u {vdd})
+vt4 t4_src 0 pwl(0 0 7u 0 7.002u {vdd} 9u {vdd} 9.002u 0 15.75u 0 15.752u {vdd}
++ 17.45u {vdd} 17.452u 0 17.85u 0 17.852u {vdd} 17.95u {vdd} 17.952u 0 18.45u 0 18.452u {vdd}
++ 18.55u {vdd} 18.552u 0 19.05u 0 19.052u {vdd} 19.15u {vdd} 19.152u 0 19.65u 0 19.652u {vdd}
++ 19.75u {vdd} 19.752u 0 20.25u 0 20.252u {vdd} 20.35u {vdd} 20.352u 0 20.45u 0 20.452u {vdd}
++ 20.85u {vdd} 20.852u 0 20.95u 0 20.952u {vdd} 21.45u {vdd} 21.452u 0 21.55u 0 21.552u {vdd})
+vt5 t5_src 0 pwl(0 0 7u 0 7.002u {vdd} 9u {vdd} 9.002u 0 16.6u 0 16.602u {vdd}
++ 17.45u {vdd} 17.452u 0 17.95u 0 17.952u {vdd} 18.05u {vdd} 18.052u 0 18.55u 0 18.552u {vdd}
++ 18.65u {vdd} 18.652u 0 19.15u 0 19.152u {vdd} 19.25u {vdd} 19.252u 0 19.75u 0 19.752u {vdd}
++ 19.85u {vdd} 19.852u 0 20.35u 0 20.352u {vdd} 20.45u {vdd} 20.452u 0 20.95u 0 20.952u {vdd}
++ 21.55u {vdd} 21.552u 0)
 rdrive drive_src drive 100
 rt0 t0_src t0 100
 rt1 t1_src t1 100
@@ -81,8 +82,9 @@ cdl el sense 1u
 rsense sense 0 200
 
 * test current, on only well inside each level of the last seven, so that the
-* switch carries exactly 2 mA (out of the rail, or into rail 0)
-vsign sign 0 pwl(0 0 13.1u 0 13.11u -1 13.89u -1 13.9u 0 14.1u 0 14.11u 1 14.89u 1 14.9u 0 15.1u 0 15.11u 1 15.89u 1 15.9u 0 16.1u 0 16.11u 1 16.89u 1 16.9u 0 17.1u 0 17.11u 1 17.89u 1 17.9u 0 18.1u 0 18.11u 1 18.89u 1 18.9u 0 19.1u 0 19.11u 1 19.89u 1 19.9u 0)
+* switch carries exactly 2 mA (out of the rail, or into rail 0). it comes on 40 ns
+* after the change and is read 0.74 us later, when the 100 ns droop of the rail has settled
+vsign sign 0 pwl(0 0 11.54u 0 11.55u -1 12.3u -1 12.31u 0 12.39u 0 12.4u 1 13.15u 1 13.16u 0 13.24u 0 13.25u 1 14u 1 14.01u 0 14.09u 0 14.1u 1 14.85u 1 14.86u 0 14.94u 0 14.95u 1 15.7u 1 15.71u 0 15.79u 0 15.8u 1 16.55u 1 16.56u 0 16.64u 0 16.65u 1 17.4u 1 17.41u 0)
 btest stim 0 i = v(sign)*2m - abs(v(sign))*v(sense)/200
 
 * settling error of stim, as a fraction of each step
@@ -105,7 +107,7 @@ bcount count 0 v = u(v(c0)-0.5) + u(v(c1)-0.5) + u(v(c2)-0.5) + u(v(c3)-0.5) + u
 .control
 save v(t0) v(t3) v(stim) v(error) v(sense) v(count) v(c0) v(c2) v(c3) v(c6) i(vgate_src)
 save v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6)
-tran 0.1n 24.2u 0 1n
+tran 0.1n 21.65u 0 1n
 let half = vdd_value/2
 
 * switching time, t pin to stim settled within 10% of the step
@@ -152,20 +154,20 @@ let egate_pj = vecmax(egate_all)
 echo "egate_pj = $&egate_pj"
 
 * on-resistance at 2 mA
-meas tran vs0 find v(stim) at=13.85u
-meas tran vs1 find v(stim) at=14.85u
-meas tran vs2 find v(stim) at=15.85u
-meas tran vs3 find v(stim) at=16.85u
-meas tran vs4 find v(stim) at=17.85u
-meas tran vs5 find v(stim) at=18.85u
-meas tran vs6 find v(stim) at=19.85u
-meas tran vr0 find v(r0) at=13.85u
-meas tran vr1 find v(r1) at=14.85u
-meas tran vr2 find v(r2) at=15.85u
-meas tran vr3 find v(r3) at=16.85u
-meas tran vr4 find v(r4) at=17.85u
-meas tran vr5 find v(r5) at=18.85u
-meas tran vr6 find v(r6) at=19.85u
+meas tran vs0 find v(stim) at=12.29u
+meas tran vs1 find v(stim) at=13.14u
+meas tran vs2 find v(stim) at=13.99u
+meas tran vs3 find v(stim) at=14.84u
+meas tran vs4 find v(stim) at=15.69u
+meas tran vs5 find v(stim) at=16.54u
+meas tran vs6 find v(stim) at=17.39u
+meas tran vr0 find v(r0) at=12.29u
+meas tran vr1 find v(r1) at=13.14u
+meas tran vr2 find v(r2) at=13.99u
+meas tran vr3 find v(r3) at=14.84u
+meas tran vr4 find v(r4) at=15.69u
+meas tran vr5 find v(r5) at=16.54u
+meas tran vr6 find v(r6) at=17.39u
 let ron0 = (vs0 - vr0)/2m
 let ron1 = (vr1 - vs1)/2m
 let ron2 = (vr2 - vs2)/2m
@@ -184,7 +186,7 @@ echo "ron_max = $&ron_max"
 let bubble_error_max = 0
 let bubble = 0
 while bubble < 42
-  let sample_time = 20u + bubble*100n + 90n
+  let sample_time = 17.45u + bubble*100n + 90n
   meas tran stim_case find v(stim) at=$&sample_time
   let error = abs(floor(stim_case/(vtop_value/6) + 0.5) - floor(bubble/6))
   let bubble_error_max = bubble_error_max + (error - bubble_error_max)*(error gt bubble_error_max)
@@ -193,9 +195,9 @@ end
 echo "bubble_error_max = $&bubble_error_max"
 
 * gates on with a bubble, during power-up, and at any time
-meas tran bubble_on find v(count) at=12.5u
+meas tran bubble_on find v(count) at=11.4u
 meas tran powerup_on max v(count) from=0 to=4.5u
-meas tran on_max max v(count) from=0 to=24.2u
+meas tran on_max max v(count) from=0 to=21.65u
 echo "bubble_on = $&bubble_on"
 echo "powerup_on = $&powerup_on"
 echo "on_max = $&on_max"

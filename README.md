@@ -219,3 +219,6 @@ Speed changes and their figures on the same waveform:
 | the channel's integrator from Magic's extraction with parallel fingers merged (m and mult) and wiring under 0.5 fF dropped, against Magic's full netlist | calibration deck at tt 52.2 s to 28.6 s (20.1 s on the schematic), on an idle machine | trimmed offset 0.0683 to 0.0681 mV, untrimmed 0.0678 to 0.0679 mV, calibration time 10.7524 µs in both; phase margin at cint 0 87.0° on the full netlist (integrator configuration) and 87.4° on the reduced one |
 | calibration deck with `benches/quantizer_idle.spice` in place of the whole quantizer: the cell's ladder, start-level selector, input network and six StrongARMs in their clock-low state, with t5 held at vss (122 kit transistors instead of 240) | 38.4 s to 27.5 s a run, mean of the nominal and 3 samples at tt, ss_cold and ff_hot (460 s to 330 s for the 12 runs), two runs side by side on a shared machine | trimmed offsets within 0.00007 mV and untrimmed within 0.00011 mV on all 12 runs, calibration time 10.7524 µs in every run |
 | clock-edge breakpoints from three pulse sources instead of one repeating PWL source (a fidelity change, not a speed change) | 4,060 to 4,881 time points in a quantizer deck with the channel's settings | wrong decisions of comparator 6 with its input at 1.7999 V, 8 of 47 to 0; largest step in the edge windows 1.09 to 0.225 ns |
+| rail_mux with the bubble held for 0.5 µs instead of 2 µs and the on-resistance levels 0.85 µs apart instead of 1 µs, the test current on 40 ns after each change and read 0.74 µs later as before, so the run ends at 21.65 µs instead of 24.2 µs | 244 s to 222 s at tt, 237 s to 219 s at ss_cold, 258 s to 234 s at ff_hot, side by side; 25,216 to 22,665 time points | nothing before 11 µs moves, so switching time, dead times and gate energy are the same to every printed digit; on-resistances within 0.0005 ohm (1 µV of drop at 2 mA); the same rail in all 42 single-bit cases at each corner |
+| quantizer_toggle with KLU, a 50 ns maximum step, and the run ended at 13.96 µs, 10 ns after the last read | 218 s to 144 s at tt, 233 s to 157 s at ss_cold, 227 s to 148 s at ff_hot, side by side; 26,403 to 24,194 Newton iterations | the same 26 decisions at each corner, decided levels within 0.2 mV |
+| mux_enable with KLU | 51 s to 41 s at tt, 56 s to 43 s at ss_cold, 58 s to 44 s at ff_hot, side by side | the same time points, and every figure the same to its printed digits at each corner |
