@@ -118,7 +118,7 @@ vgate 5.25 V).
 Characteristics
 ---------------
 
-The figures below are from the sign-off run of ``.ci/run`` on a clean clone of commit 0158573 on 2026-12-21. All are
+The figures below are from the sign-off run of ``.ci/run`` on a clean clone of commit ef5c710 on 2026-12-21. All are
 transistor-level simulations unless the note says model. The integrator is its drawn layout, from Magic's
 extraction with parallel fingers merged and wiring under 0.5 fF left out, and the other blocks are their
 schematic netlists. Offsets are the range over 30 fixed-seed mismatch samples at each corner.
@@ -133,21 +133,21 @@ schematic netlists. Offsets are the range over 30 fixed-seed mismatch samples at
      - note
    * - current error, code 32, 100 cycles
      - -0.47 %
-     - -0.47 %
-     - -0.40 %
+     - -0.46 %
+     - -0.39 %
      - against vref × G(32) measured in the same run
    * - current error, code 63, 100 cycles
      - -0.19 %
-     - -0.19 %
+     - -0.24 %
      - -0.08 %
      - vref trimmed as at test, so 1.97 mA at every corner
    * - current error, code 1, 500 cycles
-     - -0.31 %
+     - -0.07 %
      - 
      - 
      - 
    * - current error, code 2, 500 cycles
-     - -0.03 %
+     - -0.26 %
      - 
      - 
      - stretch limit ±0.5%
@@ -187,34 +187,34 @@ schematic netlists. Offsets are the range over 30 fixed-seed mismatch samples at
      - 71.5°
      - all 16 Cint units on vsum
    * - efficiency, 50 µs pulse at code 32
-     - 87.31 %
-     - 86.25 %
+     - 87.28 %
+     - 86.27 %
      - 88.41 %
      - load energy over rail and vgate energy
    * - 1.8 V domain power during the pulse
-     - 0.143 mW
+     - 0.144 mW
      - 
      - 
      - includes the gate-level sequencer
    * - SNR, 0 to 1.97 mA sine, 10 kHz band
-     - 56.3 dB
-     - 53.4 dB
-     - 58.0 dB
+     - 56.2 dB
+     - 53.7 dB
+     - 57.9 dB
      - model, quantization noise only
    * - SNR with vref at 200 mV
-     - 56.3 dB
-     - 56.8 dB
+     - 56.2 dB
+     - 56.2 dB
      - 59.0 dB
      - model, full scale follows G at the corner
    * - loop gain at code 63, cint 0
-     - 0.743
-     - 0.699
-     - 0.839
+     - 0.742
+     - 0.695
+     - 0.838
      - model, from the block deck
    * - model against transistors, code 32
      - -0.02 %
-     - 0.10 %
-     - -0.18 %
+     - 0.09 %
+     - -0.19 %
      - average current
    * - rail switching time
      - 9.9 ns
@@ -239,10 +239,10 @@ schematic netlists. Offsets are the range over 30 fixed-seed mismatch samples at
    * - sense peak over the 1 mA pulse
      - 0.24 V
      - 0.24 V
-     - 0.22 V
+     - 0.23 V
      - pulse end included
 
-The 250 µs code-1 and code-2 pulses run at tt only. The sense node stays under 0.58 V in them, and under 0.3 V in
+The 250 µs code-1 and code-2 pulses run at tt only. The sense node stays under 0.62 V in them, and under 0.3 V in
 the 50 µs pulses. With the electrode reconnected on rail 6 at code 1 while the wind-up guard counts, the sense
 clamp holds the sense node at 1.52 V, and with the electrode left open the guard raises compliance and drops drive
 24.4 µs after the opening (``reconnect`` bench at tt). All rows of the channel and their corners are in the README.

@@ -25,13 +25,15 @@ Stimuli" (Rashidi et al., IEEE BioCAS 2023, Sections II and III).
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of commit 0158573 on 2026-12-21, with an empty
+Every figure below is from one run of `.ci/run` on a clean clone of commit ef5c710 on 2026-12-21, with an empty
 HOME, on 8 cores. It ran `signoff run` on `signoff/integrator.toml`, which ended SIGNOFF PASS, and on
 `signoff/pitch_ribbon.toml`, which ended SIGNOFF PASS (53 of 53 spec items, 3 of 3 faults). The whole `.ci/run` took
-284 CPU-minutes (16,842 s user and 169 s system, children included, from `/usr/bin/time -v`) and 67.3 minutes of
-wall time. That is over the 200 CPU-minute budget, so a two-core machine would need about 142 minutes, over CI's
-120; it is listed in `signoff/pending`. Later commits changed only documentation and colon-less rows of
-`signoff/pending`, which signoff does not read. "Schematic" means the hand-written transistor netlists with
+286 CPU-minutes (16,995 s user and 180 s system, children included, from `/usr/bin/time -v`) and 70.7 minutes of
+wall time. That is over the 200 CPU-minute budget, so it is listed in `signoff/pending`. The speed changes of that
+commit did not show in the total, because eight runs side by side stretch each run: the calibration deck took 26 s
+at tt with two runs side by side and 35 s in the sign-off run, and the full-scale deck at tt 8.6 and 10.3 minutes.
+Later commits changed only documentation and colon-less rows of `signoff/pending`, which signoff does not read.
+"Schematic" means the hand-written transistor netlists with
 junction areas, simulated in ngspice 45. Wherever a bench of the channel holds the integrator, it is the drawn
 one, from Magic's extraction with parallel fingers merged and wiring under 0.5 fF left out
 (`layout/reduce_extraction.py`). "Model" means the cycle model of `pitch_ribbon/model.py`, with its parameters
@@ -40,24 +42,24 @@ phase margin on Magic's full extracted netlist) follow the table.
 
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
-| current_1ma, error of the 1 mA pulse | ±1% | -0.47 % | -0.47 % | -0.40 % | schematic |
+| current_1ma, error of the 1 mA pulse | ±1% | -0.47 % | -0.46 % | -0.39 % | schematic |
 | offset_trimmed, 30 samples a corner | ±1 mV | -0.59 mV to 0.35 mV | -0.40 mV to 0.30 mV | -0.64 mV to 0.74 mV | schematic |
 | offset_untrimmed, 30 samples a corner | reported | -2.30 mV to 3.49 mV | -2.26 mV to 3.49 mV | -2.38 mV to 3.51 mV | schematic |
 | calibration_time | 25 µs | 10.8 µs | 10.8 µs | 10.8 µs | schematic |
 | phase_margin, cint 0 | 55° | 87.4° | 94.4° | 78.1° | schematic |
 | phase_margin_cint15, project | 55° | 74.5° | 82.6° | 63.1° | schematic |
 | phase_margin_hold, project | 55° | 70.4° | 74.1° | 71.5° | schematic |
-| efficiency_1ma | 70% | 87.31 % | 86.25 % | 88.41 % | schematic |
-| control_power | 0.6 mW, tt | 0.143 mW |  |  | schematic, with the gate-level sequencer |
-| snr, sine trimmed as at test | 50 dB | 56.3 dB | 53.4 dB | 58.0 dB | model |
-| snr_stretch | 56 dB (stretch) | 56.3 dB | 53.4 dB | 58.0 dB | model |
-| snr_untrimmed, vref 200 mV | reported | 56.3 dB | 56.8 dB | 59.0 dB | model |
-| full_scale, error at code 63, vref trimmed as at test | ±1% | -0.19 % | -0.19 % | -0.08 % | schematic |
-| lowest_code, error at code 1 | ±1%, tt | -0.31 % |  |  | schematic |
-| code2_stretch, error at code 2 | ±0.5%, tt (stretch) | -0.03 % |  |  | schematic |
+| efficiency_1ma | 70% | 87.28 % | 86.27 % | 88.41 % | schematic |
+| control_power | 0.6 mW, tt | 0.144 mW |  |  | schematic, with the gate-level sequencer |
+| snr, sine trimmed as at test | 50 dB | 56.2 dB | 53.7 dB | 57.9 dB | model |
+| snr_stretch | 56 dB (stretch) | 56.2 dB | 53.7 dB | 57.9 dB | model |
+| snr_untrimmed, vref 200 mV | reported | 56.2 dB | 56.2 dB | 59.0 dB | model |
+| full_scale, error at code 63, vref trimmed as at test | ±1% | -0.19 % | -0.24 % | -0.08 % | schematic |
+| lowest_code, error at code 1 | ±1%, tt | -0.07 % |  |  | schematic |
+| code2_stretch, error at code 2 | ±0.5%, tt (stretch) | -0.26 % |  |  | schematic |
 | bias_startup, to within 5% of its final current | 5 µs | 0.436 µs | 0.626 µs | 0.276 µs | schematic |
-| model_agreement | ±1% | -0.02 % | 0.10 % | -0.18 % | model against schematic |
-| loop_gain_full_scale, project | 0.67 to 1.25 | 0.743 | 0.699 | 0.839 | model |
+| model_agreement | ±1% | -0.02 % | 0.09 % | -0.19 % | model against schematic |
+| loop_gain_full_scale, project | 0.67 to 1.25 | 0.742 | 0.695 | 0.838 | model |
 | quantizer_decisions, project, thresholds 2 and 6 | 0 | 0 | 0 | 0 | schematic |
 | quantizer_decisions_th1, project, threshold 1 | 0 | 0 | 0 | 0 | schematic |
 | quantizer_far_below, project | 0 | 0 | 0 | 0 | schematic |
@@ -81,12 +83,12 @@ phase margin on Magic's full extracted netlist) follow the table.
 | clamp_leakage_at_peak, project, at 0.65 V | 0.1% | 6.7e-06 % | 2.5e-06 % | 1.0e-04 % | schematic |
 | late_events_loop, project | 0 | 0 | 0 | 0 | schematic |
 | late_events_full_scale, project | 0 | 0 | 0 | 0 | schematic |
-| late_events_code1, project, printed | 0 (stretch) | 0 |  |  | schematic |
-| late_events_code2, project, printed | 0 (stretch) | 2 |  |  | schematic |
+| late_events_code1, project, printed | 0 (stretch) | 3 |  |  | schematic |
+| late_events_code2, project, printed | 0 (stretch) | 1 |  |  | schematic |
 | late_events_code0, project | 0 | 0 |  |  | schematic |
-| sense_peak_loop, project | 1.8 V | 0.24 V | 0.24 V | 0.22 V | schematic |
+| sense_peak_loop, project | 1.8 V | 0.24 V | 0.24 V | 0.23 V | schematic |
 | sense_peak_full_scale, project | 1.8 V | 0.26 V | 0.27 V | 0.20 V | schematic |
-| sense_peak_code1, project | 1.8 V | 0.58 V |  |  | schematic |
+| sense_peak_code1, project | 1.8 V | 0.61 V |  |  | schematic |
 | sense_peak_code2, project | 1.8 V | 0.47 V |  |  | schematic |
 | code0_sense_peak, project | 0.6 V | 2.2 mV |  |  | schematic |
 | code0_no_drive, project | 0 | 0 |  |  | schematic |
@@ -108,10 +110,14 @@ ss_cold and ff_hot on Magic's full extracted netlist; its area is 91,881 µm². 
 gate on vref) fails LVS.
 
 The sense conductance is trimmed at test through vref, so full scale and the SNR sine run with
-vref × G(63, tt) / G(63, corner). The snr_stretch row (56 dB) is missed at ss_cold (53.4 dB); it gates nothing.
+vref × G(63, tt) / G(63, corner). The snr_stretch row (56 dB) is missed at ss_cold (53.7 dB); it gates nothing.
 On the extracted integrator R2 × Cint at cint 0 is 0.179 µs at tt against 0.155 µs on the schematic, because the
-wiring adds to the single Cint unit, so the loop gain per cycle and the SNR fell. The code-2 pulse showed two late
-events at tt, both of comparator 1 late in its evaluation phase; that row is printed and does not gate yet. What
+wiring adds to the single Cint unit, so the loop gain per cycle and the SNR fell. The code-1 and code-2 pulses showed three and
+one late events at tt, every one a change of comparator 1 249.4 to 249.5 ns after a rising clock edge, late in its
+evaluation phase; those rows are printed and do not gate yet. The code-1 error moved from -0.31% in the run of
+commit 0158573 to -0.07% here, and the code-2 error from -0.03% to -0.26%, although the channel's netlist changed
+only by the split of the quantizer cell into subcircuits with the same devices, so the 250 µs low-code figures
+carry a numerical spread of that order. What
 is not built or not met yet is listed in `signoff/pending`.
 
 ## Use
@@ -173,25 +179,27 @@ the crossings of the corners' ranges are in `doc/crossings.rst`.
 |---|---|---|---|---|
 | sense | deck | the sense conductance at each bit, code 32 and code 63 | under 1 s | 3 |
 | sense_clamp | deck | rail 5 for one period at code 1 and the top rail into an open G, each through 1.8 kohm into 1 pF; leakage at 0.2 and 0.65 V | 0.1 min | 3 |
-| bias | deck | bias start-up from every node at 0 V, loaded by the integrator | 0.5 min | 6 (3 with the start-up fault) |
-| integrator_ac | deck | loop gain by double injection at cint 0, at cint 15 and in hold, output loaded by the quantizer | 0.5 min | 6 (3 on the schematic, 3 on the extracted integrator) |
-| quantizer_toggle | deck | comparator decisions with the input toggling 5 to 250 mV across thresholds 1, 2 and 6, and comparator 6 far below its threshold | 3.0 min | 3 |
-| rail_mux | deck | switching time, dead time, gate energy, switch resistance, all 42 single-bit errors of t and power-up | 3.7 min | 3 |
-| mux_enable, mux_vgate_first, mux_vdd_first | deck and post | rail_mux, sense conductance and electrode with enable dropped on rail 6, vgate and rails before vdd then vdd lost, and vdd first | 0.7, 0.2 and 0.2 min | 3 each |
-| calibration | deck and post | one power-up: calibration, then slope offsets with the trim and with trim_hold; bias, integrator, sequencer, quantizer present and idle | 0.6 min nominal, 52 min for all 93 runs | 93 (30 samples and the nominal at each corner) |
-| loop | command | block deck for the model's parameters, the whole channel at code 32 for 50 µs, the gate-level sequencer's power (tt only), the model | 12.9 min for the command (block deck, then the channel deck beside the gate-level deck) | 3 |
-| full_scale | deck and post | whole channel, 50 µs at code 63 with vref trimmed as at test | 8.7 min | 3 |
-| code1, code2 | deck and post | whole channel, 250 µs at code 1 or code 2 | 40.4 and 43.7 min | 1 each |
-| code0 | deck and post | whole channel, a pulse requested at code 0 | 3.5 min | 1 |
-| reconnect | deck and post | whole channel at code 1, the electrode opened, reconnected on rail 6 while the wind-up guard counts, then opened until compliance | 20.6 min | 1 |
-| snr | command | block deck at cint 0, then the 0 to 1.97 mA sine on the model | 3.4 min | 6 (3 with the Cint fault) |
+| bias | deck | bias start-up from every node at 0 V, loaded by the integrator | 0.6 min | 6 (3 with the start-up fault) |
+| integrator_ac | deck | loop gain by double injection at cint 0, at cint 15 and in hold, output loaded by the quantizer | 0.7 min | 6 (3 on the schematic, 3 on the extracted integrator) |
+| quantizer_toggle | deck | comparator decisions with the input toggling 5 to 250 mV across thresholds 1, 2 and 6, and comparator 6 far below its threshold | 2.7 min | 3 |
+| rail_mux | deck | switching time, dead time, gate energy, switch resistance, all 42 single-bit errors of t and power-up | 3.2 min | 3 |
+| mux_enable, mux_vgate_first, mux_vdd_first | deck and post | rail_mux, sense conductance and electrode with enable dropped on rail 6, vgate and rails before vdd then vdd lost, and vdd first | 0.5, 0.2 and 0.2 min | 3 each |
+| calibration | deck and post | one power-up: calibration, then slope offsets with the trim and with trim_hold; bias, integrator, sequencer, the idle quantizer's input side | 0.6 min nominal, 52 min for all 93 runs | 93 (30 samples and the nominal at each corner) |
+| loop | command | block deck for the model's parameters, the whole channel at code 32 for 50 µs, the gate-level sequencer's power (tt only), the model | 16.8 min for the command (block deck, then the channel deck beside the gate-level deck) | 3 |
+| full_scale | deck and post | whole channel, 50 µs at code 63 with vref trimmed as at test | 10.3 min | 3 |
+| code1, code2 | deck and post | whole channel, 250 µs at code 1 or code 2 | 40.2 and 44.3 min | 1 each |
+| code0 | deck and post | whole channel, a pulse requested at code 0 | 3.2 min | 1 |
+| reconnect | deck and post | whole channel at code 1, the electrode opened, reconnected on rail 6 while the wind-up guard counts, then opened until compliance | 17.1 min | 1 |
+| snr | command | block deck at cint 0, then the 0 to 1.97 mA sine on the model | 4.2 min | 6 (3 with the Cint fault) |
 | logic | command, no corners | self-checking sequencer bench and reset test in Icarus | seconds | 2 (1 with the SAR fault) |
-| flow | command, no corners | stock OpenROAD flow on the sequencer, slow and fast Liberty with a 5% derate | 3.9 min on 2 cores | 1 |
+| flow | command, no corners | stock OpenROAD flow on the sequencer, slow and fast Liberty with a 5% derate | 5.0 min on 2 cores | 1 |
 | kickback | deck | two copies of bias, integrator and quantizer, one clocked and one idle, at each start level | 3.4 min | 0 (no row) |
 
-The times are each run's wall time at tt in the sign-off run of commit 0158573 (one ngspice thread a run, on a
-machine that ran eight runs side by side, which stretches a run by about 1.5 times against an idle machine: the
-first tt mismatch sample of calibration took 30.6 s alone and 45 s in the sign-off run of commit a494968). The
+The times are each run's wall time at tt in the sign-off run of commit ef5c710 (one ngspice thread a run, on a
+machine that ran eight runs side by side, which stretches a run against an idle machine: the nominal calibration
+run at tt took 26 s with two runs side by side and 35 s in that sign-off run, and the 93 calibration runs added up
+to 51.5 minutes against 54.4 in the run of commit 0158573, although each run needs 1.39 times less CPU side by
+side). The
 kickback figure is a single run outside the sign-off. The
 loop command runs two ngspice processes side by side at tt, so its CPU time is larger than its wall time. ``benches/integrator_trim.sp``, ``benches/quantizer.sp``, ``benches/sequencer_cosim_check.sp`` and
 ``benches/kickback.sp`` are design benches that no row uses, so `signoff run` does not run them.
