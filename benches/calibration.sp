@@ -18,7 +18,6 @@ xint vdd vss ibias vref vstart sense out cmp hold cal trim4 trim3 trim2 trim1 tr
 + cint_q3 cint_q2 cint_q1 cint_q0 integrator
 * the quantizer loads out and supplies vstart with its clock held low, so the offsets are taken with the quantizer
 * present and idle; the kickback bench gives what its clock adds at each start level
-* quantizer_idle holds only what out and vstart can reach while the clock is low
 xquant vdd vss out start_q2 start_q1 start_q0 vstart t5 quantizer_idle
 * the sequencer's trim_hold comes from trim_hold_late below, as the trim_hold source of inputs.spice can only fall
 xseq vdd vss clk enable pulse trim_hold_late cmp t5 code5 code4 code3 code2 code1 code0 cint3 cint2 cint1 cint0

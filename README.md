@@ -31,7 +31,7 @@ HOME, on 8 cores. It ran `signoff run` on `signoff/integrator.toml`, which ended
 286 CPU-minutes (16,995 s user and 180 s system, children included, from `/usr/bin/time -v`) and 70.7 minutes of
 wall time. That is over the 200 CPU-minute budget, so it is listed in `signoff/pending`. The speed changes of that
 commit did not show in the total, because eight runs side by side stretch each run: the calibration deck took 26 s
-at tt with two runs side by side and 35 s in the sign-off run, and the full-scale deck at tt 8.6 and 10.3 minutes.
+at tt with two runs side by side (`signoff sim`, 2026-12-21) and 35 s in the sign-off run, and the full-scale deck at tt 8.6 minutes (`signoff sim` on commit 2059a64 beside one other run) and 10.3 minutes.
 Later commits changed only documentation and colon-less rows of `signoff/pending`, which signoff does not read.
 "Schematic" means the hand-written transistor netlists with
 junction areas, simulated in ngspice 45. Wherever a bench of the channel holds the integrator, it is the drawn
@@ -197,7 +197,7 @@ the crossings of the corners' ranges are in `doc/crossings.rst`.
 
 The times are each run's wall time at tt in the sign-off run of commit ef5c710 (one ngspice thread a run, on a
 machine that ran eight runs side by side, which stretches a run against an idle machine: the nominal calibration
-run at tt took 26 s with two runs side by side and 35 s in that sign-off run, and the 93 calibration runs added up
+run at tt took 26 s with two runs side by side (`signoff sim` on commit 2059a64 with the new bench) and 35 s in that sign-off run, and the 93 calibration runs added up
 to 51.5 minutes against 54.4 in the run of commit 0158573, although each run needs 1.39 times less CPU side by
 side). The
 kickback figure is a single run outside the sign-off. The
@@ -225,8 +225,8 @@ Speed changes and their figures on the same waveform:
 | model block deck with a 50 ns maximum step (the 10 ns print step capped every step before) | 209 s to about 120 s, run side by side | R2 × Cint 153.9 to 154.9 ns, offset 0.023 to -0.019 mV, thresholds within 0.1 mV, switch resistances within 1.2 ohm |
 | rail_mux bench with KLU | about 1.22 times faster | the same figures |
 | the channel's integrator from Magic's extraction with parallel fingers merged (m and mult) and wiring under 0.5 fF dropped, against Magic's full netlist | calibration deck at tt 52.2 s to 28.6 s (20.1 s on the schematic), on an idle machine | trimmed offset 0.0683 to 0.0681 mV, untrimmed 0.0678 to 0.0679 mV, calibration time 10.7524 µs in both; phase margin at cint 0 87.0° on the full netlist (integrator configuration) and 87.4° on the reduced one |
-| calibration deck with `benches/quantizer_idle.spice` in place of the whole quantizer: the cell's ladder, start-level selector, input network and six StrongARMs in their clock-low state, with t5 held at vss (122 kit transistors instead of 240) | 38.4 s to 27.5 s a run, mean of the nominal and 3 samples at tt, ss_cold and ff_hot (460 s to 330 s for the 12 runs), two runs side by side on a shared machine | trimmed offsets within 0.00007 mV and untrimmed within 0.00011 mV on all 12 runs, calibration time 10.7524 µs in every run |
+| calibration deck with `benches/quantizer_idle.spice` in place of the whole quantizer: the cell's ladder, start-level selector, input network and six StrongARMs in their clock-low state, with t5 held at vss (122 kit transistors instead of 240) | 38.4 s to 27.5 s a run, mean of the nominal and 3 samples at tt, ss_cold and ff_hot (460 s to 330 s for the 12 runs), two runs side by side on a shared machine, `signoff sim` on commit 2059a64, 2026-12-21 | trimmed offsets within 0.00007 mV and untrimmed within 0.00011 mV on all 12 runs, calibration time 10.7524 µs in every run |
 | clock-edge breakpoints from three pulse sources instead of one repeating PWL source (a fidelity change, not a speed change) | 4,060 to 4,881 time points in a quantizer deck with the channel's settings | wrong decisions of comparator 6 with its input at 1.7999 V, 8 of 47 to 0; largest step in the edge windows 1.09 to 0.225 ns |
-| rail_mux with the bubble held for 0.5 µs instead of 2 µs and the on-resistance levels 0.85 µs apart instead of 1 µs, the test current on 40 ns after each change and read 0.74 µs later as before, so the run ends at 21.65 µs instead of 24.2 µs | 244 s to 222 s at tt, 237 s to 219 s at ss_cold, 258 s to 234 s at ff_hot, side by side; 25,216 to 22,665 time points | nothing before 11 µs moves, so switching time, dead times and gate energy are the same to every printed digit; on-resistances within 0.0005 ohm (1 µV of drop at 2 mA); the same rail in all 42 single-bit cases at each corner |
-| quantizer_toggle with KLU, a 50 ns maximum step, and the run ended at 13.96 µs, 10 ns after the last read | 218 s to 144 s at tt, 233 s to 157 s at ss_cold, 227 s to 148 s at ff_hot, side by side; 26,403 to 24,194 Newton iterations | the same 26 decisions at each corner, decided levels within 0.2 mV |
-| mux_enable with KLU | 51 s to 41 s at tt, 56 s to 43 s at ss_cold, 58 s to 44 s at ff_hot, side by side | the same time points, and every figure the same to its printed digits at each corner |
+| rail_mux with the bubble held for 0.5 µs instead of 2 µs and the on-resistance levels 0.85 µs apart instead of 1 µs, the test current on 40 ns after each change and read 0.74 µs later as before, so the run ends at 21.65 µs instead of 24.2 µs | 244 s to 222 s at tt, 237 s to 219 s at ss_cold, 258 s to 234 s at ff_hot, side by side, `signoff sim` on commit 2059a64, 2026-12-21; 25,216 to 22,665 time points | nothing before 11 µs moves, so switching time, dead times and gate energy are the same to every printed digit; on-resistances within 0.0005 ohm (1 µV of drop at 2 mA); the same rail in all 42 single-bit cases at each corner |
+| quantizer_toggle with KLU, a 50 ns maximum step, and the run ended at 13.96 µs, 10 ns after the last read | 218 s to 144 s at tt, 233 s to 157 s at ss_cold, 227 s to 148 s at ff_hot, side by side, `signoff sim` on commit 2059a64, 2026-12-21; 26,403 to 24,194 Newton iterations | the same 26 decisions at each corner, decided levels within 0.2 mV |
+| mux_enable with KLU | 51 s to 41 s at tt, 56 s to 43 s at ss_cold, 58 s to 44 s at ff_hot, side by side, `signoff sim` on commit 2059a64, 2026-12-21 | the same time points, and every figure the same to its printed digits at each corner |
