@@ -2,10 +2,13 @@ Design review
 =============
 
 The first review worked concrete cases through the plan alone, by hand and in a cycle model of the plan's own
-equations, before any circuit was drawn. The second review read the plan again against the specification. The
-third review read the design as built (netlists, benches and the sign-off run's waveforms) and reran short block
-benches and the crossings of the corners' ranges. Each finding below is a failing case. The table gives the fix
-and the run or test that covers it now. Findings marked *not covered yet* are also rows of ``signoff/pending``.
+equations, before any circuit was drawn. The second review read the plan again against the specification. The third
+review read the design as built (netlists, benches and the sign-off run's waveforms) and reran short block benches
+and the crossings of the corners' ranges. The fourth review signed off the drawn design again on a clean clone on an
+idle machine, measured its waveforms again with scripts of its own, and hunted single faults with short
+whole-channel runs (a low-impedance or shorted electrode, vgate lost, a stopped clock). Each finding below is a
+failing case. The table gives the fix and the run or test that covers it now. Findings marked *not covered yet* are
+also rows of ``signoff/pending``.
 
 First review
 ------------
@@ -239,3 +242,80 @@ Third review
        on n1 also gives a 1.2 us time constant. Tying vsum to vref in calibration and giving each decision three
        cycles trimmed the crossing to 0.072 mV on a copy, and is the planned fix.
      - ``make crossings``, and ``signoff/pending`` (calibration_settling).
+
+Fourth review
+-------------
+
+Findings 31 to 33 quote the sign-off run of commit df7c7e5 (the late events of finding 32 read from its code-1 and
+code-2 records), and the figures of findings 34 to 37 and 39 come from the review's own short runs on copies of the
+whole-channel fixture and the rail multiplexer's bench, which the project has not run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 31
+     - Over the 30 samples of the sign-off run of commit df7c7e5 the trimmed offset has a σ of 0.28 mV at tt (0.15 at
+       ss_cold, 0.33 at ff_hot), where a 0.25 mV trim step allows about 0.07 mV. Sample 8 at tt goes from -0.17 mV
+       untrimmed to +0.35 mV trimmed, and the worst trimmed offset is 0.74 mV (ff_hot, sample 20).
+     - major
+     - *Not mended yet.* The slope fit's own error is to be settled first, then a trim-code sweep on a few samples
+       compares the best code with the search's code.
+     - *Not covered yet*, ``signoff/pending`` (calibration_settling, slope_fit_weighting, trim_best_code).
+   * - 32
+     - Comparator 1 (the PMOS-input StrongARM) decides half a period late in the 250 us code-1 and code-2 pulses at
+       tt, 249.4 to 249.5 ns after a rising edge, and stim stays on rail 1 for the low half period.
+     - major
+     - *Not mended yet.* The fix is to be chosen by each decision's resolve time.
+     - *Not covered yet*, ``signoff/pending`` (late_events_low_codes).
+   * - 33
+     - Extraction raised R2 x Cint at cint 0 from 0.155 to 0.179 us, so ``loop_gain_full_scale`` reads 0.695 at
+       ss_cold against its 0.67 floor.
+     - minor
+     - *Not mended yet.* The Cint unit is to be reduced by the wiring's share, in the schematic and the layout.
+     - *Not covered yet*, ``signoff/pending`` (loop_gain_centre).
+   * - 34
+     - The loop gain scales with 1/(Rs + 1/G). At code 63 and cint 0 with Rs at 300 ohm the levels run 5, 0, 4, 0 and
+       the current is 39% high, with no flag.
+     - major
+     - *Not mended yet.* The datasheet is to give the electrode range with its cint and start, and the sequencer is
+       to flag a loop that swings by three levels or more, alternating in sign.
+     - *Not covered yet*, ``signoff/pending`` (electrode_range).
+   * - 35
+     - With the lead shorted (Rs 10 ohm, code 63, cint 0, start 6) sense peaks at 2.02 to 2.06 V over the three
+       corners, above 1.95 V for 127 ns, and the loop then averages 5.6 mA with the wind-up guard silent.
+     - major
+     - *Not mended yet.* The pulse is to end with a fault flag within four cycles, and a stronger shunt is to hold
+       sense at 1.8 V.
+     - *Not covered yet*, ``signoff/pending`` (shorted_lead).
+   * - 36
+     - With vgate ramped to 0 V mid-pulse on level 3 and the rails up, the rail switches' n-wells forward-bias:
+       300 mA flows into the vgate pin and 11.4 mA between rails, and stim stays driven.
+     - major
+     - *Not mended yet.* Either wells on the higher of vgate and the top rail with a fallback to rail0, or a stated
+       power-down order that the runs hold.
+     - *Not covered yet*, ``signoff/pending`` (vgate_loss).
+   * - 37
+     - With the clock stopped low mid-pulse at code 32, drive stays high after pulse falls, stim stays on rail 3 at
+       1.08 mA, and 36.4 nC flow after the pulse against 6.3 nC in it.
+     - critical
+     - *Not mended yet.* A missing-clock detector on the channel side returns stim to rail0 within 5 us of the last
+       edge.
+     - *Not covered yet*, ``signoff/pending`` (clock_stop).
+   * - 38
+     - The same commit's sign-off took 87 CPU-minutes on one idle machine and 286 on another, busier one, so a CPU
+       figure without its machine and load says little against the 200 CPU-minute budget.
+     - process
+     - The budget is measured on a clean clone with nothing else running, and given with the machine's CPU model.
+     - The README's results: 197.5 CPU-minutes for commit df7c7e5 on an idle 8-core AMD EPYC guest.
+   * - 39
+     - The vdd detector's ``ok`` rises at 1.50 to 1.57 V at ss_cold over vgate 4.75 to 5.25 V, beyond the 1.15 to
+       1.5 V that the datasheet gives, leaving 0.14 V below the 1.71 V supply floor.
+     - minor
+     - *Not mended yet.* The datasheet's trip points are to be corrected from a run of the project's own.
+     - *Not covered yet*, ``signoff/pending`` (vdd_detector_trip).

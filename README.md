@@ -25,14 +25,15 @@ Stimuli" (Rashidi et al., IEEE BioCAS 2023, Sections II and III).
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of commit ef5c710 on 2026-12-21, with an empty
-HOME, on 8 cores. It ran `signoff run` on `signoff/integrator.toml`, which ended SIGNOFF PASS, and on
+Every figure below is from one run of `.ci/run` on a clean clone of commit df7c7e5 on 2026-12-21, with an empty
+HOME and nothing else running, on an 8-core KVM guest whose `lscpu` reads AMD EPYC (family 25, model 1, one thread
+a core). It ran `signoff run` on `signoff/integrator.toml`, which ended SIGNOFF PASS, and on
 `signoff/pitch_ribbon.toml`, which ended SIGNOFF PASS (53 of 53 spec items, 3 of 3 faults). The whole `.ci/run` took
-286 CPU-minutes (16,995 s user and 180 s system, children included, from `/usr/bin/time -v`) and 70.7 minutes of
-wall time. That is over the 200 CPU-minute budget, so it is listed in `signoff/pending`. The speed changes of that
-commit did not show in the total, because eight runs side by side stretch each run: the calibration deck took 26 s
-at tt with two runs side by side (`signoff sim`, 2026-12-21) and 35 s in the sign-off run, and the full-scale deck at tt 8.6 minutes (`signoff sim` on commit 2059a64 beside one other run) and 10.3 minutes.
-Later commits changed only documentation and colon-less rows of `signoff/pending`, which signoff does not read.
+197.5 CPU-minutes (11,682 s user and 166 s system, children included, from `/usr/bin/time -v`) and 48.8 minutes of
+wall time, within the 200 CPU-minute budget with 2.5 minutes to spare. A two-core machine was not tried. Every
+figure in the table is the same, to its printed digit, as in the sign-off run of commit ef5c710, which took 286
+CPU-minutes on a busier machine. Later commits changed only documentation and colon-less rows of `signoff/pending`,
+which signoff does not read.
 "Schematic" means the hand-written transistor netlists with
 junction areas, simulated in ngspice 45. Wherever a bench of the channel holds the integrator, it is the drawn
 one, from Magic's extraction with parallel fingers merged and wiring under 0.5 fF left out
@@ -178,30 +179,30 @@ the crossings of the corners' ranges are in `doc/crossings.rst`.
 | bench | kind | what it runs | CPU at tt | runs in a sign-off |
 |---|---|---|---|---|
 | sense | deck | the sense conductance at each bit, code 32 and code 63 | under 1 s | 3 |
-| sense_clamp | deck | rail 5 for one period at code 1 and the top rail into an open G, each through 1.8 kohm into 1 pF; leakage at 0.2 and 0.65 V | 0.1 min | 3 |
-| bias | deck | bias start-up from every node at 0 V, loaded by the integrator | 0.6 min | 6 (3 with the start-up fault) |
-| integrator_ac | deck | loop gain by double injection at cint 0, at cint 15 and in hold, output loaded by the quantizer | 0.7 min | 6 (3 on the schematic, 3 on the extracted integrator) |
-| quantizer_toggle | deck | comparator decisions with the input toggling 5 to 250 mV across thresholds 1, 2 and 6, and comparator 6 far below its threshold | 2.7 min | 3 |
-| rail_mux | deck | switching time, dead time, gate energy, switch resistance, all 42 single-bit errors of t and power-up | 3.2 min | 3 |
-| mux_enable, mux_vgate_first, mux_vdd_first | deck and post | rail_mux, sense conductance and electrode with enable dropped on rail 6, vgate and rails before vdd then vdd lost, and vdd first | 0.5, 0.2 and 0.2 min | 3 each |
-| calibration | deck and post | one power-up: calibration, then slope offsets with the trim and with trim_hold; bias, integrator, sequencer, the idle quantizer's input side | 0.6 min nominal, 52 min for all 93 runs | 93 (30 samples and the nominal at each corner) |
-| loop | command | block deck for the model's parameters, the whole channel at code 32 for 50 µs, the gate-level sequencer's power (tt only), the model | 16.8 min for the command (block deck, then the channel deck beside the gate-level deck) | 3 |
-| full_scale | deck and post | whole channel, 50 µs at code 63 with vref trimmed as at test | 10.3 min | 3 |
-| code1, code2 | deck and post | whole channel, 250 µs at code 1 or code 2 | 40.2 and 44.3 min | 1 each |
-| code0 | deck and post | whole channel, a pulse requested at code 0 | 3.2 min | 1 |
-| reconnect | deck and post | whole channel at code 1, the electrode opened, reconnected on rail 6 while the wind-up guard counts, then opened until compliance | 17.1 min | 1 |
-| snr | command | block deck at cint 0, then the 0 to 1.97 mA sine on the model | 4.2 min | 6 (3 with the Cint fault) |
+| sense_clamp | deck | rail 5 for one period at code 1 and the top rail into an open G, each through 1.8 kohm into 1 pF; leakage at 0.2 and 0.65 V | 4 s | 3 |
+| bias | deck | bias start-up from every node at 0 V, loaded by the integrator | 15 s | 6 (3 with the start-up fault) |
+| integrator_ac | deck | loop gain by double injection at cint 0, at cint 15 and in hold, output loaded by the quantizer | 18 s | 6 (3 on the schematic, 3 on the extracted integrator) |
+| quantizer_toggle | deck | comparator decisions with the input toggling 5 to 250 mV across thresholds 1, 2 and 6, and comparator 6 far below its threshold | 1.7 min | 3 |
+| rail_mux | deck | switching time, dead time, gate energy, switch resistance, all 42 single-bit errors of t and power-up | 1.9 min | 3 |
+| mux_enable, mux_vgate_first, mux_vdd_first | deck and post | rail_mux, sense conductance and electrode with enable dropped on rail 6, vgate and rails before vdd then vdd lost, and vdd first | 24, 6 and 5 s | 3 each |
+| calibration | deck and post | one power-up: calibration, then slope offsets with the trim and with trim_hold; bias, integrator, sequencer, the idle quantizer's input side | 9 s nominal, 22.0 min for all 93 runs | 93 (30 samples and the nominal at each corner) |
+| loop | command | block deck for the model's parameters, the whole channel at code 32 for 50 µs, the gate-level sequencer's power (tt only), the model | 15.5 min for the command (block deck 1.9 min, then the channel deck 8.4 min beside the gate-level deck 5.1 min), 10.4 min of wall time | 3 |
+| full_scale | deck and post | whole channel, 50 µs at code 63 with vref trimmed as at test | 7.2 min | 3 |
+| code1, code2 | deck and post | whole channel, 250 µs at code 1 or code 2 | 33.2 and 33.7 min | 1 each |
+| code0 | deck and post | whole channel, a pulse requested at code 0 | 2.3 min | 1 |
+| reconnect | deck and post | whole channel at code 1, the electrode opened, reconnected on rail 6 while the wind-up guard counts, then opened until compliance | 14.7 min | 1 |
+| snr | command | block deck at cint 0, then the 0 to 1.97 mA sine on the model | 2.6 min | 6 (3 with the Cint fault) |
 | logic | command, no corners | self-checking sequencer bench and reset test in Icarus | seconds | 2 (1 with the SAR fault) |
-| flow | command, no corners | stock OpenROAD flow on the sequencer, slow and fast Liberty with a 5% derate | 5.0 min on 2 cores | 1 |
+| flow | command, no corners | stock OpenROAD flow on the sequencer, slow and fast Liberty with a 5% derate | 2.6 min of wall time on 2 cores | 1 |
 | kickback | deck | two copies of bias, integrator and quantizer, one clocked and one idle, at each start level | 3.4 min | 0 (no row) |
 
-The times are each run's wall time at tt in the sign-off run of commit ef5c710 (one ngspice thread a run, on a
-machine that ran eight runs side by side, which stretches a run against an idle machine: the nominal calibration
-run at tt took 26 s with two runs side by side (`signoff sim` on commit 2059a64 with the new bench) and 35 s in that sign-off run, and the 93 calibration runs added up
-to 51.5 minutes against 54.4 in the run of commit 0158573, although each run needs 1.39 times less CPU side by
-side). The
-kickback figure is a single run outside the sign-off. The
-loop command runs two ngspice processes side by side at tt, so its CPU time is larger than its wall time. ``benches/integrator_trim.sp``, ``benches/quantizer.sp``, ``benches/sequencer_cosim_check.sp`` and
+The times are each run's wall time at tt in the sign-off run of commit df7c7e5 on the idle machine of the results
+above, with one ngspice thread a run and up to eight runs side by side on eight cores, so each is close to, and
+never below, that run's CPU time. The loop command runs two ngspice processes side by side at tt, so its CPU time
+is larger than its wall time. The kickback figure is a single run outside the sign-off, from an earlier commit.
+The largest shares of the 197.5 CPU-minutes are the two 250 µs pulses (67 minutes), the loop command at three
+corners, the 93 calibration runs (22 minutes), full scale at three corners (23 minutes) and the reconnection run
+(15 minutes). ``benches/integrator_trim.sp``, ``benches/quantizer.sp``, ``benches/sequencer_cosim_check.sp`` and
 ``benches/kickback.sp`` are design benches that no row uses, so `signoff run` does not run them.
 
 The whole-channel decks set ngspice's `xtrtol` to 7, use KLU and an explicit 100 ns maximum step, and put
