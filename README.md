@@ -199,9 +199,10 @@ the crossings of the corners' ranges are in `doc/crossings.rst`.
 The times are each run's wall time at tt in the sign-off run of commit df7c7e5 on the idle machine of the results
 above, with one ngspice thread a run and up to eight runs side by side on eight cores, so each is close to, and
 never below, that run's CPU time. The loop command runs two ngspice processes side by side at tt, so its CPU time
-is larger than its wall time. The kickback figure is a single run outside the sign-off, from an earlier commit.
+is larger than its wall time. The kickback figure is the single run outside the sign-off that gives the
+datasheet's kickback figures (`signoff sim` at tt on 2026-12-21, on the schematic integrator).
 The largest shares of the 197.5 CPU-minutes are the two 250 µs pulses (67 minutes), the loop command at three
-corners, the 93 calibration runs (22 minutes), full scale at three corners (23 minutes) and the reconnection run
+corners (31 minutes of wall time), the 93 calibration runs (22 minutes), full scale at three corners (23 minutes) and the reconnection run
 (15 minutes). ``benches/integrator_trim.sp``, ``benches/quantizer.sp``, ``benches/sequencer_cosim_check.sp`` and
 ``benches/kickback.sp`` are design benches that no row uses, so `signoff run` does not run them.
 
