@@ -89,11 +89,23 @@ def zero_slope_offset(levels, slopes):
     return low - slope_low * (high - low) / (slope_high - slope_low)
 
 
+# points of the uniform grid on which slope fits its line
+SLOPE_GRID = 4001
+
+
 def slope(time, value, start, stop):
+    """Least-squares slope of value over start to stop, weighted by time rather than by time point.
+
+    A simulator's time points crowd at clock edges, where a kickback glitch rides on the waveform, so a fit to the
+    raw points weights the glitch by its many points. The waveform is read as straight lines between its points
+    and fitted on a fine uniform grid, which stands for the continuous fit that minimises the integral of
+    (v - a - b t)^2 over the window.
+    """
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 3:
         raise MeasureError(f"fewer than three points from {start:g} to {stop:g} s")
-    return float(np.polyfit(time[inside], value[inside], 1)[0])
+    grid = np.linspace(start, stop, SLOPE_GRID)
+    return float(np.polyfit(grid, np.interp(grid, time, value), 1)[0])
 
 
 def rail_index(stim, rail_top):

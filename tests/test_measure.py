@@ -121,6 +121,18 @@ def test_slope_of_a_ramp():
     assert measure.slope(time, value, 0.1, 0.9) == pytest.approx(2.0)
 
 
+def test_slope_weights_time_not_points():
+    # a ramp of slope 2 sampled every 10 ms, with a 1 ms glitch at 0.25 s sampled every 10 us: the glitch holds
+    # 0.1% of the time but most of the points, and a fit to the raw points would follow it
+    coarse = np.linspace(0, 1, 101)
+    fine = np.linspace(0.25, 0.251, 101)
+    time = np.union1d(coarse, fine)
+    value = 2 * time + np.where((time > 0.25) & (time < 0.251), 0.5, 0.0)
+    assert measure.slope(time, value, 0.0, 1.0) == pytest.approx(2.0, rel=2e-3)
+    inside = (time >= 0) & (time <= 1)
+    assert abs(np.polyfit(time[inside], value[inside], 1)[0] - 2.0) > 0.1
+
+
 def test_slope_needs_three_points():
     time, value = ramp(points=11)
     assert measure.slope(time, value, 0.05, 0.35) == pytest.approx(2.0)
