@@ -75,6 +75,8 @@ vsense sense_src 0 pwl(0 0.2 17u 0.2 17.01u 0.202 20u 0.202 20.01u 0.198)
 rsense sense_src sense 200
 cw_out out vss 25f
 
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames
