@@ -93,7 +93,7 @@ cw_pgate pgate vss 10f $ estimate, driver to switch
 * late follows low after 10 ns or more, so that rail0 comes on only after the
 * other switches have been forced off
 .subckt rail_mux_vdd_detector vdd vss vgate low ok late
-xsense sensed vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so that low rises at 1.15 to 1.25 v and falls at 1.43 to 1.5 v
+xsense sensed vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so that low rises at 1.08 to 1.28 v and falls at 1.36 to 1.57 v over the corners
 xload1 sensed vss load vgate sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ longest device, two in series for 2 ua from vgate
 xload2 load vss vgate vgate sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ longest device, two in series for 2 ua from vgate
 xhyst sensed ok vgate vgate sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on only once tripped, for 0.25 v of hysteresis
