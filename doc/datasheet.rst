@@ -84,9 +84,29 @@ Pulse
    power-up, and keeps the latched code after a pulse.
 
 Supplies
-   The supplies may come up and go down in any order. While vdd is below 1.15 to 1.5 V, a detector in the vgate
-   domain holds rail0's switch on and every other rail switch off, so no current flows between rails and the
-   electrode returns to rail0 within 0.5 µs of a vdd loss. The detector draws 2 µA from vgate.
+   The supplies may come up and go down in any order. While vdd is low, a detector in the vgate domain holds
+   rail0's switch on and every other rail switch off, so no current flows between rails and the electrode returns
+   to rail0 within 0.5 µs of a vdd loss. The detector draws 2 µA from vgate. Its trip points, with vdd ramped at
+   36 to 40 mV/µs and vgate at 4.75, 5 and 5.25 V (``vdd_detector`` bench, ``signoff sim`` on commit 7d49528),
+   are:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - switches released, vdd rising
+        - switches forced, vdd falling
+      * - tt
+        - 1.43 to 1.50 V
+        - 1.16 to 1.21 V
+      * - ss_cold
+        - 1.51 to 1.57 V
+        - 1.23 to 1.28 V
+      * - ff_hot
+        - 1.36 to 1.44 V
+        - 1.08 to 1.13 V
+
+   The highest release point leaves 0.14 V below the 1.71 V floor of vdd.
 
 Sense clamp
    A detector on sense trips at 1.02 V at tt (0.86 V at ss_cold, 1.22 V at ff_hot, from a DC sweep of the cell on

@@ -206,29 +206,5 @@ corners (31 minutes of wall time), the 93 calibration runs (22 minutes), full sc
 (15 minutes). ``benches/integrator_trim.sp``, ``benches/quantizer.sp``, ``benches/sequencer_cosim_check.sp`` and
 ``benches/kickback.sp`` are design benches that no row uses, so `signoff run` does not run them.
 
-The whole-channel decks set ngspice's `xtrtol` to 7, use KLU and an explicit 100 ns maximum step, and put
-breakpoints every 0.5 ns over the first 2.5 ns of each clock edge through three pulse sources in the testbench.
-Without the breakpoints ngspice crossed the quantizer clock's falling edge in 0.5 ns steps and Newton could leave a
-comparator's latch in its other state. They cost 1.56 times the CPU on the 1 mA deck (364 to 569 s, error -0.195 to
--0.144% on the same cells). A repeating PWL source gave them at first, but ngspice dropped its corners in some
-periods (steps of 1.09 to 1.53 ns across a rising edge), see ``doc/failures.rst``. The calibration and quantizer decks keep trtol at 1, because at 7 the co-simulation's
-clock edges met a time reversal at ss_cold and a comparator could decide on the wrong side of a time step. The
-calibration deck also keeps the 20 ns print step as its maximum step, because a 50 to 250 ns step changed a SAR
-decision on sample 3 at ff_hot.
-
-Speed changes and their figures on the same waveform:
-
-| change | CPU before and after | figure before and after |
-|---|---|---|
-| sequencer fixture: receivers only on cmp and top, flop-size inverters as output stages (56 kit transistors instead of 220) | part of the calibration and channel figures below | trim code 21 in the co-simulation check, as before |
-| calibration in one power-up, 0.6 µs slope windows, trim_hold raised inside the pulse | 0.73 to 1.0 min to 0.44 to 0.63 min a run | trimmed offsets within 0.0032 mV and untrimmed within 0.0092 mV on all 90 samples |
-| gate-level power deck with KLU and a 100 ns maximum step | 798 s to 293 s | 2.2024 µW to 2.2085 µW |
-| quantizer_toggle with a 10 ns maximum step | 345 s to 105 s | the same 26 decisions |
-| model block deck with a 50 ns maximum step (the 10 ns print step capped every step before) | 209 s to about 120 s, run side by side | R2 × Cint 153.9 to 154.9 ns, offset 0.023 to -0.019 mV, thresholds within 0.1 mV, switch resistances within 1.2 ohm |
-| rail_mux bench with KLU | about 1.22 times faster | the same figures |
-| the channel's integrator from Magic's extraction with parallel fingers merged (m and mult) and wiring under 0.5 fF dropped, against Magic's full netlist | calibration deck at tt 52.2 s to 28.6 s (20.1 s on the schematic), on an idle machine | trimmed offset 0.0683 to 0.0681 mV, untrimmed 0.0678 to 0.0679 mV, calibration time 10.7524 µs in both; phase margin at cint 0 87.0° on the full netlist (integrator configuration) and 87.4° on the reduced one |
-| calibration deck with `benches/quantizer_idle.spice` in place of the whole quantizer: the cell's ladder, start-level selector, input network and six StrongARMs in their clock-low state, with t5 held at vss (122 kit transistors instead of 240) | 38.4 s to 27.5 s a run, mean of the nominal and 3 samples at tt, ss_cold and ff_hot (460 s to 330 s for the 12 runs), two runs side by side on a shared machine, `signoff sim` on commit 2059a64, 2026-12-21 | trimmed offsets within 0.00007 mV and untrimmed within 0.00011 mV on all 12 runs, calibration time 10.7524 µs in every run |
-| clock-edge breakpoints from three pulse sources instead of one repeating PWL source (a fidelity change, not a speed change) | 4,060 to 4,881 time points in a quantizer deck with the channel's settings | wrong decisions of comparator 6 with its input at 1.7999 V, 8 of 47 to 0; largest step in the edge windows 1.09 to 0.225 ns |
-| rail_mux with the bubble held for 0.5 µs instead of 2 µs and the on-resistance levels 0.85 µs apart instead of 1 µs, the test current on 40 ns after each change and read 0.74 µs later as before, so the run ends at 21.65 µs instead of 24.2 µs | 244 s to 222 s at tt, 237 s to 219 s at ss_cold, 258 s to 234 s at ff_hot, side by side, `signoff sim` on commit 2059a64, 2026-12-21; 25,216 to 22,665 time points | nothing before 11 µs moves, so switching time, dead times and gate energy are the same to every printed digit; on-resistances within 0.0005 ohm (1 µV of drop at 2 mA); the same rail in all 42 single-bit cases at each corner |
-| quantizer_toggle with KLU, a 50 ns maximum step, and the run ended at 13.96 µs, 10 ns after the last read | 218 s to 144 s at tt, 233 s to 157 s at ss_cold, 227 s to 148 s at ff_hot, side by side, `signoff sim` on commit 2059a64, 2026-12-21; 26,403 to 24,194 Newton iterations | the same 26 decisions at each corner, decided levels within 0.2 mV |
-| mux_enable with KLU | 51 s to 41 s at tt, 56 s to 43 s at ss_cold, 58 s to 44 s at ff_hot, side by side, `signoff sim` on commit 2059a64, 2026-12-21 | the same time points, and every figure the same to its printed digits at each corner |
+The decks' simulator settings, with the reason for each and the before-and-after figures of every change made
+for speed, are in `doc/simulation.rst`.
