@@ -164,6 +164,17 @@ Magic's extraction too slow for the channel
    its trimmed offset moved from 0.0683 to 0.0681 mV and the untrimmed from 0.0678 to 0.0679 mV. The drawn
    integrator's own configuration keeps Magic's full netlist.
 
+Cint wiring raised the loop's time constant
+   On the first extraction R2 × Cint at cint 0 read 0.1766 us at tt against 0.1537 us on the schematic (``snr``),
+   and the loop gain at full scale fell to 0.697 at ss_cold, near its 0.67 floor. An AC run of the integrator alone
+   at 100 kHz, with the bias and the slope's R2 × Cint within 0.5% of the block deck's, split the rise. Base's met4
+   line and strap over the shared met3 plate of out added 49 fF, or 0.0098 us. The unselected banks added 0.0109 us,
+   because their floating top plates follow out and couple to base, vsum and inn along their own lines and tracks
+   (19 fF from bank0 to base, 13 fF from bank1 to inn). The amplifier's unity-gain time added 0.0012 us; it adds to
+   R2 × Cint in every slope (0.024 us of the 0.154 us at tt, 0.031 us at ss_cold). Every Cint unit is now 16.3 um
+   square (0.54 pF) instead of 17.85 um, and the extracted R2 × Cint at cint 0 reads 0.1539 us at tt, 0.1877 us at
+   ss_cold and 0.1231 us at ff_hot, with a loop gain at full scale of 0.861, 0.793 and 0.958.
+
 Merged fingers with the mismatch of one finger
    The first reduced netlist merged fingers with m alone. The kit scales a device's mismatch by 1/sqrt(mult), not
    by m, so each merged device kept the mismatch of a single finger: the untrimmed offsets spread to -3.6 to
