@@ -98,22 +98,22 @@ xsc1 vsum bank0_on bank0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 xsc2 vsum bank1_on bank1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.7 kohm with two units, 0.8 ns
 xsc3 vsum bank2_on bank2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ scaled with the unit count
 xsc4 vsum bank3_on bank3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ scaled with the unit count
-xcu0 base out sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3 $ 0.54 pF unit, which the drawn wiring brings to 0.64 pF at cint 0
-xcu1 bank0 out sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3 $ 0.54 pF unit, which the drawn wiring brings to 0.64 pF at cint 0
-xcu2 bank1 out sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3 $ 0.54 pF unit, which the drawn wiring brings to 0.64 pF at cint 0
-xcu3 bank1 out sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3 $ 0.54 pF unit, which the drawn wiring brings to 0.64 pF at cint 0
-xcu4 bank2 out sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3 $ 0.54 pF unit, which the drawn wiring brings to 0.64 pF at cint 0
-xcu5 bank2 out sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3 $ 0.54 pF unit, which the drawn wiring brings to 0.64 pF at cint 0
-xcu6 bank2 out sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3 $ 0.54 pF unit, which the drawn wiring brings to 0.64 pF at cint 0
-xcu7 bank2 out sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3 $ 0.54 pF unit, which the drawn wiring brings to 0.64 pF at cint 0
-xcu8 bank3 out sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3 $ 0.54 pF unit, which the drawn wiring brings to 0.64 pF at cint 0
-xcu9 bank3 out sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3 $ 0.54 pF unit, which the drawn wiring brings to 0.64 pF at cint 0
-xcu10 bank3 out sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3 $ 0.54 pF unit, which the drawn wiring brings to 0.64 pF at cint 0
-xcu11 bank3 out sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3 $ 0.54 pF unit, which the drawn wiring brings to 0.64 pF at cint 0
-xcu12 bank3 out sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3 $ 0.54 pF unit, which the drawn wiring brings to 0.64 pF at cint 0
-xcu13 bank3 out sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3 $ 0.54 pF unit, which the drawn wiring brings to 0.64 pF at cint 0
-xcu14 bank3 out sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3 $ 0.54 pF unit, which the drawn wiring brings to 0.64 pF at cint 0
-xcu15 bank3 out sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3 $ 0.54 pF unit, which the drawn wiring brings to 0.64 pF at cint 0
+xcu0 base out sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25 $ 0.54 pF, to which base's wiring and the unselected banks add the rest of a 0.65 pF unit
+xcu1 bank0 out sky130_fd_pr__cap_mim_m3_1 w=17.35 l=17.35 $ 0.62 pF, to which its own wiring adds the rest of a 0.65 pF unit
+xcu2 bank1 out sky130_fd_pr__cap_mim_m3_1 w=17.35 l=17.35 $ 0.62 pF, to which its own wiring adds the rest of a 0.65 pF unit
+xcu3 bank1 out sky130_fd_pr__cap_mim_m3_1 w=17.35 l=17.35 $ 0.62 pF, to which its own wiring adds the rest of a 0.65 pF unit
+xcu4 bank2 out sky130_fd_pr__cap_mim_m3_1 w=17.35 l=17.35 $ 0.62 pF, to which its own wiring adds the rest of a 0.65 pF unit
+xcu5 bank2 out sky130_fd_pr__cap_mim_m3_1 w=17.35 l=17.35 $ 0.62 pF, to which its own wiring adds the rest of a 0.65 pF unit
+xcu6 bank2 out sky130_fd_pr__cap_mim_m3_1 w=17.35 l=17.35 $ 0.62 pF, to which its own wiring adds the rest of a 0.65 pF unit
+xcu7 bank2 out sky130_fd_pr__cap_mim_m3_1 w=17.35 l=17.35 $ 0.62 pF, to which its own wiring adds the rest of a 0.65 pF unit
+xcu8 bank3 out sky130_fd_pr__cap_mim_m3_1 w=17.35 l=17.35 $ 0.62 pF, to which its own wiring adds the rest of a 0.65 pF unit
+xcu9 bank3 out sky130_fd_pr__cap_mim_m3_1 w=17.35 l=17.35 $ 0.62 pF, to which its own wiring adds the rest of a 0.65 pF unit
+xcu10 bank3 out sky130_fd_pr__cap_mim_m3_1 w=17.35 l=17.35 $ 0.62 pF, to which its own wiring adds the rest of a 0.65 pF unit
+xcu11 bank3 out sky130_fd_pr__cap_mim_m3_1 w=17.35 l=17.35 $ 0.62 pF, to which its own wiring adds the rest of a 0.65 pF unit
+xcu12 bank3 out sky130_fd_pr__cap_mim_m3_1 w=17.35 l=17.35 $ 0.62 pF, to which its own wiring adds the rest of a 0.65 pF unit
+xcu13 bank3 out sky130_fd_pr__cap_mim_m3_1 w=17.35 l=17.35 $ 0.62 pF, to which its own wiring adds the rest of a 0.65 pF unit
+xcu14 bank3 out sky130_fd_pr__cap_mim_m3_1 w=17.35 l=17.35 $ 0.62 pF, to which its own wiring adds the rest of a 0.65 pF unit
+xcu15 bank3 out sky130_fd_pr__cap_mim_m3_1 w=17.35 l=17.35 $ 0.62 pF, to which its own wiring adds the rest of a 0.65 pF unit
 
 * trim reference, 0.8 uA into 31 unit widths
 xdcp dac_n ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 0.8 uA, its narrow width lowers vt

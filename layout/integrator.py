@@ -213,26 +213,30 @@ def mim(sketch, x, y, side_x, side_y):
             sketch.box("via3", cx - 0.1, cy - 0.1, cx + 0.1, cy + 0.1)
 
 
-def cint_array(side, grid, bottom):
+def cint_array(sides, grid, bottom):
     """Units on one shared met3 bottom plate, each top plate with its own met4 line down the gap to its left.
 
-    A unit's line lies further from its column the higher the unit sits, so that no strap crosses a line.
+    Each unit is drawn at its own bank's size, centred on a grid of the largest unit's pitch. A unit's line lies
+    further from its column the higher the unit sits, so that no strap crosses a line.
     """
     sketch = Sketch()
     gap, rows, columns = 4.4, len(grid), len(grid[0])
-    pitch = side + gap
+    largest = max(sides.values())
+    pitch = largest + gap
     base = 6.0
     plate_low = base - 1.5
     for c in range(columns):
         for r in range(rows):
             x, y = gap + c * pitch, base + r * pitch
-            mim(sketch, x, y, side, side)
+            side = sides[grid[r][c]]
+            inset = snap((largest - side) / 2)
+            mim(sketch, x + inset, y + inset, side, side)
             line = x - 0.75 - r * 0.8
-            middle = y + side / 2
-            sketch.box("met4", line - 0.15, middle - 1.0, x + 1.0, middle + 1.0)
+            middle = y + largest / 2
+            sketch.box("met4", line - 0.15, middle - 1.0, x + inset + 1.0, middle + 1.0)
             sketch.box("met4", line - 0.15, 1.0, line + 0.15, middle + 1.0)
             stack(sketch, line, 1.0, grid[r][c])
-        bottom_contact(sketch, gap + c * pitch + side / 2, plate_low + 0.5, bottom)
+        bottom_contact(sketch, gap + c * pitch + largest / 2, plate_low + 0.5, bottom)
     sketch.box("met3", gap - 1.0, plate_low, columns * pitch + 1.0, base + rows * pitch - gap + 1.5)
     return sketch
 
@@ -381,9 +385,12 @@ class Block:
 
 
 def capacitors(by_name):
-    side = by_name["xcu0"].values["w"]
+    units = [device for name, device in by_name.items() if name.startswith("xcu")]
+    sides = {unit.nets[0]: unit.values["w"] for unit in units}
+    if any(unit.values["w"] != sides[unit.nets[0]] for unit in units):
+        raise ValueError("cint units of one bank differ in size")
     cc = by_name["xcc"]
-    return [(cint_array(side, CINT, by_name["xcu0"].nets[1]), 6.0), (mim_single(cc.values["w"], *cc.nets), 6.0)]
+    return [(cint_array(sides, CINT, units[0].nets[1]), 6.0), (mim_single(cc.values["w"], *cc.nets), 6.0)]
 
 
 def resistors(by_name):
