@@ -305,7 +305,7 @@ Layout
 
 .. image:: integrator_layout.png
 
-The integrator is drawn by ``layout/integrator.py`` with klayout.db, 242.5 × 378.9 µm. From the bottom up it holds
+The integrator is drawn by ``layout/integrator.py`` with klayout.db, 242.5 × 376.9 µm. From the bottom up it holds
 R2's eight segments with xrz and xrg and a dummy bar at each end, the 16 Cint units as a 4 × 4 MIM array in which
 banks 1 to 3 are centred on the array and the base unit and bank 0 face each other across its centre, Cc on its
 own plate, the NMOS and PMOS rows, one row that holds the trim steering, the first-stage load and the calibration

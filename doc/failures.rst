@@ -171,9 +171,16 @@ Cint wiring raised the loop's time constant
    line and strap over the shared met3 plate of out added 49 fF, or 0.0098 us. The unselected banks added 0.0109 us,
    because their floating top plates follow out and couple to base, vsum and inn along their own lines and tracks
    (19 fF from bank0 to base, 13 fF from bank1 to inn). The amplifier's unity-gain time added 0.0012 us; it adds to
-   R2 × Cint in every slope (0.024 us of the 0.154 us at tt, 0.031 us at ss_cold). Every Cint unit is now 16.3 um
-   square (0.54 pF) instead of 17.85 um, and the extracted R2 × Cint at cint 0 reads 0.1539 us at tt, 0.1877 us at
-   ss_cold and 0.1231 us at ff_hot, with a loop gain at full scale of 0.861, 0.793 and 0.958.
+   R2 × Cint in every slope (0.024 us of the 0.154 us at tt, 0.031 us at ss_cold). Shrinking every Cint unit to
+   16.3 um square brought cint 0 back to 0.1539 us at tt but left the higher codes short, because a bank unit
+   carries only its own wiring (about 35 fF to out) while the base unit carries the shared wiring and the unselected
+   banks' coupling. The same AC run then read 5.7% under the schematic at cint 1 and 11.4% under at cint 15. The
+   base unit is now 16.25 um square (0.54 pF) and the bank units 17.35 um (0.62 pF), each drawn at its own size and
+   centred on the bank units' pitch. Against the schematic of 17.85 um units the AC run reads -0.03%, -0.5%, +0.9%
+   and -0.8% at cint 0, 1, 7 and 15. Cint 7 stays high because bank3's lines couple 89 fF to those of banks 0 to 2,
+   which counts in Cint only while those banks are selected and bank3 is not. The extracted R2 × Cint at cint 0
+   reads 0.1536 us at tt, 0.1872 us at ss_cold and 0.1229 us at ff_hot (``snr``), with a loop gain at full scale of
+   0.864, 0.799 and 0.961.
 
 Merged fingers with the mismatch of one finger
    The first reduced netlist merged fingers with m alone. The kit scales a device's mismatch by 1/sqrt(mult), not
