@@ -14,7 +14,7 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HD_TYPICAL := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_AVOID := -dont_use *probe* -dont_use *lpflow* -dont_use *clkdly* -dont_use *_bleeder*
 
-.PHONY: all rtl logic flow gates layout extraction layout-picture channel crossings test clean
+.PHONY: all rtl logic flow gates layout extraction layout-picture channel crossings trim-sweep test clean
 
 all: rtl gates layout extraction
 
@@ -87,6 +87,15 @@ CROSSING_BENCHES := sense bias integrator_ac quantizer_toggle sense_clamp rail_m
 crossings: all
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(CORES) \
 	  --out $(BUILD)/crossings | tee $(BUILD)/crossings.log
+
+# every trim code's run-mode offset against the search's code, on the same samples; outside CI
+TRIM_SWEEP_CORNERS := tt,ff_hot
+TRIM_SWEEP_SAMPLES := 4
+
+trim-sweep: all
+	signoff sim benches/trim_sweep.toml calibration trim_sweep --corner $(TRIM_SWEEP_CORNERS) \
+	  --samples $(TRIM_SWEEP_SAMPLES) -j $(CORES) --out $(BUILD)/trim_sweep | tee $(BUILD)/trim_sweep.log
+	python3 -m pitch_ribbon.trim_sweep $(BUILD)/trim_sweep | tee $(BUILD)/trim_sweep_table.md
 
 # the check that CI runs
 CORES ?= $(shell nproc)

@@ -38,9 +38,9 @@ rsense sense_src sense 200
 .control
 set wr_singlescale
 set wr_vecnames
-save v(enable) v(ready) v(pulse) v(hold) v(clk) v(trim_hold_late) v(out) v(sense) v(vref) v(vdd)
+save v(enable) v(ready) v(pulse) v(hold) v(clk) v(trim_hold_late) v(out) v(sense) v(vref) v(vdd) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 * the 20 ns print step also caps the time step: with a tmax of 50 ns or more a SAR decision changed at ff_hot
 tran 20n 20.8u
-wrdata calibration.dat v(enable) v(ready) v(pulse) v(hold) v(clk) v(trim_hold_late) v(out) v(sense) v(vref) v(vdd)
+wrdata calibration.dat v(enable) v(ready) v(pulse) v(hold) v(clk) v(trim_hold_late) v(out) v(sense) v(vref) v(vdd) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 .end

@@ -103,7 +103,7 @@ def offset_after(record, windows):
 
 
 def calibration(folder):
-    """Offsets and calibration time from the one power-up of benches/calibration.sp.
+    """Offsets, calibration time and trim code from the one power-up of benches/calibration.sp.
 
     After calibration, one pulse holds sense above and then below vref with the calibrated trim. trim_hold_late then
     rises, the trim goes to mid-scale at the next rising clock edge, and sense stays below vref and then goes above it
@@ -137,11 +137,68 @@ def calibration(folder):
     holds = holds[(holds > release) & (holds < end)]
     if holds.size:
         raise measure.MeasureError(f"hold rose at {holds[0] * 1e6:.4g} us, before the pulse ended")
+    trimmed = [(release + settle, below - margin), (below + settle, switch - margin)]
     return {
         "offset_raw_mv": offset_after(record, [(switch + settle, above - margin), (above + settle, end - margin)]) * 1e3,
-        "offset_mv": offset_after(record, [(release + settle, below - margin), (below + settle, switch - margin)]) * 1e3,
+        "offset_mv": offset_after(record, trimmed) * 1e3,
         "cal_time_us": (ready - enable) * 1e6,
+        "trim_code": float(trim_code(record, trimmed[0][0], trimmed[-1][1])),
     }
+
+
+def trim_code(record, start, stop):
+    """The trim code that the sequencer drives from start to stop, which must not change in between."""
+    time, level = record.time, _level(record)
+    inside = (time >= start) & (time <= stop)
+    code = np.zeros(int(inside.sum()), dtype=int)
+    for bit in range(5):
+        code += (record[f"v(trim{bit})"][inside] > level).astype(int) << bit
+    if not code.size:
+        raise measure.MeasureError(f"no time point between {start * 1e6:.4g} and {stop * 1e6:.4g} us")
+    if np.any(code != code[0]):
+        raise measure.MeasureError(f"the trim code changed from {code[0]} to {code[code != code[0]][0]} between "
+                                   f"{start * 1e6:.4g} and {stop * 1e6:.4g} us")
+    return int(code[0])
+
+
+def trim_sweep(folder):
+    """Run-mode offset at each trim code from benches/trim_sweep.sp, the best code, and the trim step.
+
+    Each code's slope windows follow the calibration bench's rules: they open 0.3 us after hold falls or sense
+    steps, and close 0.1 us before the next step or hold's rise (the record's end for the last code). The step is
+    the slope of a straight line fitted to offset against code, and fit_residual_mv is the largest distance of a
+    code's offset from that line.
+    """
+    settle, margin = 0.3e-6, 0.1e-6
+    record = waveform.read(folder / "trim_sweep.dat")
+    time, level = record.time, _level(record)
+    difference = record["v(sense)"] - record["v(vref)"]
+    ready = measure.first_crossing(time, record["v(ready)"], level, "rise")
+    releases = measure.crossings(time, record["v(hold)"], level, "fall")
+    releases = releases[releases > ready]
+    if releases.size != 32:
+        raise measure.MeasureError(f"expected hold to fall 32 times after ready, found {releases.size}")
+    holds = measure.crossings(time, record["v(hold)"], level, "rise")
+    offsets = np.zeros(32)
+    for index, release in enumerate(releases):
+        below = measure.first_crossing(time, difference, 0.0, "fall", release)
+        later = holds[holds > below]
+        stop = later[0] if later.size else time[-1]
+        code = trim_code(record, release, stop - margin)
+        if code != index:
+            raise measure.MeasureError(f"code {code} found where code {index} was due, at {release * 1e6:.4g} us")
+        offsets[index] = offset_after(record, [(release + settle, below - margin), (below + settle, stop - margin)])
+    codes = np.arange(32)
+    slope, intercept = np.polyfit(codes, offsets, 1)
+    best = int(np.argmin(np.abs(offsets)))
+    figures = {
+        "best_code": float(best),
+        "offset_best_mv": offsets[best] * 1e3,
+        "trim_step_mv": slope * 1e3,
+        "fit_residual_mv": float(np.max(np.abs(offsets - (slope * codes + intercept)))) * 1e3,
+    }
+    figures.update({f"offset_code{code:02d}_mv": offsets[code] * 1e3 for code in codes})
+    return figures
 
 
 def sequencer_power(folder):
@@ -223,6 +280,7 @@ BENCHES = {
     "code0": code0,
     "sequencer_power": sequencer_power,
     "calibration": calibration,
+    "trim_sweep": trim_sweep,
     "loop": loop,
     "full_scale": steady_code("full_scale", 100),
     "code1": steady_code("code1", 500),

@@ -81,9 +81,11 @@ def test_unknown_bench_and_missing_folder(monkeypatch):
     assert post.main(["post", "nothing"]) == 2
 
 
-def calibration_record(raw=3e-3, trimmed=-0.2e-3, enables=((1.5e-6, 1.0),), late=18.65e-6, hold_rise=21.25e-6, stop=21.5e-6):
+def calibration_record(raw=3e-3, trimmed=-0.2e-3, enables=((1.5e-6, 1.0),), late=18.65e-6, hold_rise=21.25e-6, stop=21.5e-6,
+                       code=21, code_glitch=None):
     """The record of benches/calibration.sp: one power-up, one pulse, the trim at mid-scale from the clock edge
-    after trim_hold_late rises. Each of enables is (rise, fall) in seconds."""
+    after trim_hold_late rises. Each of enables is (rise, fall) in seconds. The search leaves the trim at code from
+    ready on, or at code_glitch's code from its time."""
     time = np.arange(0, stop, 5e-9)
     enable = np.zeros_like(time)
     for rise, fall in enables:
@@ -99,9 +101,16 @@ def calibration_record(raw=3e-3, trimmed=-0.2e-3, enables=((1.5e-6, 1.0),), late
     # out falls at (sense - vref - offset) / tau while hold is low
     rate = np.where(hold < 0.9, -(sense - 0.2 - offset) / 13e-6, 0.0)
     out = 0.525 + np.concatenate(([0.0], np.cumsum((rate[1:] + rate[:-1]) / 2 * np.diff(time))))
-    return {"__time__": time, "v(enable)": enable, "v(ready)": ready, "v(pulse)": pulse, "v(hold)": hold, "v(clk)": clock,
-            "v(trim_hold_late)": trim_hold_late, "v(out)": out, "v(sense)": sense, "v(vref)": np.full_like(time, 0.2),
-            "v(vdd)": np.full_like(time, 1.8)}
+    trim = np.where(time > 12.253e-6, code, 16)
+    if code_glitch is not None:
+        trim = np.where(time > code_glitch[0], code_glitch[1], trim)
+    trim = np.where(time > switch, 16, trim)
+    columns = {"__time__": time, "v(enable)": enable, "v(ready)": ready, "v(pulse)": pulse, "v(hold)": hold, "v(clk)": clock,
+               "v(trim_hold_late)": trim_hold_late, "v(out)": out, "v(sense)": sense, "v(vref)": np.full_like(time, 0.2),
+               "v(vdd)": np.full_like(time, 1.8)}
+    for bit in range(5):
+        columns[f"v(trim{bit})"] = np.where((trim >> bit) & 1, 1.8, 0.0)
+    return columns
 
 
 def test_calibration_figures(tmp_path):
@@ -110,6 +119,19 @@ def test_calibration_figures(tmp_path):
     assert figures["offset_raw_mv"] == pytest.approx(3.0, abs=0.01)
     assert figures["offset_mv"] == pytest.approx(-0.2, abs=0.01)
     assert figures["cal_time_us"] == pytest.approx(10.75, abs=0.01)
+    assert figures["trim_code"] == 21
+
+
+def test_calibration_trim_code_read_before_mid_scale(tmp_path):
+    # the trim goes to mid-scale at 18.75 us, after the trimmed windows
+    write(tmp_path / "calibration.dat", calibration_record(code=3))
+    assert post.calibration(tmp_path)["trim_code"] == 3
+
+
+def test_calibration_trim_code_changing_in_the_windows_fails(tmp_path):
+    write(tmp_path / "calibration.dat", calibration_record(code=21, code_glitch=(17.5e-6, 20)))
+    with pytest.raises(post.measure.MeasureError, match="trim code changed from 21 to 20"):
+        post.calibration(tmp_path)
 
 
 def test_calibration_offsets_by_sign(tmp_path):
