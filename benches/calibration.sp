@@ -6,12 +6,12 @@ calibration and input offset of the integrator
 * one power-up: calibrate, then one pulse with sense 2 mV above, below and above vref, and trim_hold raised
 * inside it, so the trim is at mid-scale for the last two windows
 * enable keeps the clock phase of the earlier two-power-up deck, so calibration_time keeps its meaning
-.param t_enable=1.5u t_disable=1 t_enable2=2
-.param t_pulse=12.3u pulse_width=8.45u t_pulse2=1 pulse_width2=1u
+.param t_enable=1u t_disable=1 t_enable2=2
+.param t_pulse=14.3u pulse_width=8.45u t_pulse2=1 pulse_width2=1u
 .param b5=0 b4=0 b3=0 b2=0 b1=0 b0=1
 .param c3=0 c2=0 c1=0 c0=0
 .param s2=0 s1=1 s0=1
-.param t_below=17.75u t_late=18.65u t_above=19.75u
+.param t_below=19.75u t_late=20.65u t_above=21.75u
 
 xbias vdd vss bias_on ibias bias
 xint vdd vss ibias vref vstart sense out cmp hold cal trim4 trim3 trim2 trim1 trim0
@@ -40,7 +40,7 @@ set wr_singlescale
 set wr_vecnames
 save v(enable) v(ready) v(pulse) v(hold) v(clk) v(trim_hold_late) v(out) v(sense) v(vref) v(vdd) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 * the 20 ns print step also caps the time step: with a tmax of 50 ns or more a SAR decision changed at ff_hot
-tran 20n 20.8u
+tran 20n 22.8u
 wrdata calibration.dat v(enable) v(ready) v(pulse) v(hold) v(clk) v(trim_hold_late) v(out) v(sense) v(vref) v(vdd) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 .end

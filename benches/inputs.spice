@@ -1,6 +1,6 @@
 * supply, reference, clock and logic inputs of the channel
 
-.param t_enable=3u t_disable=1 t_enable2=2
+.param t_enable=1u t_disable=1 t_enable2=2
 .param t_pulse=16u pulse_width=60u t_pulse2=1 pulse_width2=1u
 .param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0
 .param c3=0 c2=0 c1=0 c0=1

@@ -14,7 +14,7 @@ rclk clk_src clk 100
 * control inputs
 venable enable_src 0 pwl(0 0 2.1u 0 2.102u {vdd})
 renable enable_src enable 100
-vpulse pulse_src 0 pwl(0 0 15.1u 0 15.102u {vdd} 22.1u {vdd} 22.102u 0)
+vpulse pulse_src 0 pwl(0 0 16.1u 0 16.102u {vdd} 23.1u {vdd} 23.102u 0)
 rpulse pulse_src pulse 100
 vlow low 0 0
 vhigh high 0 {vdd}
@@ -81,11 +81,11 @@ meas tran enable_at when v(enable) = $&half rise=1
 meas tran pulse_at when v(pulse) = $&half rise=1
 meas tran ready_at when v(ready) = $&half rise=1
 meas tran drive_at when v(drive) = $&half rise=1
-meas tran trim4_v find v(trim4) at=14u
-meas tran trim3_v find v(trim3) at=14u
-meas tran trim2_v find v(trim2) at=14u
-meas tran trim1_v find v(trim1) at=14u
-meas tran trim0_v find v(trim0) at=14u
+meas tran trim4_v find v(trim4) at=16u
+meas tran trim3_v find v(trim3) at=16u
+meas tran trim2_v find v(trim2) at=16u
+meas tran trim1_v find v(trim1) at=16u
+meas tran trim0_v find v(trim0) at=16u
 let trim_code = 16 * (trim4_v gt half) + 8 * (trim3_v gt half) + 4 * (trim2_v gt half) + 2 * (trim1_v gt half) + (trim0_v gt half)
 let ready_us = (ready_at - enable_at) * 1e6
 let drive_us = (drive_at - pulse_at) * 1e6

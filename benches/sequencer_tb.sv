@@ -3,7 +3,9 @@
 module sequencer_tb;
 
     localparam real PERIOD = 500.0;
-    localparam int READY_EDGE = 22;
+    localparam int READY_EDGE = 27;
+    localparam int DECISION_CYCLES = 3;
+    localparam int FIRST_DECISION = READY_EDGE - 4 * DECISION_CYCLES;
     localparam int PRESET_CYCLES = 8;
     localparam int WINDUP_CYCLES = 32;
     localparam logic [5:0] IDLE_CODE = 6'd63;
@@ -91,8 +93,8 @@ module sequencer_tb;
 
         // calibration
         bias_on_model = edges >= 2;
-        if (edges >= 14 && edges <= READY_EDGE && edges % 2 == 0) begin
-            bit_tested = 4 - (edges - 14) / 2;
+        if (edges >= FIRST_DECISION && edges <= READY_EDGE && (edges - FIRST_DECISION) % DECISION_CYCLES == 0) begin
+            bit_tested = 4 - (edges - FIRST_DECISION) / DECISION_CYCLES;
             sar_model[bit_tested] = cmp;
             if (bit_tested > 0) sar_model[bit_tested - 1] = 1'b1;
         end

@@ -5,7 +5,7 @@ run-mode offset of the integrator at every trim code
 
 * the blocks are instantiated as in the calibration deck, in the same order and ahead of any other device, so a
 * sample draws the same mismatch in both; only the nets of hold and the trim differ
-.param t_enable=1.5u t_disable=1 t_enable2=2
+.param t_enable=1u t_disable=1 t_enable2=2
 .param t_pulse=1 pulse_width=1u t_pulse2=2 pulse_width2=1u
 .param b5=0 b4=0 b3=0 b2=0 b1=0 b0=1
 .param c3=0 c2=0 c1=0 c0=0

@@ -215,4 +215,8 @@ xnc3 sel3_b cal bank3_on vdd vss integrator_nor2
 xcmpn decide cal cmp_b vdd vss integrator_nand2
 xcmpi cmp_b cmp vdd vss integrator_inv wn=0.84 wp=1.68
 
+* summing node held at vref in calibration
+* on r2 alone it closed a ringing loop through the quad's gate capacitance and the decide stage's kick on ibias
+xtie vsum cal vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, carries no current and adds little to vsum in run
+
 .ends integrator

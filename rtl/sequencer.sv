@@ -25,7 +25,8 @@ module sequencer (
     localparam logic [4:0] MID_SCALE = 5'b10000;
     localparam logic [5:0] IDLE_CODE = 6'd63;
     localparam int BIAS_CYCLES = 10;
-    localparam int SAR_CYCLES = 10;
+    localparam int DECISION_CYCLES = 3;
+    localparam int SAR_CYCLES = 5 * DECISION_CYCLES;
     localparam int PRESET_CYCLES = 8;
     localparam int WINDUP_CYCLES = 32;
 
@@ -50,9 +51,11 @@ module sequencer (
     logic       decide;
     logic [2:0] bit_index;
 
+    // three cycles a decision, because n1 settles with a time constant near 1.2 us in calibration, and with two
+    // the search leaned towards the codes that it had already tried
     assign sar_active = cal && step < BIAS_CYCLES + SAR_CYCLES;
-    assign decide = sar_active && step[0] == 1'b1;
-    assign bit_index = 3'(4 - (step - BIAS_CYCLES - 1) / 2);
+    assign decide = sar_active && (step - BIAS_CYCLES) % DECISION_CYCLES == DECISION_CYCLES - 1;
+    assign bit_index = 3'(4 - (step - BIAS_CYCLES) / DECISION_CYCLES);
 
     always_comb begin
         sar_next = sar;
