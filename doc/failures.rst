@@ -34,6 +34,40 @@ Slow calibration decisions
    With the output device's gate on the first-stage output, a decision took 550 to 630 ns against a 500 ns
    period. Switch ``xg2`` lifts that gate in calibration.
 
+Trim search one code from its best
+   In the sign-off run of commit 2cad407 the trimmed offsets spread with a sigma of 0.28 mV at tt, against 0.14 mV
+   for an error spread evenly over one trim step. A sweep of all 32 trim codes in run mode (``make trim-sweep``,
+   samples 1 to 4 at tt and at ff_hot, commit 35997fc) gave a trim step of 0.50 to 0.57 mV at tt and 0.60 to
+   0.66 mV at ff_hot. The search stopped one code short of the best code in 3 of the 4 samples at tt, each time on
+   the side of mid-scale (sample 2 at code 15 and -0.37 mV, where code 14 gives +0.19 mV), and chose the best code
+   in all 4 at ff_hot. In calibration n1 swings up to 0.5 V away from the decide stage's trip level, and the small
+   current that a code near the best one leaves takes microseconds to pull it back, so a decision two cycles after
+   a change can still follow the one before. Each decision now gets three cycles, and calibration takes 13.25 us
+   from enable instead of 10.75 us.
+
+   With ``xtie`` in the netlist every sample draws a different mismatch. On the new samples 1 to 4 the calibration
+   bench with two cycles a decision left two samples at tt one code nearer mid-scale, at +0.38 and -0.57 mV. With
+   three cycles the sweep (commit 9209a62) finds the search on the best code in 6 of the 8 and on a neighbour in the
+   other 2, whose offsets are larger by 0.007 and 0.035 mV. Over 30 samples (calibration bench, commit 9209a62) the
+   trimmed sigma is 0.167 mV at tt, 0.202 mV at ff_hot and 0.168 mV at ss_cold, and the worst offsets are -0.519,
+   -0.514 and -0.348 mV.
+
+   Some samples are still one code out and miss the half-step row (0.37 mV): 2 at tt and 4 at ff_hot. In sample 26
+   at tt, n1 was still rising from code 20's level at code 22 and crossed the trip level at the decision edge. Four
+   cycles a decision left 1 at tt (-0.434 mV) and 2 at ff_hot (-0.421 mV), with calibration at 15.75 us, which puts
+   ready after the pulse of every whole-channel deck. Dropping cal for the first cycle after each decision, so that
+   n1 restarts from the run level, left none at tt but 11 at ff_hot, where the trimmed offsets moved by +0.24 mV on
+   average. Sample 18 at tt stays at code 12 (-0.43 mV) against code 11 (+0.06 mV, the sweep deck run by hand
+   with its seed, 2026-12-21) with three and with four cycles, so settling is not the whole cause there. The design keeps three cycles and the row stays open.
+
+Ringing summing node in calibration
+   At the crossing of ff, 85 C and 1.71 V with rails low, the schematic trimmed to 0.665 mV against 0.071 mV
+   untrimmed (calibration bench, nominal). In calibration vsum floated on r2, 200 kohm to vref, and closed a
+   10 MHz loop through the quad's gate capacitance and the decide stage's kick on ibias, which rang into a wrong
+   first decision. A minimum nfet (``xtie``) now ties vsum to vref while cal is high. At that crossing it alone
+   brings the trimmed offset to 0.072 mV with two cycles a decision, as do three cycles a decision alone. The drawn
+   integrator does not ring there, and ``xtie`` changes no search in the 8 samples above.
+
 Trim step too large
    The first trim DAC gave 1.78 mV and then 1.04 mV a step against 0.5 mV, because the input pair gives only
    103 uS a side and the narrow reference PMOS carried 0.79 uA. The reference diode is now 31 unit widths,

@@ -51,8 +51,8 @@ module sequencer (
     logic       decide;
     logic [2:0] bit_index;
 
-    // three cycles a decision, because n1 settles with a time constant near 1.2 us in calibration, and with two
-    // the search leaned towards the codes that it had already tried
+    // three cycles a decision: n1 swings far from the trip level in calibration and comes back slowly on the
+    // small current of a code near the best one, so with two a decision could follow the one before
     assign sar_active = cal && step < BIAS_CYCLES + SAR_CYCLES;
     assign decide = sar_active && (step - BIAS_CYCLES) % DECISION_CYCLES == DECISION_CYCLES - 1;
     assign bit_index = 3'(4 - (step - BIAS_CYCLES) / DECISION_CYCLES);
