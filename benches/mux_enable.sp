@@ -3,9 +3,9 @@ rail multiplexer with enable dropped mid-pulse at code 63 on rail 6
 .include sequencer_cosim.spice
 
 .param t_vdd_up=0.1u t_vdd_down=1 t_gate_up=1.1u
-.param t_enable=2.2u t_pulse=3.5u t_disable=4.5u
+.param t_enable=2.2u t_pulse=3.75u t_disable=4.75u
 
-* the clock runs at 20 mhz, which brings ready and the preset within 1.5 us,
+* the clock runs at 20 mhz, which brings ready and the preset within 2 us,
 * because the sequencer only counts its edges and no block here is clocked
 vclk clk_src 0 pulse(0 {vdd} 2.225u 2n 2n 23n 50n)
 rclk clk_src clk 100
@@ -51,7 +51,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) v(enable) v(drive) v(stim) v(sense) v(rail6) v(code_q5) v(code_q4) v(code_q3) v(code_q2) v(code_q1) v(code_q0)
 + i(virail0) i(virail1) i(virail2) i(virail3) i(virail4) i(virail5) i(virail6)
-tran 2n 5.5u 0 10n
+tran 2n 5.75u 0 10n
 wrdata mux_enable.dat v(vdd) v(enable) v(drive) v(stim) v(sense) v(rail6) v(code_q5) v(code_q4) v(code_q3) v(code_q2) v(code_q1) v(code_q0)
 + i(virail0) i(virail1) i(virail2) i(virail3) i(virail4) i(virail5) i(virail6)
 .endc

@@ -13,10 +13,10 @@ rclk clk_src clk_in 100
 xclock clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 cclock_wire clk 0 30f
 
-* control inputs, pulse from 12.1 us on
-venable enable_src 0 pwl(0 0 1.1u 0 1.102u {vdd})
+* control inputs, pulse from 14.1 us on
+venable enable_src 0 pwl(0 0 0.6u 0 0.602u {vdd})
 renable enable_src enable 100
-vpulse pulse_src 0 pwl(0 0 12.1u 0 12.102u {vdd})
+vpulse pulse_src 0 pwl(0 0 14.1u 0 14.102u {vdd})
 rpulse pulse_src pulse 100
 vlow low 0 0
 vhigh high 0 {vdd}
@@ -77,7 +77,7 @@ cstart_q0 start_q0 0 10f
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(drive) v(vdd) i(vsupply)
-tran 20n 22u 0 100n
+tran 20n 24u 0 100n
 wrdata sequencer_power.dat v(clk) v(drive) v(vdd) i(vsupply)
 .endc
 
