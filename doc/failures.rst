@@ -47,7 +47,7 @@ Trim search one code from its best
 
    With ``xtie`` in the netlist every sample draws a different mismatch. On the new samples 1 to 4 the calibration
    bench with two cycles a decision left two samples at tt one code nearer mid-scale, at +0.38 and -0.57 mV. With
-   three cycles the sweep (commit 9209a62) finds the search on the best code in 6 of the 8 and on a neighbour in the
+   three cycles the sweep (commit 0282274) finds the search on the best code in 6 of the 8 and on a neighbour in the
    other 2, whose offsets are larger by 0.007 and 0.035 mV. Over 30 samples (calibration bench, commit 9209a62) the
    trimmed sigma is 0.167 mV at tt, 0.202 mV at ff_hot and 0.168 mV at ss_cold, and the worst offsets are -0.519,
    -0.514 and -0.348 mV.
