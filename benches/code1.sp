@@ -10,11 +10,17 @@ set wr_singlescale
 set wr_vecnames
 save v(clk) v(xdut.drive) v(vref) v(vdd) v(sense) i(vielectrode) i(vtwin) v(stim) v(rail6)
 + v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5)
++ v(xdut.xquant.xcmp1.hi) v(xdut.xquant.xcmp1.lo) v(xdut.xquant.xcmp2.sb) v(xdut.xquant.xcmp2.rb)
++ v(xdut.xquant.xcmp3.sb) v(xdut.xquant.xcmp3.rb) v(xdut.xquant.xcmp4.sb) v(xdut.xquant.xcmp4.rb)
++ v(xdut.xquant.xcmp5.sb) v(xdut.xquant.xcmp5.rb) v(xdut.xquant.xcmp6.sb) v(xdut.xquant.xcmp6.rb)
 * keep the analog trtol, which ngspice drops to 1 whenever an XSPICE device is present
 set xtrtol=7
 * an explicit tmax, so that the print step does not cap the time step at 20 ns
 tran 20n 271.75u 0 100n
 wrdata code1.dat v(clk) v(xdut.drive) v(vref) v(vdd) v(sense) i(vielectrode) i(vtwin) v(stim) v(rail6)
 + v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5)
++ v(xdut.xquant.xcmp1.hi) v(xdut.xquant.xcmp1.lo) v(xdut.xquant.xcmp2.sb) v(xdut.xquant.xcmp2.rb)
++ v(xdut.xquant.xcmp3.sb) v(xdut.xquant.xcmp3.rb) v(xdut.xquant.xcmp4.sb) v(xdut.xquant.xcmp4.rb)
++ v(xdut.xquant.xcmp5.sb) v(xdut.xquant.xcmp5.rb) v(xdut.xquant.xcmp6.sb) v(xdut.xquant.xcmp6.rb)
 .endc
 .end

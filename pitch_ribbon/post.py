@@ -14,6 +14,8 @@ from . import measure, waveform
 
 RAILS = range(1, 7)
 COMPARATORS = [f"v(xdut.t{k})" for k in range(6)]
+STRONGARMS = [("v(xdut.xquant.xcmp1.hi)", "v(xdut.xquant.xcmp1.lo)")] + [
+    (f"v(xdut.xquant.xcmp{k}.sb)", f"v(xdut.xquant.xcmp{k}.rb)") for k in range(2, 7)]
 
 # comparators decide and the multiplexer settles within 50 ns of the rising clock edge, so a change later than
 # this is a latch that flipped away from its decision, and a change inside the 2 ns rising ramp, before clk
@@ -58,6 +60,40 @@ def channel_events(record):
     }
 
 
+def resolve_times(record):
+    """Each comparator's resolve time at each rising clock edge of the driven cycles: from clk at mid-supply until
+    its StrongARM's two outputs differ by half of vdd.
+
+    A StrongARM still unresolved at the next rising edge, or at the end of the record, is given the whole time to
+    it. Returns the edges and an array of resolve times, one row per comparator.
+    """
+    time, level = record.time, _level(record)
+    _, edges = measure.clock_period(time, record["v(clk)"], level)
+    bounds = np.append(edges[1:], time[-1])
+    driven = np.interp(edges + SETTLE, time, (record["v(xdut.drive)"] > level).astype(float)) > 0.5
+    times = np.empty((len(STRONGARMS), edges.size))
+    for row, (first, second) in enumerate(STRONGARMS):
+        resolved = measure.crossings(time, np.abs(record[first] - record[second]), level, "rise")
+        after = np.searchsorted(resolved, edges)
+        found = after < resolved.size
+        moment = np.where(found, resolved[np.minimum(after, resolved.size - 1)], np.inf)
+        times[row] = np.minimum(moment, bounds) - edges
+    if not driven.any():
+        raise measure.MeasureError("no rising clock edge with drive high")
+    return edges[driven], times[:, driven]
+
+
+def resolve_figures(record):
+    """The largest resolve time over the record, its comparator (1 for t0) and the time of its clock edge."""
+    edges, times = resolve_times(record)
+    comparator, cycle = np.unravel_index(np.argmax(times), times.shape)
+    return {
+        "resolve_max_ns": float(times[comparator, cycle]) * 1e9,
+        "resolve_max_comparator": float(comparator + 1),
+        "resolve_max_us": float(edges[cycle]) * 1e6,
+    }
+
+
 def loop(folder):
     record = waveform.read(folder / "loop.dat")
     start, stop, current, target = pulse_current(record, 100)
@@ -76,17 +112,20 @@ def loop(folder):
     }
 
 
-def steady_code(name, cycles):
+def steady_code(name, cycles, strongarms=False):
     def bench(folder):
         record = waveform.read(folder / f"{name}.dat")
         start, stop, current, target = pulse_current(record, cycles)
-        return {
+        figures = {
             "current_ua": current * 1e6,
             "target_ua": target * 1e6,
             "error_pct": measure.error_pct(current, target),
             "vref_mv": measure.average(record.time, record["v(vref)"], start, stop) * 1e3,
             **channel_events(record),
         }
+        if strongarms:
+            figures.update(resolve_figures(record))
+        return figures
     return bench
 
 
@@ -225,8 +264,8 @@ BENCHES = {
     "calibration": calibration,
     "loop": loop,
     "full_scale": steady_code("full_scale", 100),
-    "code1": steady_code("code1", 500),
-    "code2": steady_code("code2", 500),
+    "code1": steady_code("code1", 500, strongarms=True),
+    "code2": steady_code("code2", 500, strongarms=True),
     "reconnect": reconnect,
 }
 

@@ -308,6 +308,88 @@ def test_channel_events_on_a_recorded_flip():
     assert figures["sense_peak_v"] == pytest.approx(0.224, abs=0.001)
 
 
+def strongarm_record(slow=None, unresolved=()):
+    """The quiet channel record with each StrongARM resolved 2 ns after clk crosses mid-supply.
+
+    slow maps (comparator, cycle) to a resolve time in ns, a multiple of the 2 ns sample step. A pair in unresolved
+    keeps its outputs equal until the next rising edge. Comparator 1 rests with both outputs low, the others high.
+    """
+    columns = channel_record(steady_levels())
+    time = columns["__time__"]
+    # clk crosses 0.9 V 1 ns ahead of each cycle's start, and the outputs part between samples
+    phase = (time - 0.25e-6) % 500e-9
+    cycle = np.floor((time - 0.25e-6) / 500e-9).astype(int)
+    for comparator in range(1, 7):
+        resolve = np.full(50, 2e-9)
+        for (which, number), nanoseconds in (slow or {}).items():
+            if which == comparator:
+                resolve[number] = nanoseconds * 1e-9
+        apart = (cycle >= 0) & (phase < 250e-9) & (phase >= resolve[np.clip(cycle, 0, None)] - 1e-9)
+        apart &= ~np.isin(cycle, [number for which, number in unresolved if which == comparator])
+        if comparator == 1:
+            columns["v(xdut.xquant.xcmp1.hi)"] = np.where(apart, 1.8, 0.0)
+            columns["v(xdut.xquant.xcmp1.lo)"] = np.zeros_like(time)
+        else:
+            columns[f"v(xdut.xquant.xcmp{comparator}.sb)"] = np.full_like(time, 1.8)
+            columns[f"v(xdut.xquant.xcmp{comparator}.rb)"] = np.where(apart, 0.0, 1.8)
+    return columns
+
+
+def test_resolve_quiet_loop(tmp_path):
+    write(tmp_path / "channel.dat", strongarm_record())
+    edges, times = post.resolve_times(post.waveform.read(tmp_path / "channel.dat"))
+    # driven from the edge of cycle 4 to that of cycle 39
+    assert edges.size == 36
+    assert edges[0] == pytest.approx(0.25e-6 + 4 * 500e-9 - 1e-9)
+    assert times.shape == (6, 36)
+    assert times == pytest.approx(2e-9)
+
+
+def test_resolve_finds_the_slowest_decision(tmp_path):
+    write(tmp_path / "channel.dat", strongarm_record(slow={(1, 21): 248, (3, 30): 40, (5, 2): 300, (6, 44): 200}))
+    figures = post.resolve_figures(post.waveform.read(tmp_path / "channel.dat"))
+    # comparators 5 and 6 decide slowly in idle cycles only
+    assert figures["resolve_max_ns"] == pytest.approx(248)
+    assert figures["resolve_max_comparator"] == 1
+    assert figures["resolve_max_us"] == pytest.approx(0.25 + 21 * 0.5 - 0.001)
+
+
+def test_resolve_counts_an_unresolved_strongarm_to_the_next_edge(tmp_path):
+    write(tmp_path / "channel.dat", strongarm_record(slow={(1, 21): 248}, unresolved=[(4, 33)]))
+    figures = post.resolve_figures(post.waveform.read(tmp_path / "channel.dat"))
+    assert figures["resolve_max_ns"] == pytest.approx(500)
+    assert figures["resolve_max_comparator"] == 4
+    assert figures["resolve_max_us"] == pytest.approx(0.25 + 33 * 0.5 - 0.001)
+
+
+def test_resolve_needs_both_outputs_and_a_driven_cycle(tmp_path):
+    columns = strongarm_record()
+    del columns["v(xdut.xquant.xcmp1.lo)"]
+    write(tmp_path / "channel.dat", columns)
+    with pytest.raises(post.waveform.WaveformError):
+        post.resolve_times(post.waveform.read(tmp_path / "channel.dat"))
+    columns = strongarm_record()
+    columns["v(xdut.drive)"] = np.zeros_like(columns["v(xdut.drive)"])
+    write(tmp_path / "channel.dat", columns)
+    with pytest.raises(post.measure.MeasureError, match="drive high"):
+        post.resolve_times(post.waveform.read(tmp_path / "channel.dat"))
+
+
+def test_resolve_on_a_recorded_late_decision():
+    # 1.1 us of the code-1 pulse at tt with breakpoints over the first 2.5 ns of each clock edge and 100 ns steps
+    # after them: comparator 1's outputs are still equal when the steps grow at 137.25 us, and t0 sets 249 ns later
+    from pathlib import Path
+    record = post.waveform.read(Path(__file__).parent / "cases" / "code1_late_decision.dat")
+    edges, times = post.resolve_times(record)
+    assert edges.size == 3
+    assert times[0] == pytest.approx([2.126e-9, 249.121e-9, 2.518e-9], abs=0.01e-9)
+    assert times[1:].max() < 1.6e-9
+    figures = post.resolve_figures(record)
+    assert figures["resolve_max_comparator"] == 1
+    assert figures["resolve_max_us"] == pytest.approx(137.251, abs=0.001)
+    assert post.channel_events(record)["late_events"] == 1
+
+
 def test_loop_efficiency_counts_rails_1_and_6(tmp_path):
     # on top of rail 3 and vgate, rail 1 gives 0.4 mA at 0.75 V and rail 6 20 uA at 4.5 V
     columns = loop_record()
