@@ -14,14 +14,16 @@ from . import measure, waveform
 
 RAILS = range(1, 7)
 COMPARATORS = [f"v(xdut.t{k})" for k in range(6)]
-STRONGARMS = [("v(xdut.xquant.xcmp1.hi)", "v(xdut.xquant.xcmp1.lo)")] + [
-    (f"v(xdut.xquant.xcmp{k}.sb)", f"v(xdut.xquant.xcmp{k}.rb)") for k in range(2, 7)]
 
 # comparators decide and the multiplexer settles within 50 ns of the rising clock edge, so a change later than
 # this is a latch that flipped away from its decision, and a change inside the 2 ns rising ramp, before clk
 # reaches mid-supply, belongs to that edge
 SETTLE = 100e-9
 LEAD = 2e-9
+
+# outputs of comparator 1's pmos-input StrongARM, then the nmos-input ones
+STRONGARMS = [("v(xdut.xquant.xcmp1.hi)", "v(xdut.xquant.xcmp1.lo)")] + [
+    (f"v(xdut.xquant.xcmp{k}.sb)", f"v(xdut.xquant.xcmp{k}.rb)") for k in range(2, 7)]
 
 
 def _level(record):
