@@ -25,6 +25,8 @@ SUBSETS = {
     "steady_code_error_swapped.patch": ["test_post.py::test_steady_code_figures"],
     "steady_code_target_doubled.patch": ["test_post.py::test_steady_code_figures"],
     "logic_level_quarter.patch": ["test_post.py::test_steady_code_figures"],
+    "resolve_capped_at_settle.patch": ["test_post.py::test_resolve_counts_an_unresolved_strongarm_to_the_next_edge",
+                                       "test_post.py::test_resolve_on_a_recorded_late_decision"],
     "model_error_swapped.patch": ["test_loop_bench.py::test_pulse_figures"],
     "control_power_difference.patch": ["test_loop_bench.py::test_pulse_figures"],
     "model_cint_doubled.patch": ["test_loop_bench.py::test_model_loop_takes_the_block_figures"],
