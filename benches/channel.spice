@@ -6,23 +6,22 @@
 
 .param rs=1.8k cdl=1u
 
-* breakpoints every 0.5 ns over the first 2.5 ns of each clock edge, where the comparators and their latches
-* switch: with xtrtol 7 the steps there grew to about 0.5 ns, and Newton left a latch in its other state at
-* precharge. They come from pulse sources, because a repeating pwl source lost its corners in some periods and let
-* a 1 ns step cross a rising edge
+* breakpoints every 0.5 ns over the first 5 ns of each rising clock edge and the first 2.5 ns of each falling one,
+* where the comparators and their latches switch: with xtrtol 7 the steps there grew to about 0.5 ns, and Newton
+* left a latch in its other state at precharge. They come from pulse sources, because a repeating pwl source lost
+* its corners in some periods and let a 1 ns step cross a rising edge
 vbreak_rise break_rise 0 pulse(0 1m 1.2505u 0.5n 0.5n 0.5n 500n)
 rbreak_rise break_rise 0 1meg
 vbreak_fall break_fall 0 pulse(0 1m 1.5005u 0.5n 0.5n 0.5n 500n)
 rbreak_fall break_fall 0 1meg
 
-* comparator 1 regenerates 2 to 3 ns after clk crosses mid-supply, later than the others, and steps growing
-* towards 100 ns there do not grow a nearly balanced latch, which then decides only at the falling edge. So the
-* fine steps run on to 4.75 ns, with corners 0.75 ns apart: the step after a corner is cut to a tenth of the gap to
-* the next, which gives a few steps near the latch's time constant at each. The falling window ends at 252.5 ns on
-* a source whose other corners fall on those of the next rising edge
-vbreak_late break_late 0 pulse(0 1m 1.2525u 0.75n 0.75n 0.75n 500n)
+* comparator 1 regenerates 2 to 3 ns after clk crosses mid-supply, later than the others. Steps still growing to
+* 100 ns there do not grow a nearly balanced latch, which then decides only at the falling edge, so the fine steps
+* run on to 5 ns. Each corner is 0.5 ns from the last, since the step after a corner is cut to a tenth of the gap to
+* the next one
+vbreak_late break_late 0 pulse(0 1m 1.2525u 0.5n 0.5n 0.5n 500n)
 rbreak_late break_late 0 1meg
-vbreak_end break_end 0 pulse(0 1m 1.5025u 248n 0.5n 0.5n 500n)
+vbreak_end break_end 0 pulse(0 1m 1.2545u 0.5n 252n 247.5n 500n)
 rbreak_end break_end 0 1meg
 
 * KLU factors this netlist about four times faster than the default sparse solver
