@@ -100,20 +100,23 @@ A late event after a shorter lead-in
 Comparator 1 decided at the falling edge
    In the sign-off runs of commits ef5c710 and df7c7e5, t0 set 249.4 to 249.5 ns after a rising clock edge in 3
    cycles of the 250 us code-1 pulse and 1 of the code-2 pulse at tt, and stim then stayed on rail 1 for the low
-   half period. The StrongARMs' own outputs show the cause. Comparator 1 resolves 2.1 to 3.1 ns after clk crosses
-   mid-supply and the other five 0.6 to 1.6 ns after it, while the fixture's breakpoints ended 1.5 ns after it. In
-   each late cycle comparator 1's outputs were within 0.4 mV of each other when the window ended. As the steps grew
-   back towards 100 ns, at which the trapezoidal rule no longer grows the latch's unstable mode, they stayed within
-   0.16 V, and they parted only when the falling edge's breakpoints came. The breakpoints at each rising edge now
-   run every 0.5 ns until 5 ns after its start, 4 ns after mid-supply. The last corner of the old window was a pair
-   1 ps apart, and since the step after a corner is cut to a tenth of the gap to the next one, that pair cost about
-   12 steps a cycle. It is gone. On the whole records at tt, with the decks of commit 1eefbcb run side by side with
-   the same decks on the fixture before it, the largest resolve time went from 249.2 to 2.93 ns at code 1 and from
-   249.3 to 2.96 ns at code 2, and the late events from 3 to 0 and from 1 to 0, for 5.2% and 5.6% more time points
-   and 3.5% and 7.2% more CPU. The records before the change held more slow decisions than the late-event count
-   shows. At code 2 comparator 1 also decided at the falling edge at 227.25 and 262.25 us, where t0 stayed low and
-   so made no late change, and at code 1 it resolved 46 ns after the edge at 253.25 us, inside the 100 ns that the
-   count allows.
+   half period. The StrongARMs' own outputs show the cause (code-1 deck cut to 140 us, tt, run by hand on
+   2026-12-21). Comparator 1 resolves 2.1 to 3.1 ns after clk crosses mid-supply and the other five 0.6 to 1.6 ns
+   after it, while the fixture's breakpoints ended 1.5 ns after it. In each late cycle comparator 1's outputs were
+   within 0.4 mV of each other when the window ended. As the steps grew back towards 100 ns, at which the
+   trapezoidal rule no longer grows the latch's unstable mode, they stayed within 0.16 V, and they parted only when
+   the falling edge's breakpoints came. The breakpoints at each rising edge now run every 0.5 ns until 5 ns after
+   its start, 4 ns after mid-supply. The last corner of the old window was a pair 1 ps apart, and since the step
+   after a corner is cut to a tenth of the gap to the next one, that pair cost about 12 steps a cycle. It is gone.
+   On the whole records at tt, with the decks of commit 1eefbcb run side by side with the same decks on the fixture
+   before it, the largest resolve time went from 249.2 to 2.93 ns at code 1 and from 249.3 to 2.96 ns at code 2, and
+   the late events from 3 to 0 and from 1 to 0, for 5.2% and 5.6% more time points and 3.5% and 7.2% more CPU.
+   Corners 0.75 ns apart to 4.75 ns (commit 5be0558) also gave no late event, with 3.27 and 3.36 ns and no more time
+   points than before, but not less CPU (3.4% and 11.4% more), and in the full-scale pulse at tt a latch of
+   comparator 3 flipped 13 ns after the edge of 36.75 us, in a 1.4 ns step, with a rail excursion at that edge. The
+   records before the change held more slow decisions than the late-event count shows. At code 2 comparator 1 also
+   decided at the falling edge at 227.25 and 262.25 us, where t0 stayed low and so made no late change, and at code
+   1 it resolved 46 ns after the edge at 253.25 us, inside the 100 ns that the count allows.
 
 op before tran stops the co-simulation
    Trimming vref at test needs G(63) at the corner before the pulse. An op before tran left the co-simulated
