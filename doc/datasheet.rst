@@ -65,9 +65,11 @@ Operation
 Power-up and calibration
    enable raises bias_on. After 10 clock cycles for the bias, the sequencer raises cal. In calibration the
    integrator's amplifier runs open loop as a comparator, with its Miller capacitor lifted, Cint held and both
-   inputs at vref, and a five-bit successive-approximation search sets the first-stage trim from the amplifier's
-   decision, two cycles a bit. A half-step of trim is present only during the search, so the residual offset in
-   run is centred on zero. ready rises at the 22nd clock edge after enable. The offsets in the table below are
+   inputs at vref (vsum is tied to vref by a switch), and a five-bit successive-approximation search sets the
+   first-stage trim from the amplifier's decision, three cycles a bit, so that the first stage settles from the
+   previous code before each decision. A trim code moves the offset by 0.47 to 0.66 mV over the corners and
+   samples of the trim-code sweep. A half-step of trim is present only during the search, so the residual offset in
+   run is centred on zero. ready rises at the 27th clock edge after enable. The offsets in the table below are
    taken with the quantizer present on out and idle (its clock held low). The calibration bench holds the idle
    quantizer's ladder, start-level selector, input network and the six StrongARMs in their clock-low state, which
    is all of it that out and vstart reach while the clock is low. The quantizer's clock, as in a pulse, shifts the

@@ -129,6 +129,7 @@ On a fresh machine with the tools below, from the repository's root:
 |---|---|
 | `make channel` | builds the sequencer and the layout, then runs the whole channel at the typical corner (calibration, the 1 mA, full-scale, code-1 and code-2 pulses, and the SNR model) and prints every figure |
 | `make crossings` | each block's shortest bench, calibration and full scale at the four crossings of the corners' ranges, outside CI |
+| `make trim-sweep` | every trim code in run mode on samples 1 to 4 at tt and ff_hot, against the code that the calibration bench's search chose on the same samples, outside CI |
 | `make test` | the check that CI runs: pytest on the measurement code, the extraction reduction and the loop model, including each deliberate slip of `tests/mutations/` applied to a copy, which must fail its tests, then `signoff run` on each configuration in `signoff/` |
 
 `.ci/run` installs `make` and `patch` from Debian if they are missing and the Python packages of
@@ -165,7 +166,7 @@ under `$PDK_ROOT`.
 | quantizer | `cells/quantizer.spice` | 24-segment ladder, six StrongARM comparators with SR latches, vstart tap mux, clock buffer |
 | rail_mux | `cells/rail_mux.spice` | ones-count decode, break-before-make, seven latch level shifters with a vgate-domain vdd detector that holds rail0 on and every other switch off while vdd is missing, seven g5v0d10v5 transmission gates |
 | top level | `cells/pitch_ribbon.spice` | wires the blocks; the sequencer's model comes from the testbench |
-| sequencer | `rtl/sequencer.sv` | power-up wait, SAR trim search, pulse latching and preset, wind-up guard; code_q idles at 63 |
+| sequencer | `rtl/sequencer.sv` | power-up wait, SAR trim search with three cycles a decision, pulse latching and preset, wind-up guard; code_q idles at 63 |
 
 The integrator's layout is written by `make layout` to `build/gds/integrator.gds` (never committed), and
 `make layout-picture` draws `doc/integrator_layout.png` from it. `make extraction` extracts it with Magic through
@@ -184,6 +185,7 @@ the crossings of the corners' ranges are in `doc/crossings.rst`.
 | integrator_ac | deck | loop gain by double injection at cint 0, at cint 15 and in hold, output loaded by the quantizer | 18 s | 6 (3 on the schematic, 3 on the extracted integrator) |
 | quantizer_toggle | deck | comparator decisions with the input toggling 5 to 250 mV across thresholds 1, 2 and 6, and comparator 6 far below its threshold | 1.7 min | 3 |
 | rail_mux | deck | switching time, dead time, gate energy, switch resistance, all 42 single-bit errors of t and power-up | 1.9 min | 3 |
+| vdd_detector | deck | the vdd detector inside rail_mux, vdd ramped up and down with vgate at 4.75, 5 and 5.25 V | 14 s | 3 |
 | mux_enable, mux_vgate_first, mux_vdd_first | deck and post | rail_mux, sense conductance and electrode with enable dropped on rail 6, vgate and rails before vdd then vdd lost, and vdd first | 24, 6 and 5 s | 3 each |
 | calibration | deck and post | one power-up: calibration, then slope offsets with the trim and with trim_hold; bias, integrator, sequencer, the idle quantizer's input side | 9 s nominal, 22.0 min for all 93 runs | 93 (30 samples and the nominal at each corner) |
 | loop | command | block deck for the model's parameters, the whole channel at code 32 for 50 µs, the gate-level sequencer's power (tt only), the model | 15.5 min for the command (block deck 1.9 min, then the channel deck 8.4 min beside the gate-level deck 5.1 min), 10.4 min of wall time | 3 |
