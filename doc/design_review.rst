@@ -264,21 +264,32 @@ whole-channel fixture and the rail multiplexer's bench, which the project has no
        ss_cold, 0.33 at ff_hot), where a 0.25 mV trim step allows about 0.07 mV. Sample 8 at tt goes from -0.17 mV
        untrimmed to +0.35 mV trimmed, and the worst trimmed offset is 0.74 mV (ff_hot, sample 20).
      - major
-     - *Not mended yet.* The slope fit's own error is to be settled first, then a trim-code sweep on a few samples
-       compares the best code with the search's code.
-     - *Not covered yet*, ``signoff/pending`` (calibration_settling, slope_fit_weighting, trim_best_code).
+     - The slope fit was settled first: a time-weighted fit moved every calibration offset of that run by under
+       0.4 uV, so it was not the cause. A sweep of all 32 trim codes (``make trim-sweep``) found the search one code
+       nearer mid-scale than the best code in 3 of 4 samples at tt, and a trim step of 0.47 to 0.66 mV, not the
+       0.25 mV assumed. vsum is now tied to vref in calibration, and each decision gets three cycles. The sweep then
+       found the search on the best code in 6 of 8 samples and on a neighbour of nearly equal offset in the other 2.
+     - ``offset_trimmed``, and the project row ``offset_trimmed_half_step`` (0.37 mV, half the largest step plus the
+       sweep's 0.04 mV agreement with the calibration bench), which still misses in a few samples at tt and ff_hot
+       after three recorded attempts and stands in ``signoff/pending``.
    * - 32
      - Comparator 1 (the PMOS-input StrongARM) decides half a period late in the 250 us code-1 and code-2 pulses at
        tt, 249.4 to 249.5 ns after a rising edge, and stim stays on rail 1 for the low half period.
      - major
-     - *Not mended yet.* The fix is to be chosen by each decision's resolve time.
-     - *Not covered yet*, ``signoff/pending`` (late_events_low_codes).
+     - The StrongARMs' own outputs show that comparator 1 resolves 2.1 to 3.1 ns after clk crosses mid-supply,
+       after the fixture's fine steps ended. The breakpoints at each rising edge now run every 0.5 ns to 5 ns after
+       it. On the whole code-1 record at tt the largest resolve time went from 249.2 to 2.93 ns and the late events
+       from 3 to 0, for 3.5% more CPU (run side by side with the old fixture).
+     - Project rows ``resolve_max_code1`` and ``resolve_max_code2`` (5 ns), and ``late_events_code1`` and
+       ``late_events_code2``, which now gate at 0.
    * - 33
      - Extraction raised R2 x Cint at cint 0 from 0.155 to 0.179 us, so ``loop_gain_full_scale`` reads 0.695 at
        ss_cold against its 0.67 floor.
      - minor
-     - *Not mended yet.* The Cint unit is to be reduced by the wiring's share, in the schematic and the layout.
-     - *Not covered yet*, ``signoff/pending`` (loop_gain_centre).
+     - The base Cint unit is 16.25 um square and the bank units 17.35 um, each less its own wiring's share, in the
+       schematic and the layout. The extracted R2 x Cint follows the schematic of equal 17.85 um units within 0.9% at
+       cint 0, 1, 7 and 15 at tt (an AC run of the integrator alone).
+     - ``loop_gain_full_scale`` and ``snr``.
    * - 34
      - The loop gain scales with 1/(Rs + 1/G). At code 63 and cint 0 with Rs at 300 ohm the levels run 5, 0, 4, 0 and
        the current is 39% high, with no flag.
@@ -317,5 +328,6 @@ whole-channel fixture and the rail multiplexer's bench, which the project has no
      - The vdd detector's ``ok`` rises at 1.50 to 1.57 V at ss_cold over vgate 4.75 to 5.25 V, beyond the 1.15 to
        1.5 V that the datasheet gives, leaving 0.14 V below the 1.71 V supply floor.
      - minor
-     - *Not mended yet.* The datasheet's trip points are to be corrected from a run of the project's own.
-     - *Not covered yet*, ``signoff/pending`` (vdd_detector_trip).
+     - The datasheet gives the trip points from the ``vdd_detector`` bench, a slow vdd ramp at vgate 4.75, 5 and
+       5.25 V: the switches are released at 1.51 to 1.57 V at ss_cold (1.36 to 1.57 V over the corners).
+     - ``vdd_detector_release`` (below 1.71 V at every corner).

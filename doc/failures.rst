@@ -322,6 +322,13 @@ Counters stalled in the transistor-level power run
    data, and the power-up counter never advanced. The gate-level power deck sets ``trtol=1``, with which ready and
    drive come at the expected edges.
 
+Divider in the trim search's decision count
+   With three cycles a decision, the first cut took each decision's cycle and bit from step modulo 3 and step
+   divided by 3 on 32-bit integers. Yosys built the divider, the cells needed 330% of the flow's core area, and
+   global placement stopped (``flow`` bench, sign-off run of commit 36741ef). A two-bit phase counter and a bit
+   index register now count the decisions, with the same decisions in the logic bench, and the flow places and
+   routes the block again.
+
 Worst slack per corner
    OpenSTA here has no ``-corner`` option on ``report_worst_slack``, because it works with scenes. The routed
    checks call ``sta::worst_slack_scene`` for each corner.

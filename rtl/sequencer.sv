@@ -49,13 +49,14 @@ module sequencer (
     logic [4:0] sar_next;
     logic       sar_active;
     logic       decide;
+    logic [1:0] phase;
     logic [2:0] bit_index;
 
     // three cycles a decision: n1 swings far from the trip level in calibration and comes back slowly on the
-    // small current of a code near the best one, so with two a decision could follow the one before
+    // small current of a code near the best one, so with two a decision could follow the one before.
+    // phase and bit_index count the decisions, because a divider on step would take more area than the rest
     assign sar_active = cal && step < BIAS_CYCLES + SAR_CYCLES;
-    assign decide = sar_active && (step - BIAS_CYCLES) % DECISION_CYCLES == DECISION_CYCLES - 1;
-    assign bit_index = 3'(4 - (step - BIAS_CYCLES) / DECISION_CYCLES);
+    assign decide = sar_active && phase == 2'(DECISION_CYCLES - 1);
 
     always_comb begin
         sar_next = sar;
@@ -72,7 +73,15 @@ module sequencer (
             ready <= 1'b0;
             sar <= MID_SCALE;
             trim <= MID_SCALE;
+            phase <= '0;
+            bit_index <= 3'd4;
         end else begin
+            if (decide) begin
+                phase <= '0;
+                bit_index <= bit_index - 1'b1;
+            end else if (sar_active) begin
+                phase <= phase + 1'b1;
+            end
             sar <= sar_next;
             trim <= trim_hold ? MID_SCALE : sar_next;
             if (!ready) step <= step + 1'b1;

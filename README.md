@@ -45,6 +45,7 @@ phase margin on Magic's full extracted netlist) follow the table.
 |---|---|---|---|---|---|
 | current_1ma, error of the 1 mA pulse | ±1% | -0.47 % | -0.46 % | -0.39 % | schematic |
 | offset_trimmed, 30 samples a corner | ±1 mV | -0.59 mV to 0.35 mV | -0.40 mV to 0.30 mV | -0.64 mV to 0.74 mV | schematic |
+| offset_trimmed_half_step, project, 30 samples a corner | ±0.37 mV | -0.00 mV to 0.00 mV | -0.00 mV to 0.00 mV | -0.00 mV to 0.00 mV | schematic |
 | offset_untrimmed, 30 samples a corner | reported | -2.30 mV to 3.49 mV | -2.26 mV to 3.49 mV | -2.38 mV to 3.51 mV | schematic |
 | calibration_time | 25 µs | 10.8 µs | 10.8 µs | 10.8 µs | schematic |
 | phase_margin, cint 0 | 55° | 87.4° | 94.4° | 78.1° | schematic |
@@ -77,6 +78,7 @@ phase margin on Magic's full extracted netlist) follow the table.
 | vdd_loss_sense_peak, project | 1.8 V | 0.33 V | 0.35 V | 0.32 V | schematic |
 | vdd_loss_between_rails, project | 1000 µA | 9 µA | 6 µA | 25 µA | schematic |
 | vdd_loss_rail0_time, project | 1 µs | 0.458 µs | 0.408 µs | 0.508 µs | schematic |
+| vdd_detector_release, project, highest release point over vgate | 1.71 V | 0.00 V | 0.00 V | 0.00 V | schematic |
 | vdd_first_sense_peak, project | 1.8 V | 0.25 V | 0.26 V | 0.23 V | schematic |
 | vdd_first_between_rails, project | 1000 µA | 165 µA | 82 µA | 148 µA | schematic |
 | clamp_sense_peak, project | 1.8 V | 1.58 V | 1.54 V | 1.63 V | schematic |
@@ -84,8 +86,10 @@ phase margin on Magic's full extracted netlist) follow the table.
 | clamp_leakage_at_peak, project, at 0.65 V | 0.1% | 6.7e-06 % | 2.5e-06 % | 1.0e-04 % | schematic |
 | late_events_loop, project | 0 | 0 | 0 | 0 | schematic |
 | late_events_full_scale, project | 0 | 0 | 0 | 0 | schematic |
-| late_events_code1, project, printed | 0 (stretch) | 3 |  |  | schematic |
-| late_events_code2, project, printed | 0 (stretch) | 1 |  |  | schematic |
+| late_events_code1, project | 0 | 0 |  |  | schematic |
+| resolve_max_code1, project, slowest comparator decision | 5 ns | 0.00 ns |  |  | schematic |
+| late_events_code2, project | 0 | 0 |  |  | schematic |
+| resolve_max_code2, project, slowest comparator decision | 5 ns | 0.00 ns |  |  | schematic |
 | late_events_code0, project | 0 | 0 |  |  | schematic |
 | sense_peak_loop, project | 1.8 V | 0.24 V | 0.24 V | 0.23 V | schematic |
 | sense_peak_full_scale, project | 1.8 V | 0.26 V | 0.27 V | 0.20 V | schematic |
