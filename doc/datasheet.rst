@@ -68,8 +68,11 @@ Power-up and calibration
    inputs at vref (vsum is tied to vref by a switch), and a five-bit successive-approximation search sets the
    first-stage trim from the amplifier's decision, three cycles a bit, so that the first stage settles from the
    previous code before each decision. A trim code moves the offset by 0.47 to 0.66 mV over the corners and
-   samples of the trim-code sweep. A half-step of trim is present only during the search, so the residual offset in
-   run is centred on zero. ready rises at the 27th clock edge after enable. The offsets in the table below are
+   samples of the trim-code sweep. A half-step of trim is present only during the search, so that the residual
+   offset in run is centred on zero. ready rises at the 27th clock edge after enable. Over 90 samples the trimmed
+   offset lies within ±0.37 mV, half the largest step plus the sweep's agreement with the calibration bench, in 83,
+   and it averages -0.07 to -0.15 mV over the corners, so the search still carries a bias of about a quarter
+   step. The offsets in the table below are
    taken with the quantizer present on out and idle (its clock held low). The calibration bench holds the idle
    quantizer's ladder, start-level selector, input network and the six StrongARMs in their clock-low state, which
    is all of it that out and vstart reach while the clock is low. The quantizer's clock, as in a pulse, shifts the
@@ -140,7 +143,7 @@ vgate 5.25 V).
 Characteristics
 ---------------
 
-The figures below are from the sign-off run of ``.ci/run`` on a clean clone of commit ef5c710 on 2026-12-21. All are
+The figures below are from the sign-off run of ``.ci/run`` on a clean clone of commit 5537947 on 2026-12-21. All are
 transistor-level simulations unless the note says model. The integrator is its drawn layout, from Magic's
 extraction with parallel fingers merged and wiring under 0.5 fF left out, and the other blocks are their
 schematic netlists. Offsets are the range over 30 fixed-seed mismatch samples at each corner.
@@ -154,39 +157,39 @@ schematic netlists. Offsets are the range over 30 fixed-seed mismatch samples at
      - ff_hot
      - note
    * - current error, code 32, 100 cycles
-     - -0.47 %
-     - -0.46 %
-     - -0.39 %
+     - -0.20 %
+     - -0.44 %
+     - -0.38 %
      - against vref × G(32) measured in the same run
    * - current error, code 63, 100 cycles
-     - -0.19 %
-     - -0.24 %
-     - -0.08 %
+     - -0.01 %
+     - -0.14 %
+     - -0.06 %
      - vref trimmed as at test, so 1.97 mA at every corner
    * - current error, code 1, 500 cycles
-     - -0.07 %
+     - -0.27 %
      - 
      - 
      - 
    * - current error, code 2, 500 cycles
-     - -0.26 %
+     - -0.01 %
      - 
      - 
      - stretch limit ±0.5%
    * - offset after calibration
-     - -0.59 mV to 0.35 mV
-     - -0.40 mV to 0.30 mV
-     - -0.64 mV to 0.74 mV
+     - -0.49 mV to 0.15 mV
+     - -0.33 mV to 0.20 mV
+     - -0.55 mV to 0.26 mV
      - 30 fixed-seed mismatch samples, quantizer present and idle
    * - offset with the trim at mid-scale
-     - -2.30 mV to 3.49 mV
-     - -2.26 mV to 3.49 mV
-     - -2.38 mV to 3.51 mV
+     - -3.98 mV to 2.72 mV
+     - -3.96 mV to 2.75 mV
+     - -4.07 mV to 2.69 mV
      - 30 samples
    * - enable to ready
-     - 10.8 µs
-     - 10.8 µs
-     - 10.8 µs
+     - 13.25 µs
+     - 13.25 µs
+     - 13.25 µs
      - bias start-up included
    * - bias start-up
      - 0.436 µs
@@ -194,9 +197,9 @@ schematic netlists. Offsets are the range over 30 fixed-seed mismatch samples at
      - 0.276 µs
      - to within 5% of its own final current
    * - integrator phase margin, cint 0
-     - 87.4°
-     - 94.4°
-     - 78.1°
+     - 90.0°
+     - 96.8°
+     - 81.1°
      - loaded by the quantizer
    * - integrator phase margin, cint 15
      - 74.5°
@@ -204,13 +207,13 @@ schematic netlists. Offsets are the range over 30 fixed-seed mismatch samples at
      - 63.1°
      - 
    * - hold follower phase margin
-     - 70.4°
-     - 74.1°
-     - 71.5°
+     - 70.3°
+     - 73.7°
+     - 71.6°
      - all 16 Cint units on vsum
    * - efficiency, 50 µs pulse at code 32
-     - 87.28 %
-     - 86.27 %
+     - 87.31 %
+     - 86.28 %
      - 88.41 %
      - load energy over rail and vgate energy
    * - 1.8 V domain power during the pulse
@@ -219,24 +222,24 @@ schematic netlists. Offsets are the range over 30 fixed-seed mismatch samples at
      - 
      - includes the gate-level sequencer
    * - SNR, 0 to 1.97 mA sine, 10 kHz band
-     - 56.2 dB
-     - 53.7 dB
-     - 57.9 dB
+     - 57.2 dB
+     - 54.9 dB
+     - 61.8 dB
      - model, quantization noise only
    * - SNR with vref at 200 mV
-     - 56.2 dB
-     - 56.2 dB
-     - 59.0 dB
+     - 57.3 dB
+     - 56.8 dB
+     - 58.6 dB
      - model, full scale follows G at the corner
    * - loop gain at code 63, cint 0
-     - 0.742
-     - 0.695
-     - 0.838
+     - 0.865
+     - 0.803
+     - 0.960
      - model, from the block deck
    * - model against transistors, code 32
-     - -0.02 %
-     - 0.09 %
-     - -0.19 %
+     - 0.08 %
+     - 0.07 %
+     - 0.15 %
      - average current
    * - rail switching time
      - 9.9 ns
@@ -260,9 +263,19 @@ schematic netlists. Offsets are the range over 30 fixed-seed mismatch samples at
      - sense clamp
    * - sense peak over the 1 mA pulse
      - 0.24 V
-     - 0.24 V
-     - 0.23 V
+     - 0.25 V
+     - 0.22 V
      - pulse end included
+   * - slowest comparator decision, code-1 pulse
+     - 2.92 ns
+     - 
+     - 
+     - rising clock edge to the StrongARM's outputs half of vdd apart, 500 cycles
+   * - slowest comparator decision, code-2 pulse
+     - 3.07 ns
+     - 
+     - 
+     - 
 
 The 250 µs code-1 and code-2 pulses run at tt only. The sense node stays under 0.62 V in them, and under 0.3 V in
 the 50 µs pulses. With the electrode reconnected on rail 6 at code 1 while the wind-up guard counts, the sense

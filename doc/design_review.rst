@@ -271,7 +271,8 @@ whole-channel fixture and the rail multiplexer's bench, which the project has no
        found the search on the best code in 6 of 8 samples and on a neighbour of nearly equal offset in the other 2.
      - ``offset_trimmed``, and the project row ``offset_trimmed_half_step`` (0.37 mV, half the largest step plus the
        sweep's 0.04 mV agreement with the calibration bench), which still misses in a few samples at tt and ff_hot
-       after three recorded attempts and stands in ``signoff/pending``.
+       after three recorded attempts and stands in ``signoff/pending``. In the sign-off run of commit 5537947 the
+       trimmed offsets lie within -0.55 to 0.26 mV, and 83 of 90 within 0.37 mV.
    * - 32
      - Comparator 1 (the PMOS-input StrongARM) decides half a period late in the 250 us code-1 and code-2 pulses at
        tt, 249.4 to 249.5 ns after a rising edge, and stim stays on rail 1 for the low half period.
@@ -281,7 +282,8 @@ whole-channel fixture and the rail multiplexer's bench, which the project has no
        it. On the whole code-1 record at tt the largest resolve time went from 249.2 to 2.93 ns and the late events
        from 3 to 0, for 3.5% more CPU (run side by side with the old fixture).
      - Project rows ``resolve_max_code1`` and ``resolve_max_code2`` (5 ns), and ``late_events_code1`` and
-       ``late_events_code2``, which now gate at 0.
+       ``late_events_code2``, which now gate at 0: 2.92 and 3.07 ns and no late event in the sign-off run of commit
+       5537947.
    * - 33
      - Extraction raised R2 x Cint at cint 0 from 0.155 to 0.179 us, so ``loop_gain_full_scale`` reads 0.695 at
        ss_cold against its 0.67 floor.
@@ -289,7 +291,8 @@ whole-channel fixture and the rail multiplexer's bench, which the project has no
      - The base Cint unit is 16.25 um square and the bank units 17.35 um, each less its own wiring's share, in the
        schematic and the layout. The extracted R2 x Cint follows the schematic of equal 17.85 um units within 0.9% at
        cint 0, 1, 7 and 15 at tt (an AC run of the integrator alone).
-     - ``loop_gain_full_scale`` and ``snr``.
+     - ``loop_gain_full_scale`` and ``snr``: 0.865, 0.803 and 0.960, and 57.2, 54.9 and 61.8 dB at tt, ss_cold and
+       ff_hot in the sign-off run of commit 5537947.
    * - 34
      - The loop gain scales with 1/(Rs + 1/G). At code 63 and cint 0 with Rs at 300 ohm the levels run 5, 0, 4, 0 and
        the current is 39% high, with no flag.
@@ -323,7 +326,8 @@ whole-channel fixture and the rail multiplexer's bench, which the project has no
        figure without its machine and load says little against the 200 CPU-minute budget.
      - process
      - The budget is measured on a clean clone with nothing else running, and given with the machine's CPU model.
-     - The README's results: 197.5 CPU-minutes for commit df7c7e5 on an idle 8-core AMD EPYC guest.
+     - The README's results: 197.5 CPU-minutes for commit df7c7e5 and 95.3 CPU-minutes for commit 5537947, each on
+       an idle 8-core AMD EPYC guest, so the figure varies with the host as well.
    * - 39
      - The vdd detector's ``ok`` rises at 1.50 to 1.57 V at ss_cold over vgate 4.75 to 5.25 V, beyond the 1.15 to
        1.5 V that the datasheet gives, leaving 0.14 V below the 1.71 V supply floor.

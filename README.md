@@ -25,15 +25,15 @@ Stimuli" (Rashidi et al., IEEE BioCAS 2023, Sections II and III).
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of commit df7c7e5 on 2026-12-21, with an empty
+Every figure below is from one run of `.ci/run` on a clean clone of commit 5537947 on 2026-12-21, with an empty
 HOME and nothing else running, on an 8-core KVM guest whose `lscpu` reads AMD EPYC (family 25, model 1, one thread
 a core). It ran `signoff run` on `signoff/integrator.toml`, which ended SIGNOFF PASS, and on
-`signoff/pitch_ribbon.toml`, which ended SIGNOFF PASS (53 of 53 spec items, 3 of 3 faults). The whole `.ci/run` took
-197.5 CPU-minutes (11,682 s user and 166 s system, children included, from `/usr/bin/time -v`) and 48.8 minutes of
-wall time, within the 200 CPU-minute budget with 2.5 minutes to spare. A two-core machine was not tried. Every
-figure in the table is the same, to its printed digit, as in the sign-off run of commit ef5c710, which took 286
-CPU-minutes on a busier machine. Later commits changed only documentation and colon-less rows of `signoff/pending`,
-which signoff does not read.
+`signoff/pitch_ribbon.toml`, which ended SIGNOFF OPEN: 58 of 59 spec items and 3 of 3 faults passed, and the one
+open item, `offset_trimmed_half_step`, is listed in `signoff/pending`. pytest passed 143 tests. The whole `.ci/run`
+took 95.3 CPU-minutes (5,619 s user and 98 s system, children included, from `/usr/bin/time -v`) and 22.4 minutes
+of wall time, within the 200 CPU-minute budget. A guest with the same `lscpu` gave 165 to 198 CPU-minutes for commit df7c7e5
+earlier the same day, so CPU figures taken on different days or hosts differ by up to a factor of two. A two-core
+machine was not tried.
 "Schematic" means the hand-written transistor netlists with
 junction areas, simulated in ngspice 45. Wherever a bench of the channel holds the integrator, it is the drawn
 one, from Magic's extraction with parallel fingers merged and wiring under 0.5 fF left out
@@ -43,25 +43,25 @@ phase margin on Magic's full extracted netlist) follow the table.
 
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
-| current_1ma, error of the 1 mA pulse | ±1% | -0.47 % | -0.46 % | -0.39 % | schematic |
-| offset_trimmed, 30 samples a corner | ±1 mV | -0.59 mV to 0.35 mV | -0.40 mV to 0.30 mV | -0.64 mV to 0.74 mV | schematic |
-| offset_trimmed_half_step, project, 30 samples a corner | ±0.37 mV | -0.00 mV to 0.00 mV | -0.00 mV to 0.00 mV | -0.00 mV to 0.00 mV | schematic |
-| offset_untrimmed, 30 samples a corner | reported | -2.30 mV to 3.49 mV | -2.26 mV to 3.49 mV | -2.38 mV to 3.51 mV | schematic |
-| calibration_time | 25 µs | 10.8 µs | 10.8 µs | 10.8 µs | schematic |
-| phase_margin, cint 0 | 55° | 87.4° | 94.4° | 78.1° | schematic |
+| current_1ma, error of the 1 mA pulse | ±1% | -0.20 % | -0.44 % | -0.38 % | schematic |
+| offset_trimmed, 30 samples a corner | ±1 mV | -0.49 mV to 0.15 mV | -0.33 mV to 0.20 mV | -0.55 mV to 0.26 mV | schematic |
+| offset_trimmed_half_step, project, 30 samples a corner | ±0.37 mV | -0.49 mV to 0.15 mV | -0.33 mV to 0.20 mV | -0.55 mV to 0.26 mV | schematic |
+| offset_untrimmed, 30 samples a corner | reported | -3.98 mV to 2.72 mV | -3.96 mV to 2.75 mV | -4.07 mV to 2.69 mV | schematic |
+| calibration_time | 25 µs | 13.25 µs | 13.25 µs | 13.25 µs | schematic |
+| phase_margin, cint 0 | 55° | 90.0° | 96.8° | 81.1° | schematic |
 | phase_margin_cint15, project | 55° | 74.5° | 82.6° | 63.1° | schematic |
-| phase_margin_hold, project | 55° | 70.4° | 74.1° | 71.5° | schematic |
-| efficiency_1ma | 70% | 87.28 % | 86.27 % | 88.41 % | schematic |
+| phase_margin_hold, project | 55° | 70.3° | 73.7° | 71.6° | schematic |
+| efficiency_1ma | 70% | 87.31 % | 86.28 % | 88.41 % | schematic |
 | control_power | 0.6 mW, tt | 0.144 mW |  |  | schematic, with the gate-level sequencer |
-| snr, sine trimmed as at test | 50 dB | 56.2 dB | 53.7 dB | 57.9 dB | model |
-| snr_stretch | 56 dB (stretch) | 56.2 dB | 53.7 dB | 57.9 dB | model |
-| snr_untrimmed, vref 200 mV | reported | 56.2 dB | 56.2 dB | 59.0 dB | model |
-| full_scale, error at code 63, vref trimmed as at test | ±1% | -0.19 % | -0.24 % | -0.08 % | schematic |
-| lowest_code, error at code 1 | ±1%, tt | -0.07 % |  |  | schematic |
-| code2_stretch, error at code 2 | ±0.5%, tt (stretch) | -0.26 % |  |  | schematic |
+| snr, sine trimmed as at test | 50 dB | 57.2 dB | 54.9 dB | 61.8 dB | model |
+| snr_stretch | 56 dB (stretch) | 57.2 dB | 54.9 dB | 61.8 dB | model |
+| snr_untrimmed, vref 200 mV | reported | 57.3 dB | 56.8 dB | 58.6 dB | model |
+| full_scale, error at code 63, vref trimmed as at test | ±1% | -0.01 % | -0.14 % | -0.06 % | schematic |
+| lowest_code, error at code 1 | ±1%, tt | -0.27 % |  |  | schematic |
+| code2_stretch, error at code 2 | ±0.5%, tt (stretch) | -0.01 % |  |  | schematic |
 | bias_startup, to within 5% of its final current | 5 µs | 0.436 µs | 0.626 µs | 0.276 µs | schematic |
-| model_agreement | ±1% | -0.02 % | 0.09 % | -0.19 % | model against schematic |
-| loop_gain_full_scale, project | 0.67 to 1.25 | 0.742 | 0.695 | 0.838 | model |
+| model_agreement | ±1% | 0.08 % | 0.07 % | 0.15 % | model against schematic |
+| loop_gain_full_scale, project | 0.67 to 1.25 | 0.865 | 0.803 | 0.960 | model |
 | quantizer_decisions, project, thresholds 2 and 6 | 0 | 0 | 0 | 0 | schematic |
 | quantizer_decisions_th1, project, threshold 1 | 0 | 0 | 0 | 0 | schematic |
 | quantizer_far_below, project | 0 | 0 | 0 | 0 | schematic |
@@ -72,13 +72,13 @@ phase margin on Magic's full extracted netlist) follow the table.
 | rail_bubble_error, project, one wrong comparator | 1 level | 1 | 1 | 1 | schematic |
 | enable_drop_sense_peak, project | 1.8 V | 0.24 V | 0.25 V | 0.22 V | schematic |
 | enable_drop_conductance_margin, project, rail0 to G opening | 0 ns | 993.4 ns | 993.1 ns | 993.6 ns | schematic |
-| enable_drop_between_rails, project | 1000 µA | 236 µA | 211 µA | 263 µA | schematic |
+| enable_drop_between_rails, project | 1000 µA | 243 µA | 196 µA | 266 µA | schematic |
 | vgate_first_sense_peak, project | 1.8 V | 0.45 V | 0.47 V | 0.37 V | schematic |
 | vgate_first_between_rails, project | 1000 µA | 9 µA | 3 µA | 3 µA | schematic |
 | vdd_loss_sense_peak, project | 1.8 V | 0.33 V | 0.35 V | 0.32 V | schematic |
 | vdd_loss_between_rails, project | 1000 µA | 9 µA | 6 µA | 25 µA | schematic |
 | vdd_loss_rail0_time, project | 1 µs | 0.458 µs | 0.408 µs | 0.508 µs | schematic |
-| vdd_detector_release, project, highest release point over vgate | 1.71 V | 0.00 V | 0.00 V | 0.00 V | schematic |
+| vdd_detector_release, project, highest release point over vgate | 1.71 V | 1.50 V | 1.57 V | 1.44 V | schematic |
 | vdd_first_sense_peak, project | 1.8 V | 0.25 V | 0.26 V | 0.23 V | schematic |
 | vdd_first_between_rails, project | 1000 µA | 165 µA | 82 µA | 148 µA | schematic |
 | clamp_sense_peak, project | 1.8 V | 1.58 V | 1.54 V | 1.63 V | schematic |
@@ -87,13 +87,13 @@ phase margin on Magic's full extracted netlist) follow the table.
 | late_events_loop, project | 0 | 0 | 0 | 0 | schematic |
 | late_events_full_scale, project | 0 | 0 | 0 | 0 | schematic |
 | late_events_code1, project | 0 | 0 |  |  | schematic |
-| resolve_max_code1, project, slowest comparator decision | 5 ns | 0.00 ns |  |  | schematic |
+| resolve_max_code1, project, slowest comparator decision | 5 ns | 2.92 ns |  |  | schematic |
 | late_events_code2, project | 0 | 0 |  |  | schematic |
-| resolve_max_code2, project, slowest comparator decision | 5 ns | 0.00 ns |  |  | schematic |
+| resolve_max_code2, project, slowest comparator decision | 5 ns | 3.07 ns |  |  | schematic |
 | late_events_code0, project | 0 | 0 |  |  | schematic |
-| sense_peak_loop, project | 1.8 V | 0.24 V | 0.24 V | 0.23 V | schematic |
+| sense_peak_loop, project | 1.8 V | 0.24 V | 0.25 V | 0.22 V | schematic |
 | sense_peak_full_scale, project | 1.8 V | 0.26 V | 0.27 V | 0.20 V | schematic |
-| sense_peak_code1, project | 1.8 V | 0.61 V |  |  | schematic |
+| sense_peak_code1, project | 1.8 V | 0.58 V |  |  | schematic |
 | sense_peak_code2, project | 1.8 V | 0.47 V |  |  | schematic |
 | code0_sense_peak, project | 0.6 V | 2.2 mV |  |  | schematic |
 | code0_no_drive, project | 0 | 0 |  |  | schematic |
@@ -106,23 +106,26 @@ phase margin on Magic's full extracted netlist) follow the table.
 | logic_bench, failed checks | 0 | 0 |  |  | Icarus |
 | logic_reset, unknown outputs | 0 | 0 |  |  | Icarus |
 | flow_violations | 0 | 0 |  |  | OpenROAD flow |
-| flow_slack_slow | 0 ns | 0.528 ns |  |  | OpenROAD flow |
-| flow_slack_fast | 0 ns | 0.215 ns |  |  | OpenROAD flow |
+| flow_slack_slow | 0 ns | 0.549 ns |  |  | OpenROAD flow |
+| flow_slack_fast | 0 ns | 0.189 ns |  |  | OpenROAD flow |
 
 The drawn integrator (`signoff/integrator.toml`, same run) is clean in the kit's KLayout deck and in Magic's full
-rules, matches its schematic in LVS, and has a phase margin at cint 0 of 87.0, 94.0 and 77.8 degrees at tt,
-ss_cold and ff_hot on Magic's full extracted netlist; its area is 91,881 µm². The layout fault (one quad member's
+rules, matches its schematic in LVS, and has a phase margin at cint 0 of 89.7, 96.5 and 80.9 degrees at tt,
+ss_cold and ff_hot on Magic's full extracted netlist; its area is 91,396 µm². The layout fault (one quad member's
 gate on vref) fails LVS.
 
 The sense conductance is trimmed at test through vref, so full scale and the SNR sine run with
-vref × G(63, tt) / G(63, corner). The snr_stretch row (56 dB) is missed at ss_cold (53.7 dB); it gates nothing.
-On the extracted integrator R2 × Cint at cint 0 is 0.179 µs at tt against 0.155 µs on the schematic, because the
-wiring adds to the single Cint unit, so the loop gain per cycle and the SNR fell. The code-1 and code-2 pulses showed three and
-one late events at tt, every one a change of comparator 1 249.4 to 249.5 ns after a rising clock edge, late in its
-evaluation phase; those rows are printed and do not gate yet. The code-1 error moved from -0.31% in the run of
-commit 0158573 to -0.07% here, and the code-2 error from -0.03% to -0.26%, although the channel's netlist changed
-only by the split of the quantizer cell into subcircuits with the same devices, so the 250 µs low-code figures
-carry a numerical spread of that order. What
+vref × G(63, tt) / G(63, corner). The snr_stretch row (56 dB) is missed at ss_cold (54.9 dB); it gates nothing.
+The base Cint unit is smaller than the bank units by the wiring that it alone carries, so the extracted R2 × Cint
+at cint 0 is 0.1535 µs at tt (0.1872 µs at ss_cold, 0.1229 µs at ff_hot, from the snr bench), on the schematic's
+0.154 µs (snr bench at tt with `--schematic`, 2026-12-21). The trimmed offsets lie within ±0.37 mV, half the largest trim step plus the trim sweep's agreement with
+the calibration bench, in 83 of 90 samples. The project row `offset_trimmed_half_step` misses in 4 samples at tt
+and 3 at ff_hot (worst -0.55 mV), after three recorded attempts (see `doc/failures.rst`). The trimmed offsets
+average -0.13 mV at tt, -0.07 mV at ss_cold and -0.15 mV at ff_hot, a bias of about a quarter of a trim step
+that the next attempt must find. The code-1 and code-2 pulses show no late event, and their slowest comparator
+decisions resolve 2.92 and 3.07 ns after the rising clock edge. The 250 µs low-code errors carry a numerical
+spread of a few tenths of a percent: -0.07% at code 1 and -0.26% at code 2 in the run of commit df7c7e5, against
+-0.27% and -0.01% here, where the finer steps after each rising edge are the main change in those decks. What
 is not built or not met yet is listed in `signoff/pending`.
 
 ## Use
@@ -184,33 +187,35 @@ the crossings of the corners' ranges are in `doc/crossings.rst`.
 | bench | kind | what it runs | CPU at tt | runs in a sign-off |
 |---|---|---|---|---|
 | sense | deck | the sense conductance at each bit, code 32 and code 63 | under 1 s | 3 |
-| sense_clamp | deck | rail 5 for one period at code 1 and the top rail into an open G, each through 1.8 kohm into 1 pF; leakage at 0.2 and 0.65 V | 4 s | 3 |
-| bias | deck | bias start-up from every node at 0 V, loaded by the integrator | 15 s | 6 (3 with the start-up fault) |
-| integrator_ac | deck | loop gain by double injection at cint 0, at cint 15 and in hold, output loaded by the quantizer | 18 s | 6 (3 on the schematic, 3 on the extracted integrator) |
-| quantizer_toggle | deck | comparator decisions with the input toggling 5 to 250 mV across thresholds 1, 2 and 6, and comparator 6 far below its threshold | 1.7 min | 3 |
-| rail_mux | deck | switching time, dead time, gate energy, switch resistance, all 42 single-bit errors of t and power-up | 1.9 min | 3 |
-| vdd_detector | deck | the vdd detector inside rail_mux, vdd ramped up and down with vgate at 4.75, 5 and 5.25 V | 14 s | 3 |
-| mux_enable, mux_vgate_first, mux_vdd_first | deck and post | rail_mux, sense conductance and electrode with enable dropped on rail 6, vgate and rails before vdd then vdd lost, and vdd first | 24, 6 and 5 s | 3 each |
-| calibration | deck and post | one power-up: calibration, then slope offsets with the trim and with trim_hold; bias, integrator, sequencer, the idle quantizer's input side | 9 s nominal, 22.0 min for all 93 runs | 93 (30 samples and the nominal at each corner) |
-| loop | command | block deck for the model's parameters, the whole channel at code 32 for 50 µs, the gate-level sequencer's power (tt only), the model | 15.5 min for the command (block deck 1.9 min, then the channel deck 8.4 min beside the gate-level deck 5.1 min), 10.4 min of wall time | 3 |
-| full_scale | deck and post | whole channel, 50 µs at code 63 with vref trimmed as at test | 7.2 min | 3 |
-| code1, code2 | deck and post | whole channel, 250 µs at code 1 or code 2 | 33.2 and 33.7 min | 1 each |
-| code0 | deck and post | whole channel, a pulse requested at code 0 | 2.3 min | 1 |
-| reconnect | deck and post | whole channel at code 1, the electrode opened, reconnected on rail 6 while the wind-up guard counts, then opened until compliance | 14.7 min | 1 |
-| snr | command | block deck at cint 0, then the 0 to 1.97 mA sine on the model | 2.6 min | 6 (3 with the Cint fault) |
+| sense_clamp | deck | rail 5 for one period at code 1 and the top rail into an open G, each through 1.8 kohm into 1 pF; leakage at 0.2 and 0.65 V | 2 s | 3 |
+| bias | deck | bias start-up from every node at 0 V, loaded by the integrator | 10 s | 6 (3 with the start-up fault) |
+| integrator_ac | deck | loop gain by double injection at cint 0, at cint 15 and in hold, output loaded by the quantizer | 14 s | 6 (3 on the schematic, 3 on the extracted integrator) |
+| quantizer_toggle | deck | comparator decisions with the input toggling 5 to 250 mV across thresholds 1, 2 and 6, and comparator 6 far below its threshold | 45 s | 3 |
+| rail_mux | deck | switching time, dead time, gate energy, switch resistance, all 42 single-bit errors of t and power-up | 65 s | 3 |
+| vdd_detector | deck | the vdd detector inside rail_mux, vdd ramped up and down with vgate at 4.75, 5 and 5.25 V | 11 s | 3 |
+| mux_enable, mux_vgate_first, mux_vdd_first | deck and post | rail_mux, sense conductance and electrode with enable dropped on rail 6, vgate and rails before vdd then vdd lost, and vdd first | 11, 5 and 4 s | 3 each |
+| calibration | deck and post | one power-up: calibration, then slope offsets with the trim and with trim_hold; bias, integrator, sequencer, the idle quantizer's input side | 9 s nominal, 14.0 min for all 93 runs | 93 (30 samples and the nominal at each corner) |
+| loop | command | block deck for the model's parameters, the whole channel at code 32 for 50 µs, the gate-level sequencer's power (tt only), the model | 7.6 CPU-min for the command (block deck 39 s, then the channel deck 3.8 min beside the gate-level deck 3.2 min), 4.4 min of wall time | 3 |
+| full_scale | deck and post | whole channel, 50 µs at code 63 with vref trimmed as at test | 3.4 min (4.3 at ss_cold, 3.4 at ff_hot) | 3 |
+| code1, code2 | deck and post | whole channel, 250 µs at code 1 or code 2 | 15.3 and 16.1 min | 1 each |
+| code0 | deck and post | whole channel, a pulse requested at code 0 | 73 s | 1 |
+| reconnect | deck and post | whole channel at code 1, the electrode opened, reconnected on rail 6 while the wind-up guard counts, then opened until compliance | 6.5 min | 1 |
+| snr | command | block deck at cint 0, then the 0 to 1.97 mA sine on the model | 50 s | 6 (3 with the Cint fault) |
 | logic | command, no corners | self-checking sequencer bench and reset test in Icarus | seconds | 2 (1 with the SAR fault) |
-| flow | command, no corners | stock OpenROAD flow on the sequencer, slow and fast Liberty with a 5% derate | 2.6 min of wall time on 2 cores | 1 |
+| flow | command, no corners | stock OpenROAD flow on the sequencer, slow and fast Liberty with a 5% derate | 1.8 min of wall time on 2 cores | 1 |
 | kickback | deck | two copies of bias, integrator and quantizer, one clocked and one idle, at each start level | 3.4 min | 0 (no row) |
 
-The times are each run's wall time at tt in the sign-off run of commit df7c7e5 on the idle machine of the results
+The times are each run's wall time at tt in the sign-off run of commit 5537947 on the idle machine of the results
 above, with one ngspice thread a run and up to eight runs side by side on eight cores, so each is close to, and
 never below, that run's CPU time. The loop command runs two ngspice processes side by side at tt, so its CPU time
 is larger than its wall time. The kickback figure is the single run outside the sign-off that gives the
 datasheet's kickback figures (`signoff sim` at tt on 2026-12-21, on the schematic integrator).
-The largest shares of the 197.5 CPU-minutes are the two 250 µs pulses (67 minutes), the loop command at three
-corners (31 minutes of wall time), the 93 calibration runs (22 minutes), full scale at three corners (23 minutes) and the reconnection run
-(15 minutes). ``benches/integrator_trim.sp``, ``benches/quantizer.sp``, ``benches/sequencer_cosim_check.sp`` and
-``benches/kickback.sp`` are design benches that no row uses, so `signoff run` does not run them.
+The largest shares of the 95.3 CPU-minutes are the two 250 µs pulses (31 minutes), the loop command at three
+corners (about 17 minutes), the 93 calibration runs (14 minutes), full scale at three corners (11 minutes) and the
+reconnection run (6.5 minutes). ``benches/integrator_trim.sp``, ``benches/quantizer.sp``, ``benches/sequencer_cosim_check.sp`` and
+``benches/kickback.sp`` are design benches that no row uses, so `signoff run` does not run them, and
+``benches/trim_sweep.sp`` runs only under `make trim-sweep` (66.6 s a run at tt, `make trim-sweep` on commit 0282274).
 
 The decks' simulator settings, with the reason for each and the before-and-after figures of every change made
 for speed, are in `doc/simulation.rst`.
+
