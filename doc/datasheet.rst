@@ -135,7 +135,8 @@ Test conditions
 
 Unless a figure says otherwise, the electrode is 1.8 kohm in series with 1 µF, discharged at the start. Rails and
 vgate are fed through 1 ohm with 100 nF at the pin, vref through 10 kohm with 100 pF at the pin, and clk and the
-logic inputs through 100 ohm with 2 ns edges. Unless a bench tests the supply order, vdd comes up first, then vgate and the rails, before enable. The
+logic inputs through 100 ohm with 2 ns edges. Unless a bench tests the supply order, vdd reaches its level at 1 µs, when enable rises, and vgate and the rails
+ramp from 1 to 2 µs, inside the sequencer's bias wait before calibration. The
 corners are tt (1.8 V, 37 °C, vtop 4.5 V, vgate 5.0 V), ss_cold (ss, 1.71 V, 0 °C, resistors and capacitors high,
 vtop 4.275 V, vgate 4.75 V) and ff_hot (ff, 1.89 V, 85 °C, resistors and capacitors low, vtop 4.725 V,
 vgate 5.25 V).
