@@ -14,7 +14,7 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HD_TYPICAL := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_AVOID := -dont_use *probe* -dont_use *lpflow* -dont_use *clkdly* -dont_use *_bleeder*
 
-.PHONY: all rtl logic flow gates layout extraction layout-picture channel crossings trim-sweep test clean
+.PHONY: all rtl logic flow gates layout extraction layout-picture channel crossings trim-sweep electrode-range test clean
 
 all: rtl gates layout extraction
 
@@ -96,6 +96,11 @@ trim-sweep: all
 	signoff sim benches/trim_sweep.toml calibration trim_sweep --corner $(TRIM_SWEEP_CORNERS) \
 	  --samples $(TRIM_SWEEP_SAMPLES) -j $(CORES) --out $(BUILD)/trim_sweep | tee $(BUILD)/trim_sweep.log
 	python3 -m pitch_ribbon.trim_sweep $(BUILD)/trim_sweep | tee $(BUILD)/trim_sweep_table.md
+
+# cint and start for each code and Rs, from the model's loop gain at tt; writes doc/electrode_range.csv
+electrode-range: all
+	signoff sim signoff/pitch_ribbon.toml snr --corner tt --samples 0 --out $(BUILD)/electrode
+	python3 -m pitch_ribbon.electrode table $(BUILD)/electrode/spec "snr bench at tt on commit $$(git rev-parse --short HEAD)"
 
 # the check that CI runs
 CORES ?= $(shell nproc)

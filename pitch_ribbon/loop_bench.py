@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, model, post, waveform
+from . import electrode, measure, model, post, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 INCLUDE = re.compile(r"""(?im)^\.include\s+['"]?([^'"\s]+)['"]?\s*$""")
@@ -124,13 +124,16 @@ def trimmed_amplitude(conductance, amplitude=0.1):
 
 
 def snr(folder):
-    """SNR of the 0 to 1.97 mA sine on the model, with every parameter from the block deck at cint 0."""
+    """SNR of the 0 to 1.97 mA sine on the model, with every parameter from the block deck at cint 0, and the
+    electrode table's loop gain, swings and sense peak at the same corner."""
     header, netlist, vtop = environment()
+    rows = electrode.read_table()
     simulate("benches/model_blocks.sp", folder, header, netlist, params="cint_code=0 start_level=1")
     blocks = block_figures(waveform.read(folder / "model_blocks.dat"))
     conductance = blocks["full_scale_conductance"]
     loop = model_loop(blocks, conductance, vtop)
     return {
+        **electrode.check(loop, rows),
         "snr_db": model.sine_snr(loop, amplitude=trimmed_amplitude(conductance)),
         "snr_untrimmed_db": model.sine_snr(loop),
         "full_scale_ms": conductance * 1e3,

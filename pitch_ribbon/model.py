@@ -9,7 +9,8 @@ for the conducting part of the period (the dead time excluded). The integrator i
 
     du = (T (vref + Vos) - Q/G) / (R2 Cint)
 
-where Q is the charge of the period, which also charges the double layer by Q/Cdl.
+where Q is the charge of the period, which also charges the double layer by Q/Cdl. u stays within the amplifier's
+output range, taken as the supplies, which only a loop far from its target reaches.
 """
 
 from dataclasses import dataclass
@@ -18,6 +19,9 @@ import numpy as np
 from scipy import fft
 
 LEVELS = 7
+# the sequencer's SWING_CYCLES: alternating swings of three levels or more in a row that end a pulse
+SWING_CYCLES = 3
+SWING_LEVELS = 3
 
 
 @dataclass
@@ -34,6 +38,7 @@ class Loop:
     r2: float = 200e3
     period: float = 500e-9
     dead_time: float = 0.0
+    output_range: tuple = (0.0, 1.8)
 
     def __post_init__(self):
         if len(self.thresholds) != LEVELS - 1 or list(self.thresholds) != sorted(self.thresholds):
@@ -75,6 +80,7 @@ def run(loop, cycles, start=None, u0=None, vdl0=0.0, vref=None):
         charge = loop.double_layer * drive * -np.expm1(-conducting / (resistance * loop.double_layer))
         vdl += charge / loop.double_layer
         u += (loop.period * (references[n] + loop.offset) - charge / loop.conductance) / (loop.r2 * loop.cint)
+        u = min(max(u, loop.output_range[0]), loop.output_range[1])
         levels[n], currents[n] = level, charge / loop.period
     return Record(levels, currents)
 
@@ -86,6 +92,48 @@ def loop_gain(loop, level=None):
     r1 = 1 / loop.conductance
     total = r1 + loop.series_resistance + ron
     return loop.period * loop.rail_top / (LEVELS - 1) * (r1 / total) / (loop.r2 * loop.cint * step)
+
+
+def swing_count(levels):
+    """The sequencer's swing count after each level: alternating changes of SWING_LEVELS or more in a row.
+
+    A change of SWING_LEVELS or more adds one when the change before was one too and of the other sign, and
+    otherwise starts the count at 1; any smaller change clears it.
+    """
+    change = np.diff(np.asarray(levels, int))
+    counts = np.zeros(change.size, int)
+    for n, step in enumerate(change):
+        if abs(step) < SWING_LEVELS:
+            continue
+        alternating = n > 0 and counts[n - 1] > 0 and np.sign(step) != np.sign(change[n - 1])
+        counts[n] = counts[n - 1] + 1 if alternating else 1
+    return counts
+
+
+def choose_cint(gain_at_cint0, ceiling=1.2):
+    """The smallest cint (0 to 15) that brings the loop gain to ceiling or below, Cint being (1 + cint) units."""
+    if gain_at_cint0 <= 0:
+        raise ValueError("the loop gain must be positive")
+    return int(min(max(np.ceil(gain_at_cint0 / ceiling - 1e-9), 1), 16)) - 1
+
+
+def choose_start(loop, current):
+    """Threshold above the electrode voltage that the current needs, ceil(V / rail step), 1 to 6."""
+    rail_step = loop.rail_top / (LEVELS - 1)
+    ron = np.mean(loop.switch_resistance)
+    voltage = current * (loop.series_resistance + ron + 1 / loop.conductance)
+    return int(min(max(np.ceil(voltage / rail_step), 1), LEVELS - 1))
+
+
+def sense_peaks(loop, record):
+    """Sense voltage at the start of each period, I R1 with the cycle's current taken at its start."""
+    ron = np.asarray(loop.switch_resistance)[record.levels]
+    total = loop.series_resistance + ron + 1 / loop.conductance
+    rail_step = loop.rail_top / (LEVELS - 1)
+    # the double layer's voltage before the period, from the charge so far
+    charge = np.concatenate([[0.0], np.cumsum(record.currents * loop.period)[:-1]])
+    drive = record.levels * rail_step - charge / loop.double_layer
+    return drive / total / loop.conductance
 
 
 def sine_snr(loop, stimuli=16, cycles=512, band=10e3, amplitude=0.1, start=1):

@@ -62,3 +62,44 @@ def test_sine_snr_falls_with_a_quarter_capacitor():
     bad = model.sine_snr(replace(loop(code=63, cint=0), cint=0.65e-12 / 4))
     assert good > 50
     assert bad < good - 6
+
+
+def test_swing_count_follows_alternating_large_steps():
+    assert list(model.swing_count([5, 0, 4, 0])) == [1, 2, 3]
+    assert list(model.swing_count([0, 4, 0, 3, 6])) == [1, 2, 3, 1]
+    assert list(model.swing_count([3, 1, 3, 1, 3])) == [0, 0, 0, 0]
+    assert list(model.swing_count([0, 4, 0, 0, 4, 0])) == [1, 2, 0, 1, 2]
+    assert list(model.swing_count([6, 3, 0, 3])) == [1, 1, 2]
+
+
+def test_choose_cint_brings_the_gain_under_the_ceiling():
+    assert model.choose_cint(0.9) == 0
+    assert model.choose_cint(1.3) == 1
+    assert model.choose_cint(3.764) == 3
+    assert model.choose_cint(100.0) == 15
+    with pytest.raises(ValueError):
+        model.choose_cint(0.0)
+
+
+def test_choose_start_brackets_the_electrode_voltage():
+    full_scale = loop(code=63, cint=0)
+    # 1.97 mA through 1.8 kohm, 40 ohm and 101.6 ohm needs 3.82 V, between rails 5 and 6
+    assert model.choose_start(full_scale, 0.2 * 63 * UNIT) == 6
+    assert model.choose_start(replace(full_scale, series_resistance=300.0), 0.2 * 63 * UNIT) == 2
+    assert model.choose_start(loop(code=1, cint=14), 0.2 * UNIT) == 1
+
+
+def test_sense_peak_is_the_rail_divided_onto_g():
+    full_scale = loop(code=63, cint=0, series_resistance=300.0)
+    record = model.Record(levels=np.array([2, 0]), currents=np.zeros(2))
+    peaks = model.sense_peaks(full_scale, record)
+    assert peaks[0] == pytest.approx(1.5 * (6400 / 63) / (300 + 40 + 6400 / 63), rel=1e-9)
+    assert peaks[1] == 0.0
+
+
+def test_output_range_holds_a_loop_far_from_target():
+    shorted = loop(code=63, cint=0, series_resistance=10.0)
+    # clipped at 0 V, the output climbs back by T vref / (R2 Cint) = 0.77 V in one cycle, past two thresholds
+    assert list(model.run(shorted, 4, start=6).levels) == [5, 0, 2, 0]
+    # unclipped, the first cycle's charge leaves it volts below the thresholds
+    assert list(model.run(replace(shorted, output_range=(-100.0, 100.0)), 4, start=6).levels) == [5, 0, 0, 0]
