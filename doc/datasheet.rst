@@ -130,6 +130,33 @@ Wind-up guard
    If level 6 is selected for 32 cycles in a row, the electrode is open or out of compliance. The sequencer ends
    the pulse and raises compliance until the next pulse.
 
+Missing clock
+   A detector on clk raises lost once the clock has stayed low or high for too long. Each level has its own timer,
+   a poly resistor charging a MIM capacitor while the clock stays at that level, and the other level empties it,
+   so a running 2 MHz clock keeps both ramps below 0.3 V against a Schmitt trigger that trips near two thirds of
+   vdd. lost falls within 8 ns of the first edge of a clock that restarts. With the detector loaded by one
+   sky130_fd_sc_hd__buf_1 and 20 fF (``clock_monitor`` bench, ``signoff sim`` at each corner with 30 fixed-seed
+   mismatch samples), the longer of the two times from the last clock edge, clock stopped low or high, to lost
+   rising is:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - nominal
+        - 30 samples
+      * - tt
+        - 2.29 µs
+        - 2.14 to 2.64 µs
+      * - ss_cold
+        - 2.93 µs
+        - 2.72 to 3.47 µs
+      * - ff_hot
+        - 1.81 µs
+        - 1.70 to 2.08 µs
+
+   The detector draws 1.4 to 1.8 µA from vdd with the clock running.
+
 Test conditions
 ---------------
 
