@@ -2,7 +2,7 @@ rail multiplexer with enable dropped mid-pulse at code 63 on rail 6
 .include mux_fixture.sp
 .include sequencer_cosim.spice
 
-.param t_vdd_up=0.1u t_vdd_down=1 t_gate_up=1.1u
+.param t_vdd_up=0.1u t_vdd_down=1 t_gate_up=1.1u t_gate_down=1 t_rails_down=1
 .param t_enable=2.2u t_pulse=3.75u t_disable=4.75u
 
 * the clock runs at 20 mhz, which brings ready and the preset within 2 us,

@@ -2,7 +2,7 @@ rail multiplexer with vdd up before vgate and the rails, then one pulse on rail 
 .include mux_fixture.sp
 
 * vdd at 0.1 us, vgate and the rails at 1.1 us, drive from 3 to 3.5 us
-.param t_vdd_up=0.1u t_vdd_down=1 t_gate_up=1.1u t_drive=3u t_drive_end=3.5u
+.param t_vdd_up=0.1u t_vdd_down=1 t_gate_up=1.1u t_gate_down=1 t_rails_down=1 t_drive=3u t_drive_end=3.5u
 
 * logic levels follow vdd, with 2 ns edges through 100 ohm
 vdrive_level drive_level 0 pwl(0 0 {t_drive} 0 {t_drive+2n} 1 {t_drive_end} 1 {t_drive_end+2n} 0)

@@ -2,7 +2,7 @@ rail multiplexer with vgate and the rails up before vdd, then vdd lost mid-pulse
 .include mux_fixture.sp
 
 * vgate and the rails at 0.1 us, vdd 3 us later, drive at 5 us and vdd ramped down from 6 to 7 us
-.param t_gate_up=0.1u t_vdd_up=3.1u t_drive=5u t_vdd_down=6u
+.param t_gate_up=0.1u t_gate_down=1 t_rails_down=1 t_vdd_up=3.1u t_drive=5u t_vdd_down=6u
 
 * logic levels follow vdd, with 2 ns edges through 100 ohm
 vdrive_level drive_level 0 pwl(0 0 {t_drive} 0 {t_drive+2n} 1)

@@ -89,7 +89,14 @@ Pulse
    power-up, and keeps the latched code after a pulse.
 
 Supplies
-   The supplies may come up and go down in any order. While vdd is low, a detector in the vgate domain holds
+   vgate must come up before or with the rails and go down after or with them, and no rail may ever be above
+   vgate. The n-wells of the rail switches sit on vgate, and a rail above vgate forward-biases them: with vgate
+   ramped to 0 V in 1 µs mid-pulse on rail 3 and the rails up, 270 to 332 mA flows from rails 3 to 6 into the vgate
+   pin and 10.5 to 11.8 mA between rails over the corners. In the required order, with the rails ramped to 0 V in
+   1 µs mid-pulse on rail 3 and vgate after them, at most 1.0 µA flows between rails and at most 6.6 µA into the
+   vgate pin, which is the multiplexer's own capacitance on vgate discharging through the pin during its 1 µs ramp
+   (``mux_power_down`` bench, ``signoff sim`` at each corner). vdd may come up and go down in any order with
+   respect to vgate and the rails. While vdd is low, a detector in the vgate domain holds
    rail0's switch on and every other rail switch off, so no current flows between rails and the electrode returns
    to rail0 within 0.5 µs of a vdd loss. The detector draws 2 µA from vgate. Its trip points, with vdd ramped at
    36 to 40 mV/µs and vgate at 4.75, 5 and 5.25 V (``vdd_detector`` bench, ``signoff sim`` on commit 7d49528),

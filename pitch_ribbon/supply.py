@@ -132,10 +132,60 @@ def vdd_first(folder):
     }
 
 
+def supply_falls(record, first, second):
+    """Times at which the rails (rail6) and vgate begin to go down, through 99% of their level, checked to be in the
+    order that the run names. A supply that never goes down falls at infinity."""
+    time = record.time
+    falls = {}
+    for name, signal in (("rails", "v(rail6)"), ("vgate", "v(vgate)")):
+        value = record[signal]
+        found = measure.crossings(time, value, 0.99 * float(value.max()), "fall")
+        falls[name] = float(found[-1]) if found.size else np.inf
+    if not falls[first] < falls[second]:
+        raise measure.MeasureError(f"{first} must go down before {second}")
+    return falls
+
+
+def power_down_figures(record, first, second, step):
+    """Currents and sense peak from the first supply going down to the record's end, with stim on the given rail
+    until then."""
+    time = record.time
+    down = min(supply_falls(record, first, second).values())
+    top = float(record["v(rail6)"].max())
+    if top <= 0:
+        raise measure.MeasureError("rail6 never rises")
+    drive = measure.first_crossing(time, record["v(drive)"], _level(record), "rise")
+    stim = np.interp(down, time, record["v(stim)"])
+    if not drive < down or abs(stim - step * top / 6) > top / 12:
+        raise measure.MeasureError(f"stim is not on rail {step} when the supplies go down")
+    # i(vivgate) is positive into the multiplexer, so current into the pin is its negative, and zero when none flows
+    into_vgate = np.clip(-record["i(vivgate)"], 0, None)
+    return {
+        "between_ua": peak(time, between_rails(record), down, time[-1]) * 1e6,
+        "into_vgate_ua": peak(time, into_vgate, down, time[-1]) * 1e6,
+        "sense_peak_v": peak(time, record["v(sense)"], down, time[-1]),
+    }
+
+
+def power_down(folder):
+    """Mid-pulse on rail 3, the rails go down before vgate, as the part requires. A second run takes vgate down
+    under live rails, which the part forbids."""
+    runs = (("down", "mux_power_down", "rails", "vgate"), ("loss", "mux_vgate_loss", "vgate", "rails"))
+    figures = {}
+    for prefix, name, first, second in runs:
+        record = waveform.read(folder / f"{name}.dat")
+        if prefix == "down" and np.any(record["v(rail6)"] > record["v(vgate)"] + 0.05):
+            raise measure.MeasureError("rail6 rises above vgate")
+        for figure, value in power_down_figures(record, first, second, 3).items():
+            figures[f"{prefix}_{figure}"] = value
+    return figures
+
+
 BENCHES = {
     "mux_enable": enable,
     "mux_vgate_first": vgate_first,
     "mux_vdd_first": vdd_first,
+    "mux_power_down": power_down,
 }
 
 

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -185,3 +187,71 @@ def test_enable_first_bit_to_fall_counts(tmp_path, first, second):
     columns[f"v(code_q{second})"] = step(2.050e-6, 1.8, 0.0)
     write(tmp_path / "mux_enable.dat", columns)
     assert supply.enable(tmp_path)["g_open_margin_ns"] == pytest.approx(20.0, abs=1.1)
+
+
+CASES = Path(__file__).parent / "cases"
+
+
+def power_down_folder(folder, ordered="power_down_ordered.dat", loss="power_down_vgate_loss.dat", change=()):
+    """Both runs of the power-down deck in a folder, with changes to the ordered run as (name, time in us, value)."""
+    (folder / "mux_vgate_loss.dat").write_bytes((CASES / loss).read_bytes())
+    lines = (CASES / ordered).read_text().splitlines()
+    names = lines[0].split()
+    rows = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    for name, at, value in change:
+        rows[np.isclose(rows[:, 0], at * 1e-6), names.index(name)] = value
+    with open(folder / "mux_power_down.dat", "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        np.savetxt(stream, rows, fmt="%.6g")
+    return folder
+
+
+def test_power_down_known_answers(tmp_path):
+    # the drive edge's 500 uA overlap, its 20 uA out of vgate and its 0.5 V on sense come before the rails go down,
+    # and the 50 uA drawn from vgate flows the other way
+    figures = supply.power_down(power_down_folder(tmp_path))
+    assert figures["down_between_ua"] == pytest.approx(3.0)
+    assert figures["down_into_vgate_ua"] == pytest.approx(6.0)
+    assert figures["down_sense_peak_v"] == pytest.approx(0.3)
+    assert figures["loss_between_ua"] == pytest.approx(11400.0)
+    assert figures["loss_into_vgate_ua"] == pytest.approx(300000.0)
+    assert figures["loss_sense_peak_v"] == pytest.approx(0.21)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_power_down_takes_the_worst_in_either_order(tmp_path, swap):
+    # swapped, 2 uA flows between rails before 3 uA, and 4 uA into vgate before 6 uA
+    change = []
+    if swap:
+        for name, first, second in (("i(virail5)", 0.0, 3e-6), ("i(virail1)", 0.0, -3e-6), ("i(virail4)", 2e-6, 0.0),
+                                    ("i(virail2)", -2e-6, 0.0)):
+            change += [(name, 4.5, first), (name, 4.7, second)]
+        change += [("i(vivgate)", 6.5, -4e-6), ("i(vivgate)", 6.75, -6e-6)]
+    figures = supply.power_down(power_down_folder(tmp_path, change=change))
+    assert figures["down_between_ua"] == pytest.approx(3.0)
+    assert figures["down_into_vgate_ua"] == pytest.approx(6.0)
+
+
+def test_power_down_needs_the_order(tmp_path):
+    folder = power_down_folder(tmp_path, loss="power_down_ordered.dat")
+    with pytest.raises(measure.MeasureError, match="vgate must go down before rails"):
+        supply.power_down(folder)
+
+
+def test_power_down_rail_above_vgate_fails(tmp_path):
+    folder = power_down_folder(tmp_path, change=[("v(vgate)", 2, 4.0)])
+    with pytest.raises(measure.MeasureError, match="above vgate"):
+        supply.power_down(folder)
+
+
+def test_power_down_stim_off_rail3_fails(tmp_path):
+    folder = power_down_folder(tmp_path, change=[("v(stim)", 4, 1.5)])
+    with pytest.raises(measure.MeasureError, match="rail 3"):
+        supply.power_down(folder)
+
+
+def test_power_down_missing_run_fails(tmp_path, monkeypatch):
+    power_down_folder(tmp_path)
+    (tmp_path / "mux_vgate_loss.dat").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert supply.main(["supply", "mux_power_down"]) == 1
