@@ -19,9 +19,10 @@ xint vdd vss ibias vref vstart sense out cmp hold cal trim4 trim3 trim2 trim1 tr
 * the quantizer loads out and supplies vstart with its clock held low, so the offsets are taken with the quantizer
 * present and idle; the kickback bench gives what its clock adds at each start level
 xquant vdd vss out start_q2 start_q1 start_q0 vstart t5 quantizer_idle
-* the sequencer's trim_hold comes from trim_hold_late below, as the trim_hold source of inputs.spice can only fall
-xseq vdd vss clk enable pulse trim_hold_late cmp t5 code5 code4 code3 code2 code1 code0 cint3 cint2 cint1 cint0
-+ start2 start1 start0 bias_on cal hold drive ready compliance trim4 trim3 trim2 trim1 trim0
+* the sequencer's trim_hold comes from trim_hold_late below, as the trim_hold source of inputs.spice can only fall.
+* t4 to t0 are tied low, as the idle quantizer holds t5, and no clamp or clock monitor drives trip and lost here
+xseq vdd vss clk enable pulse trim_hold_late cmp t5 vss vss vss vss vss vss vss code5 code4 code3 code2 code1 code0
++ cint3 cint2 cint1 cint0 start2 start1 start0 bias_on cal hold drive ready compliance fault trim4 trim3 trim2 trim1 trim0
 + code_q5 code_q4 code_q3 code_q2 code_q1 code_q0 cint_q3 cint_q2 cint_q1 cint_q0 start_q2 start_q1 start_q0 sequencer_io
 cw_out out vss 25f
 

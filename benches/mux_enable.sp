@@ -19,7 +19,6 @@ bhigh high 0 v = v(vdd)
 vlow low 0 0
 rtrim_hold low trim_hold 100
 rcmp low cmp 100
-rtop low top 100
 rcode5 high code5 100
 rcode4 high code4 100
 rcode3 high code3 100
@@ -39,9 +38,11 @@ rt3 high t3 100
 rt2 high t2 100
 rt1 high t1 100
 rt0 high t0 100
+rtrip low trip 100
+rlost low lost 100
 
-xseq vdd 0 clk enable pulse trim_hold cmp top code5 code4 code3 code2 code1 code0 cint3 cint2 cint1 cint0
-+ start2 start1 start0 bias_on cal hold drive ready compliance trim4 trim3 trim2 trim1 trim0
+xseq vdd 0 clk enable pulse trim_hold cmp t5 t4 t3 t2 t1 t0 trip lost code5 code4 code3 code2 code1 code0
++ cint3 cint2 cint1 cint0 start2 start1 start0 bias_on cal hold drive ready compliance fault trim4 trim3 trim2 trim1 trim0
 + code_q5 code_q4 code_q3 code_q2 code_q1 code_q0 cint_q3 cint_q2 cint_q1 cint_q0 start_q2 start_q1 start_q0 sequencer_io
 
 .options klu

@@ -19,7 +19,14 @@ rpulse pulse_src pulse 100
 vlow low 0 0
 vhigh high 0 {vdd}
 rtrim_hold low trim_hold 100
-rtop low top 100
+rt5 low t5 100
+rt4 low t4 100
+rt3 low t3 100
+rt2 low t2 100
+rt1 low t1 100
+rt0 low t0 100
+rtrip low trip 100
+rlost low lost 100
 
 * code 32, cint 1, start 3
 rcode5 high code5 100
@@ -41,8 +48,9 @@ bcmp cmp_src 0 v = ((v(trim4) > {vdd/2} ? 16 : 0) + (v(trim3) > {vdd/2} ? 8 : 0)
 + + (v(trim1) > {vdd/2} ? 2 : 0) + (v(trim0) > {vdd/2} ? 1 : 0)) < 21.5 ? {vdd} : 0
 rcmp cmp_src cmp 100
 
-xseq vdd 0 clk enable pulse trim_hold cmp top code5 code4 code3 code2 code1 code0 cint3 cint2 cint1 cint0 start2 start1 start0
-+ bias_on cal hold drive ready compliance trim4 trim3 trim2 trim1 trim0 code_q5 code_q4 code_q3 code_q2 code_q1 code_q0
+xseq vdd 0 clk enable pulse trim_hold cmp t5 t4 t3 t2 t1 t0 trip lost code5 code4 code3 code2 code1 code0
++ cint3 cint2 cint1 cint0 start2 start1 start0
++ bias_on cal hold drive ready compliance fault trim4 trim3 trim2 trim1 trim0 code_q5 code_q4 code_q3 code_q2 code_q1 code_q0
 + cint_q3 cint_q2 cint_q1 cint_q0 start_q2 start_q1 start_q0 sequencer_io
 
 * input loads of the integrator, quantizer, bias and sense switches
@@ -52,6 +60,7 @@ chold hold 0 20f
 cdrive drive 0 20f
 cready ready 0 5f
 ccompliance compliance 0 5f
+cfault fault 0 5f
 ctrim4 trim4 0 10f
 ctrim3 trim3 0 10f
 ctrim2 trim2 0 10f

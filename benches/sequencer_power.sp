@@ -22,7 +22,18 @@ vlow low 0 0
 vhigh high 0 {vdd}
 rtrim_hold low trim_hold 100
 rcmp low cmp 100
-rtop low top 100
+rtrip low trip 100
+rlost low lost 100
+
+* the preset holds level 2, and from the edge that raises drive the loop at code 32 moves between levels 2 and 3,
+* so t2 toggles 10 ns after every edge, the most it can
+vt2 t2_src 0 pulse(0 {vdd} 18.26u 2n 2n 498n 1u)
+rt2 t2_src t2 100
+rt5 low t5 100
+rt4 low t4 100
+rt3 low t3 100
+rt1 high t1 100
+rt0 high t0 100
 
 * code 32, cint 1, start 3
 rcode5 high code5 100
@@ -39,8 +50,9 @@ rstart2 low start2 100
 rstart1 high start1 100
 rstart0 high start0 100
 
-xseq vdd 0 clk enable pulse trim_hold cmp top code5 code4 code3 code2 code1 code0 cint3 cint2 cint1 cint0 start2 start1 start0
-+ bias_on cal hold drive ready compliance trim4 trim3 trim2 trim1 trim0 code_q5 code_q4 code_q3 code_q2 code_q1 code_q0
+xseq vdd 0 clk enable pulse trim_hold cmp t5 t4 t3 t2 t1 t0 trip lost code5 code4 code3 code2 code1 code0
++ cint3 cint2 cint1 cint0 start2 start1 start0
++ bias_on cal hold drive ready compliance fault trim4 trim3 trim2 trim1 trim0 code_q5 code_q4 code_q3 code_q2 code_q1 code_q0
 + cint_q3 cint_q2 cint_q1 cint_q0 start_q2 start_q1 start_q0 sequencer_gates
 
 * input loads of the integrator, quantizer, bias and sense switches
@@ -50,6 +62,7 @@ chold hold 0 20f
 cdrive drive 0 20f
 cready ready 0 5f
 ccompliance compliance 0 5f
+cfault fault 0 5f
 ctrim4 trim4 0 10f
 ctrim3 trim3 0 10f
 ctrim2 trim2 0 10f

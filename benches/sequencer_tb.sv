@@ -8,20 +8,26 @@ module sequencer_tb;
     localparam int FIRST_DECISION = READY_EDGE - 4 * DECISION_CYCLES;
     localparam int PRESET_CYCLES = 8;
     localparam int WINDUP_CYCLES = 32;
+    localparam int SWING_CYCLES = 3;
+    localparam int SWING_LEVELS = 3;
+    localparam int TRIP_EDGES = 3;
     localparam logic [5:0] IDLE_CODE = 6'd63;
     localparam real RAIL0_NS = 50.0;
 
     logic       clk = 1'b0;
+    logic       clock_running = 1'b1;
     logic       enable = 1'b0;
     logic       pulse = 1'b0;
     logic       trim_hold = 1'b0;
-    logic       top = 1'b0;
+    logic [5:0] t = '0;
+    logic       trip = 1'b0;
+    logic       lost = 1'b0;
     logic [5:0] code = '0;
     logic [3:0] cint = '0;
     logic [2:0] start = 3'd1;
     logic       cmp;
 
-    logic       bias_on, cal, hold, drive, ready, compliance;
+    logic       bias_on, cal, hold, drive, ready, compliance, fault;
     logic [4:0] trim;
     logic [5:0] code_q;
     logic [3:0] cint_q;
@@ -29,7 +35,11 @@ module sequencer_tb;
 
     sequencer dut (.*);
 
-    always #(PERIOD / 2) clk = !clk;
+    always #(PERIOD / 2) if (clock_running) clk = !clk;
+
+    function automatic logic [5:0] thermometer(input int level);
+        return 6'((1 << level) - 1);
+    endfunction
 
     // amplifier in calibration
     // The trim DAC subtracts 0.5 mV a step about code 16, less a half step,
@@ -55,6 +65,13 @@ module sequencer_tb;
     logic       in_pulse;
     logic       pulse_seen;
     logic [4:0] sar_model;
+    logic [1:0] trip_stages;
+    logic [1:0] lost_stages = '0;
+    int         levels_seen;
+    int         level_last;
+    logic       fell_last;
+    int         swing_run;
+    logic       fault_flag_model;
 
     logic       bias_on_model, cal_model, drive_model, ready_model, compliance_model;
     logic [4:0] trim_model;
@@ -69,6 +86,12 @@ module sequencer_tb;
         in_pulse = 1'b0;
         pulse_seen = 1'b0;
         sar_model = 5'd16;
+        trip_stages = '0;
+        levels_seen = 0;
+        level_last = 0;
+        fell_last = 1'b0;
+        swing_run = 0;
+        fault_flag_model = 1'b0;
         bias_on_model = 1'b0;
         cal_model = 1'b0;
         drive_model = 1'b0;
@@ -84,9 +107,27 @@ module sequencer_tb;
 
     always @(negedge enable) model_reset();
 
-    always @(posedge clk) if (enable) begin
-        int  bit_tested;
+    // a stopped clock resets the pulse state at once and raises fault
+    always @(posedge lost) begin
+        lost_stages = 2'b11;
+        fault_flag_model = 1'b1;
+        in_pulse = 1'b0;
+        drive_model = 1'b0;
+    end
+
+    always @(posedge clk) begin
+        if (enable) model_edge();
+        lost_stages = lost ? 2'b11 : {lost_stages[0], 1'b0};
+    end
+
+    task automatic model_edge();
+        int   bit_tested;
         logic was_ready;
+        logic held;
+        logic started;
+        logic tripped;
+        int   level;
+        int   change;
 
         edges++;
         was_ready = ready_model;
@@ -102,36 +143,56 @@ module sequencer_tb;
         cal_model = edges >= 12 && edges < READY_EDGE;
         ready_model = edges >= READY_EDGE;
 
-        // pulse
-        if (edges >= 3) begin
-            if (was_ready && pulse && !pulse_seen) begin
+        // pulse, with the pulse state held idle until two edges after lost falls
+        if (edges < 3) begin
+            fault_flag_model = lost;
+        end else begin
+            held = lost_stages[1];
+            started = was_ready && pulse && !pulse_seen && !held;
+            tripped = trip_stages[1];
+            if (started) begin
                 in_pulse = 1'b1;
                 preset_age = 0;
                 code_q_model = code;
                 cint_q_model = cint;
                 start_q_model = start;
                 compliance_model = 1'b0;
+                fault_flag_model = lost;
             end else if (!pulse) begin
                 in_pulse = 1'b0;
                 drive_model = 1'b0;
+            end else if (held) begin
+                in_pulse = 1'b0;
             end else if (in_pulse && !drive_model) begin
                 preset_age++;
                 if (preset_age == PRESET_CYCLES) begin
                     top_run = 0;
+                    levels_seen = 0;
+                    swing_run = 0;
                     if (code_q_model != 0) drive_model = 1'b1;
                     else in_pulse = 1'b0;
                 end
             end else if (drive_model) begin
-                top_run = top ? top_run + 1 : 0;
-                if (top_run == WINDUP_CYCLES) begin
+                top_run = t[5] ? top_run + 1 : 0;
+                level = $countones(t);
+                change = level - level_last;
+                if (levels_seen == 0 || change < SWING_LEVELS && change > -SWING_LEVELS) swing_run = 0;
+                else if (swing_run > 0 && (change < 0) != fell_last) swing_run++;
+                else swing_run = 1;
+                fell_last = change < 0;
+                level_last = level;
+                levels_seen++;
+                if (top_run == WINDUP_CYCLES) compliance_model = 1'b1;
+                if (tripped || swing_run == SWING_CYCLES) fault_flag_model = 1'b1;
+                if (top_run == WINDUP_CYCLES || tripped || swing_run == SWING_CYCLES) begin
                     in_pulse = 1'b0;
                     drive_model = 1'b0;
-                    compliance_model = 1'b1;
                 end
             end
             pulse_seen = pulse;
+            trip_stages = {trip_stages[0], trip};
         end
-    end
+    endtask
 
     // checks
     int failures = 0;
@@ -153,6 +214,7 @@ module sequencer_tb;
         expect_true(drive === drive_model, $sformatf("drive %b, model %b", drive, drive_model));
         expect_true(ready === ready_model, $sformatf("ready %b, model %b", ready, ready_model));
         expect_true(compliance === compliance_model, $sformatf("compliance %b, model %b", compliance, compliance_model));
+        expect_true(fault === (bias_on_model && fault_flag_model), $sformatf("fault %b, model %b", fault, bias_on_model && fault_flag_model));
         expect_true(trim === trim_model, $sformatf("trim %0d, model %0d", trim, trim_model));
         expect_true(code_q === code_q_model, $sformatf("code_q %0d, model %0d", code_q, code_q_model));
         expect_true(cint_q === cint_q_model, $sformatf("cint_q %0d, model %0d", cint_q, cint_q_model));
@@ -205,11 +267,44 @@ module sequencer_tb;
         pulse = 1'b1;
     endtask
 
+    // pulse raised, then the preset, ending on the first driven cycle
+    task automatic drive_pulse(input logic [5:0] new_code, input logic [3:0] new_cint, input logic [2:0] new_start);
+        start_pulse(new_code, new_cint, new_start);
+        cycles(PRESET_CYCLES + 1);
+        expect_true(drive, "pulse not driving after its preset");
+    endtask
+
+    // one level a cycle, each set before the edge that samples it
+    // the levels come in through a variable, because vvp 13 crashes on an assignment pattern passed straight
+    // to a dynamic array argument
+    int levels[];
+
+    task automatic apply_levels(input int sequence_levels[]);
+        foreach (sequence_levels[index]) begin
+            t = thermometer(sequence_levels[index]);
+            @(negedge clk);
+        end
+    endtask
+
+    task automatic edges_to_drop(output int edge_count);
+        edge_count = 0;
+        while (drive && edge_count < 10) begin
+            @(posedge clk);
+            #1 edge_count++;
+        end
+    endtask
+
+    int clock_edges = 0;
+    int edges_before;
+
+    always @(clk) clock_edges++;
+
     // scenarios
     int offsets[] = '{-9000, -7750, -7600, -3100, -250, 0, 260, 2600, 7700, 7800, 9000};
 
     initial begin
         int ready_at;
+        int drop_edges;
 
         // calibration over the trim range and past both ends
         foreach (offsets[index]) begin
@@ -298,25 +393,26 @@ module sequencer_tb;
 
         // top for one cycle short of the guard
         scenario = "top short of the guard";
+        t = thermometer(5);
         start_pulse(6'd63, 4'd0, 3'd6);
         cycles(PRESET_CYCLES + 1);
-        top = 1'b1;
+        t = thermometer(6);
         cycles(WINDUP_CYCLES - 1);
-        top = 1'b0;
+        t = thermometer(5);
         cycles(2);
-        expect_true(drive && !compliance, "guard tripped after 31 cycles at the top level");
+        expect_true(drive && !compliance && !fault, "guard tripped after 31 cycles at the top level");
 
         // wind-up guard
         scenario = "wind-up guard";
-        top = 1'b1;
+        t = thermometer(6);
         for (int edge_count = 1; edge_count <= WINDUP_CYCLES + 2; edge_count++) begin
             @(negedge clk);
             expect_true(drive == (edge_count < WINDUP_CYCLES) && compliance == (edge_count >= WINDUP_CYCLES),
                         $sformatf("drive %b compliance %b after %0d cycles at the top level", drive, compliance, edge_count));
         end
         cycles(10);
-        top = 1'b0;
-        expect_true(!drive && hold && compliance, "guard did not hold the channel idle");
+        t = thermometer(5);
+        expect_true(!drive && hold && compliance && !fault, "guard did not hold the channel idle, or raised fault");
         pulse = 1'b0;
         cycles(5);
         expect_true(compliance, "compliance fell with pulse");
@@ -327,21 +423,168 @@ module sequencer_tb;
 
         // enable lost mid-pulse
         scenario = "enable fall";
-        top = 1'b1;
+        t = thermometer(6);
         cycles(WINDUP_CYCLES + 1);
         expect_true(compliance, "guard did not trip");
-        top = 1'b0;
+        t = thermometer(5);
         #(PERIOD / 8) enable = 1'b0;
-        #10 expect_true(!bias_on && !cal && hold && !drive && !ready && !compliance && trim == 16 && code_q == IDLE_CODE && cint_q == 0 && start_q == 1,
-                       "outputs not reset at once by enable");
+        #10 expect_true(!bias_on && !cal && hold && !drive && !ready && !compliance && !fault && trim == 16 && code_q == IDLE_CODE
+                       && cint_q == 0 && start_q == 1, "outputs not reset at once by enable");
         pulse = 1'b0;
         cycles(3);
 
         // recalibration after enable returns
         scenario = "recalibration";
+        t = thermometer(3);
         power_up(-2000);
         wait_ready(ready_at);
         expect_true(ready_at == READY_EDGE && trim == searched_trim(-2000), "second power-up");
+        cycles(3);
+
+        // sense clamp trip while idle
+        scenario = "trip while idle";
+        #(PERIOD / 8) trip = 1'b1;
+        cycles(6);
+        expect_true(!drive && hold && !fault && !compliance, "a trip while idle had an effect");
+        trip = 1'b0;
+        cycles(3);
+
+        // sense clamp trip mid-pulse
+        scenario = "trip mid-pulse";
+        drive_pulse(6'd32, 4'd1, 3'd3);
+        cycles(10);
+        #(PERIOD / 8) trip = 1'b1;
+        edges_to_drop(drop_edges);
+        expect_true(drop_edges <= TRIP_EDGES, $sformatf("drive fell %0d edges after trip rose", drop_edges));
+        expect_true(fault && !compliance && hold, "trip left fault low, compliance high or hold low");
+        cycles(4);
+        trip = 1'b0;
+        cycles(6);
+        expect_true(!drive && hold && fault, "the pulse resumed after trip fell");
+        pulse = 1'b0;
+        cycles(3);
+        expect_true(fault, "fault fell with pulse");
+
+        // fault cleared at the next pulse, then a steady loop
+        scenario = "neighbouring levels";
+        start_pulse(6'd32, 4'd1, 3'd3);
+        @(posedge clk);
+        #(PERIOD / 4) expect_true(!fault, "fault still high at the next pulse");
+        cycles(PRESET_CYCLES + 1);
+        expect_true(drive, "pulse after a trip not driving");
+        for (int cycle = 0; cycle < 200; cycle++) begin
+            t = thermometer(3 + cycle % 2);
+            @(negedge clk);
+        end
+        expect_true(drive && !fault, "two neighbouring levels ended the pulse");
+
+        // level changes of exactly two, alternating in sign
+        scenario = "two-level swings";
+        for (int cycle = 0; cycle < 60; cycle++) begin
+            t = thermometer(cycle % 2 == 0 ? 2 : 4);
+            @(negedge clk);
+        end
+        for (int cycle = 0; cycle < 60; cycle++) begin
+            t = thermometer(cycle % 2 == 0 ? 1 : 3);
+            @(negedge clk);
+        end
+        expect_true(drive && !fault, "swings of two levels ended the pulse");
+
+        // large swings broken by a small change or by a repeated sign restart the count
+        scenario = "broken swings";
+        levels = '{1, 0, 4, 0, 0, 4, 0, 1, 6, 3, 0, 3, 2, 6, 2, 3, 6, 2, 1};
+        apply_levels(levels);
+        expect_true(drive && !fault, "swings that were not three alternating in a row ended the pulse");
+
+        // the shorted-lead sequence, from level 5
+        scenario = "swing fault";
+        levels = '{3, 5, 0, 4};
+        apply_levels(levels);
+        expect_true(drive && !fault, "pulse ended before the third swing");
+        t = thermometer(0);
+        @(posedge clk);
+        #1 expect_true(!drive && hold && fault && !compliance, "the third swing in a row did not end the pulse with fault alone");
+        levels = '{3, 0, 3};
+        apply_levels(levels);
+        expect_true(!drive && hold && fault, "the pulse resumed after the swings");
+        pulse = 1'b0;
+        cycles(3);
+
+        // swings at the end of one pulse and at the start of the next count afresh
+        scenario = "swing count per pulse";
+        t = thermometer(5);
+        drive_pulse(6'd32, 4'd1, 3'd3);
+        expect_true(!fault, "fault still high at the next pulse");
+        levels = '{5, 0, 4};
+        apply_levels(levels);
+        t = thermometer(0);
+        pulse = 1'b0;
+        cycles(3);
+        expect_true(!fault, "a third swing on the edge that saw pulse fall raised fault");
+        t = thermometer(0);
+        drive_pulse(6'd32, 4'd1, 3'd3);
+        levels = '{0, 4, 0, 2, 3};
+        apply_levels(levels);
+        expect_true(drive && !fault, "the count carried over from the pulse before");
+
+        // lost with the clock stopped low
+        scenario = "clock stopped low";
+        cycles(5);
+        clock_running = 1'b0;
+        #(4 * PERIOD);
+        edges_before = clock_edges;
+        lost = 1'b1;
+        #1 expect_true(!drive && hold && fault && !compliance, "lost did not drop drive and raise fault at once");
+        #(2 * PERIOD);
+        expect_true(clock_edges == edges_before && clk == 1'b0, "the clock moved while stopped");
+        expect_true(!drive && hold && fault && code_q == 32, "state or code_q moved while the clock was stopped");
+
+        // clock back with pulse still high, lost falling after a few edges as the monitor sees them
+        scenario = "clock restart, pulse high";
+        clock_running = 1'b1;
+        repeat (3) @(posedge clk);
+        @(negedge clk) lost = 1'b0;
+        cycles(PRESET_CYCLES + 12);
+        expect_true(!drive && hold && fault, "a pulse still high started again after the clock returned");
+        pulse = 1'b0;
+        cycles(3);
+        expect_true(fault, "fault fell with pulse");
+        start_pulse(6'd32, 4'd1, 3'd3);
+        @(posedge clk);
+        #(PERIOD / 4) expect_true(!fault, "fault still high at the next pulse");
+        cycles(PRESET_CYCLES + 1);
+        expect_true(drive && code_q == 32, "no pulse after pulse fell and rose");
+
+        // lost with the clock stopped high
+        scenario = "clock stopped high";
+        cycles(5);
+        @(posedge clk);
+        #1 clock_running = 1'b0;
+        #(3 * PERIOD);
+        edges_before = clock_edges;
+        lost = 1'b1;
+        #1 expect_true(!drive && hold && fault, "lost did not drop drive and raise fault at once");
+        #(2 * PERIOD);
+        expect_true(clock_edges == edges_before && clk == 1'b1, "the clock moved while stopped");
+        clock_running = 1'b1;
+        repeat (2) @(posedge clk);
+        @(negedge clk) lost = 1'b0;
+        cycles(PRESET_CYCLES + 4);
+        expect_true(!drive && hold && fault, "a pulse still high started again after the clock returned");
+        pulse = 1'b0;
+        cycles(3);
+        drive_pulse(6'd32, 4'd1, 3'd3);
+        expect_true(!fault, "fault still high at the next pulse");
+
+        // swings of exactly three levels
+        scenario = "three-level swings";
+        levels = '{3, 0, 3};
+        apply_levels(levels);
+        expect_true(drive && !fault, "pulse ended before the third swing");
+        t = thermometer(0);
+        @(posedge clk);
+        #1 expect_true(!drive && hold && fault && !compliance, "the third swing of three levels did not end the pulse");
+        pulse = 1'b0;
         cycles(3);
 
         // enable lost while driving

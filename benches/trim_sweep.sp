@@ -19,8 +19,10 @@ xbias vdd vss bias_on ibias bias
 xint vdd vss ibias vref vstart sense out cmp hold cal trim4 trim3 trim2 trim1 trim0
 + cint_q3 cint_q2 cint_q1 cint_q0 integrator
 xquant vdd vss out start_q2 start_q1 start_q0 vstart t5 quantizer_idle
-xseq vdd vss clk enable pulse trim_hold cmp t5 code5 code4 code3 code2 code1 code0 cint3 cint2 cint1 cint0
-+ start2 start1 start0 bias_on cal sequencer_hold drive ready compliance sequencer_trim4 sequencer_trim3 sequencer_trim2
+* t4 to t0 are tied low, as the idle quantizer holds t5, and no clamp or clock monitor drives trip and lost here
+xseq vdd vss clk enable pulse trim_hold cmp t5 vss vss vss vss vss vss vss code5 code4 code3 code2 code1 code0
++ cint3 cint2 cint1 cint0 start2 start1 start0 bias_on cal sequencer_hold drive ready compliance fault
++ sequencer_trim4 sequencer_trim3 sequencer_trim2
 + sequencer_trim1 sequencer_trim0 code_q5 code_q4 code_q3 code_q2 code_q1 code_q0 cint_q3 cint_q2 cint_q1 cint_q0
 + start_q2 start_q1 start_q0 sequencer_io
 cw_out out vss 25f

@@ -6,7 +6,9 @@ module sequencer (
     input  logic       pulse,
     input  logic       trim_hold,
     input  logic       cmp,
-    input  logic       top,
+    input  logic [5:0] t,
+    input  logic       trip,
+    input  logic       lost,
     input  logic [5:0] code,
     input  logic [3:0] cint,
     input  logic [2:0] start,
@@ -16,6 +18,7 @@ module sequencer (
     output logic       drive,
     output logic       ready,
     output logic       compliance,
+    output logic       fault,
     output logic [4:0] trim,
     output logic [5:0] code_q,
     output logic [3:0] cint_q,
@@ -29,6 +32,8 @@ module sequencer (
     localparam int SAR_CYCLES = 5 * DECISION_CYCLES;
     localparam int PRESET_CYCLES = 8;
     localparam int WINDUP_CYCLES = 32;
+    localparam int SWING_CYCLES = 3;
+    localparam int SWING_LEVELS = 3;
 
     typedef enum logic [1:0] {IDLE, PRESET, DRIVING} pulse_state_t;
 
@@ -99,23 +104,77 @@ module sequencer (
     pulse_state_t state;
     logic         pulse_last;
     logic         pulse_start;
+    logic         driving;
+    logic         windup;
+    logic         tripped;
+    logic         swinging;
     logic [2:0]   preset_count;
     logic [4:0]   top_count;
 
-    assign pulse_start = ready && pulse && !pulse_last;
+    // sense clamp trip, asynchronous to clk
+    logic [1:0] trip_sync;
+
+    always_ff @(posedge clk or negedge run)
+        if (!run) trip_sync <= '0;
+        else      trip_sync <= {trip_sync[0], trip};
+
+    // stopped clock
+    // lost sets lost_sync at once and the pulse state is reset from it, so the state leaves reset two edges
+    // after lost falls rather than at an arbitrary time near an edge
+    logic [1:0] lost_sync;
+    logic       pulse_run;
+
+    always_ff @(posedge clk or posedge lost)
+        if (lost) lost_sync <= 2'b11;
+        else      lost_sync <= {lost_sync[0], 1'b0};
+
+    assign pulse_run = run && !lost_sync[1];
+
+    // swing of the selected level between edges
+    localparam int COUNT_BITS = $clog2(SWING_CYCLES + 1);
+
+    logic [2:0]            level;
+    logic [2:0]            level_q;
+    logic                  level_valid;
+    logic signed [3:0]     change;
+    logic                  falling;
+    logic                  change_fell;
+    logic                  swing;
+    logic [COUNT_BITS-1:0] swing_count;
+    logic [COUNT_BITS-1:0] swing_count_next;
+
+    always_comb begin
+        level = '0;
+        for (int index = 0; index < 6; index++) level = level + 3'(t[index]);
+    end
+
+    assign change = signed'({1'b0, level}) - signed'({1'b0, level_q});
+    assign falling = change < 0;
+    assign swing = level_valid && (change >= SWING_LEVELS || change <= -SWING_LEVELS);
+
+    always_comb begin
+        if (!swing)
+            swing_count_next = '0;
+        else if (swing_count != 0 && falling != change_fell)
+            swing_count_next = swing_count + 1'b1;
+        else
+            swing_count_next = 1;
+    end
+
+    // ways to end a driven pulse
+    assign pulse_start = ready && pulse && !pulse_last && !lost_sync[1];
+    assign driving = state == DRIVING && pulse;
+    assign windup = driving && t[5] && top_count == WINDUP_CYCLES - 1;
+    assign tripped = driving && trip_sync[1];
+    assign swinging = driving && swing_count_next == SWING_CYCLES;
 
     always_ff @(posedge clk or negedge run)
         if (!run) begin
-            state <= IDLE;
             pulse_last <= 1'b0;
-            preset_count <= '0;
-            top_count <= '0;
             compliance <= 1'b0;
             code_q <= IDLE_CODE;
             cint_q <= '0;
             start_q <= 3'd1;
-            drive <= 1'b0;
-            hold <= 1'b1;
         end else begin
             pulse_last <= pulse;
 
@@ -124,6 +183,35 @@ module sequencer (
                 cint_q <= cint;
                 start_q <= start;
                 compliance <= 1'b0;
+            end else if (windup) begin
+                compliance <= 1'b1;
+            end
+        end
+
+    // fault_flag has lost as its one asynchronous control, and reset clears it at the next edge, so run masks it
+    // until then
+    logic fault_flag;
+
+    always_ff @(posedge clk or posedge lost)
+        if (lost)                         fault_flag <= 1'b1;
+        else if (!run || pulse_start)     fault_flag <= 1'b0;
+        else if (tripped || swinging)     fault_flag <= 1'b1;
+
+    assign fault = run && fault_flag;
+
+    always_ff @(posedge clk or negedge pulse_run)
+        if (!pulse_run) begin
+            state <= IDLE;
+            preset_count <= '0;
+            top_count <= '0;
+            level_q <= '0;
+            level_valid <= 1'b0;
+            change_fell <= 1'b0;
+            swing_count <= '0;
+            drive <= 1'b0;
+            hold <= 1'b1;
+        end else begin
+            if (pulse_start) begin
                 preset_count <= '0;
                 state <= PRESET;
             end else if (!pulse) begin
@@ -136,6 +224,7 @@ module sequencer (
                         preset_count <= preset_count + 1'b1;
                         if (preset_count == PRESET_CYCLES - 1) begin
                             top_count <= '0;
+                            level_valid <= 1'b0;
                             if (code_q != 0) begin
                                 state <= DRIVING;
                                 drive <= 1'b1;
@@ -147,15 +236,18 @@ module sequencer (
                     end
 
                     DRIVING: begin
-                        if (!top) begin
-                            top_count <= '0;
-                        end else if (top_count == WINDUP_CYCLES - 1) begin
+                        level_q <= level;
+                        level_valid <= 1'b1;
+                        change_fell <= falling;
+                        swing_count <= swing_count_next;
+
+                        if (!t[5])       top_count <= '0;
+                        else if (!windup) top_count <= top_count + 1'b1;
+
+                        if (windup || tripped || swinging) begin
                             state <= IDLE;
                             drive <= 1'b0;
                             hold <= 1'b1;
-                            compliance <= 1'b1;
-                        end else begin
-                            top_count <= top_count + 1'b1;
                         end
                     end
 
