@@ -1,14 +1,33 @@
-.subckt sense_clamp sense vss vdd
+.subckt sense_clamp sense vss vdd trip
 
-* trip detector, skewed high so that the code-1 peak of 0.63 V leaves it idle
-xdn detect sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak and long, trip near 1 V at tt
-xdp detect sense vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-up, trip 0.86 V at ss_cold, 1.22 V at ff_hot
+* reference
+xrtop vdd ref vss sky130_fd_pr__res_high_po w=0.35 l=140 $ with rbottom, ref at 0.65 vdd less the replica's load, 4.5 uA
+xrbottom ref vss vss sky130_fd_pr__res_high_po w=0.35 l=260 $ as rtop
+xcref vss ref vss vss sky130_fd_pr__pfet_01v8 w=10 l=10 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 3 pF in accumulation, filters vdd
 
-* shunt gate driver
-xgn gate detect vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, the shunt gate is about 45 fF
-xgp gate detect vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nmos
+* trigger bias, a replica's threshold below ref
+xreplica bias bias ref ref sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ a sixth of the trigger, so the trigger carries 3 uA with sense at ref
+xrsink bias vss vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ about 1 Mohm, 0.5 uA, a tenth of the divider's current
+xcbias vss bias vss vss sky130_fd_pr__pfet_01v8 w=10 l=10 m=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 14 pF in accumulation, holds bias within 50 mV of the trigger's gate charge
+
+* trigger
+* it is powered from sense, so it turns the shunt on with no detector delay. cgate and the trigger's
+* drain junction also couple every code-1 step onto the gate, a bump that xrgate clears
+xtrigger gate bias sense sense sky130_fd_pr__pfet_01v8 w=15 l=0.25 m=32 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ drives the shunt gate from sense itself, within 0.3 ns of a rail edge; l=0.25 turns on more steeply than l=0.15
+xrgate gate vss vss sky130_fd_pr__res_high_po w=0.35 l=10 $ about 10 kohm, clears a bump coupled onto the gate within tens of ns
+xcgate sense gate sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF, carries the first part of a fast edge to the gate ahead of the trigger
 
 * shunt
-xshunt sense gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16 $ l=0.5 holds its leakage at 0.2 V and 85 C to 0.03 nA, and its small gate turns it on within a nanosecond
+xshunt sense gate vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.15 m=32 ad=3.63 as=3.63 pd=25.58 ps=25.58 $ 400 um sinks 50 mA from the top rail through a shorted lead with its gate near 1 V
+
+* trip output
+* the gate's fast edges are filtered before the inverter, whose overlap capacitance would otherwise
+* lift tripb above vdd
+xrfilter gate filtered vss sky130_fd_pr__res_high_po w=0.35 l=20 $ about 20 kohm
+xcfilter filtered vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, with rfilter a 2 ns filter
+xtripn tripb filtered vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ thick oxide, as filtered swings below vss
+xtripp tripb filtered vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nmos, switches near 0.9 V of gate
+xoutn trip tripb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a buf_1 input and 20 fF of wire, 0.7 ns edges at tt
+xoutp trip tripb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nmos
 
 .ends sense_clamp

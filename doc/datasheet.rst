@@ -114,11 +114,14 @@ Supplies
    The highest release point leaves 0.14 V below the 1.71 V floor of vdd.
 
 Sense clamp
-   A detector on sense trips at 1.02 V at tt (0.86 V at ss_cold, 1.22 V at ff_hot, from a DC sweep of the cell on
-   2026-12-21) and turns on a shunt to vss, which holds the sense node below 1.8 V when a fault opens G or
-   selects a high rail, for example a start of 6 at code 1 or an electrode that reconnects during the wind-up
-   guard. It draws under 0.04 nA from sense at 0.2 V and at the
-   code-1 peak of 0.65 V at 85 °C.
+   A pmos trigger, powered from sense and biased by a replica one threshold below 0.65 vdd, drives the gate of a
+   shunt to vss, and a 0.6 pF capacitor carries the start of a fast edge onto that gate ahead of the trigger. With
+   the lead shorted (Rs 10 ohm) at code 63 the clamp holds the sense node at 1.41 V or below on rail 5 and at
+   1.68 V or below on the top rail, with 0.3 ns rail edges through 42 ohm. With rail 5 selected at code 1 (a start
+   of 6) or the top rail into an open G, each through 1.8 kohm, it holds the node below 1.36 V. The trip output
+   rises when sense passes 1.32 V at ss_cold, 1.35 V at tt and 1.39 V at ff_hot, within 10 ns of the crossing.
+   The clamp draws at most 0.7 nA from sense at 0.2 V and at the code-1 peak of 0.65 V, and 2.1 nA at 0.8 V, at
+   85 °C. These figures are from the ``sense_clamp`` bench at each corner.
 
 Loop gain
    The change of the integrator output for one rail step, in threshold steps, is

@@ -44,6 +44,11 @@ Deck settings
    * - calibration, kickback, mux_enable, rail_mux, quantizer_toggle, sequencer_power
      - KLU
      - Same figures at less CPU (table below).
+   * - sense_clamp
+     - ``method=gear`` with a 1 ns maximum step
+     - The trapezoidal rule rang on the trip output's edges. At ff_hot the largest thin-oxide voltage read 1.963 V
+       with a 1 ns step and 1.927 V with 0.2 ns, against 1.896 V with 0.02 ns (268 s of CPU). Gear with a 1 ns
+       step reads 1.901 V in 6.4 s, and the top-rail short's peak 7 mV above the 0.02 ns run.
 
 Slope measurements
 ------------------

@@ -167,7 +167,7 @@ under `$PDK_ROOT`.
 | block | file | contents |
 |---|---|---|
 | sense_conductance | `cells/sense_conductance.spice` | six binary-weighted bits of 6.4 kohm unit branches, res_high_po with nfet_01v8 switches |
-| sense_clamp | `cells/sense_clamp.spice` | CMOS trip detector near 1 V driving a 10/0.5 nfet_01v8 shunt from sense to vss |
+| sense_clamp | `cells/sense_clamp.spice` | 400 um nfet_01v8 shunt from sense to vss whose gate is driven by a pmos trigger powered from sense, biased by a replica one threshold below 0.65 vdd, with a 0.6 pF gate coupling for fast edges; trip output through a filtered thick-oxide inverter |
 | integrator | `cells/integrator.spice`, `layout/integrator.py` | R2 = 200 kohm, PMOS-input two-stage Miller amplifier, 16-unit Cint bank, five-bit trim DAC, hold and calibration switches, cmp output; drawn with a common-centroid input quad, a trim array and an interleaved Cint array |
 | bias | `cells/bias.spice` | beta multiplier with start-up and power-down, 10 µA out at tt |
 | quantizer | `cells/quantizer.spice` | 24-segment ladder, six StrongARM comparators with SR latches, vstart tap mux, clock buffer |
@@ -187,7 +187,7 @@ the crossings of the corners' ranges are in `doc/crossings.rst`.
 | bench | kind | what it runs | CPU at tt | runs in a sign-off |
 |---|---|---|---|---|
 | sense | deck | the sense conductance at each bit, code 32 and code 63 | under 1 s | 3 |
-| sense_clamp | deck | rail 5 for one period at code 1 and the top rail into an open G, each through 1.8 kohm into 1 pF; leakage at 0.2 and 0.65 V | 2 s | 3 |
+| sense_clamp | deck | rail 5 for one period at code 1 and the top rail into an open G, each through 1.8 kohm into 1 pF; a shorted lead (10 ohm) at code 63 on rail 5 from the start and on the top rail mid-pulse; code-1 steps; trip point, trip delay and thin-oxide voltages; leakage at 0.2, 0.65 and 0.8 V | 5 s (`signoff sim` at tt, outside a sign-off run) | 3 |
 | bias | deck | bias start-up from every node at 0 V, loaded by the integrator | 10 s | 6 (3 with the start-up fault) |
 | integrator_ac | deck | loop gain by double injection at cint 0, at cint 15 and in hold, output loaded by the quantizer | 14 s | 6 (3 on the schematic, 3 on the extracted integrator) |
 | quantizer_toggle | deck | comparator decisions with the input toggling 5 to 250 mV across thresholds 1, 2 and 6, and comparator 6 far below its threshold | 45 s | 3 |
