@@ -28,7 +28,7 @@ rbreak_end break_end 0 1meg
 .options klu
 
 xdut vdd vss vgate rail0 rail1 rail2 rail3 rail4 rail5 rail6 vref clk enable pulse trim_hold
-+ code5 code4 code3 code2 code1 code0 cint3 cint2 cint1 cint0 start2 start1 start0 stim sense ready compliance
++ code5 code4 code3 code2 code1 code0 cint3 cint2 cint1 cint0 start2 start1 start0 stim sense ready compliance fault
 + pitch_ribbon
 
 * vgate and the rails after vdd

@@ -1,7 +1,7 @@
 * supply, reference, clock and logic inputs of the channel
 
 .param t_enable=1u t_disable=1 t_enable2=2
-.param t_pulse=16u pulse_width=60u t_pulse2=1 pulse_width2=1u
+.param t_pulse=16u pulse_width=60u t_pulse2=1 pulse_width2=1u t_pulse3=3 pulse_width3=1u t_pulse4=4 pulse_width4=1u
 .param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0
 .param c3=0 c2=0 c1=0 c0=1
 .param s2=0 s1=1 s0=1
@@ -26,7 +26,9 @@ rclk clk_src clk 100
 venable enable_src 0 pwl(0 0 {t_enable} 0 {t_enable+2n} {vdd} {t_disable} {vdd} {t_disable+2n} 0 {t_enable2} 0 {t_enable2+2n} {vdd})
 renable enable_src enable 100
 vpulse pulse_src 0 pwl(0 0 {t_pulse} 0 {t_pulse+2n} {vdd} {t_pulse+pulse_width} {vdd} {t_pulse+pulse_width+2n} 0
-+ {t_pulse2} 0 {t_pulse2+2n} {vdd} {t_pulse2+pulse_width2} {vdd} {t_pulse2+pulse_width2+2n} 0)
++ {t_pulse2} 0 {t_pulse2+2n} {vdd} {t_pulse2+pulse_width2} {vdd} {t_pulse2+pulse_width2+2n} 0
++ {t_pulse3} 0 {t_pulse3+2n} {vdd} {t_pulse3+pulse_width3} {vdd} {t_pulse3+pulse_width3+2n} 0
++ {t_pulse4} 0 {t_pulse4+2n} {vdd} {t_pulse4+pulse_width4} {vdd} {t_pulse4+pulse_width4+2n} 0)
 rpulse pulse_src pulse 100
 vtrim_hold trim_hold_src 0 pwl(0 {hold_trim*vdd} {t_trim} {hold_trim*vdd} {t_trim+2n} 0)
 rtrim_hold trim_hold_src trim_hold 100

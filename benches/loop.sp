@@ -5,18 +5,25 @@ loop at the 1 mA code
 .param s2=0 s1=1 s0=1
 * drive rises at 20.25 us, and the pulse ends just after the measured cycles
 .param t_pulse=16u pulse_width=54.35u
+
+* a second pulse, drive rising at 76.25 us, whose clock stops low after the falling edge at 80.5 us; the
+* pulse falls 1 us later, and a bench switch holds the clock pin low to the end of the record
+.param t_pulse2=72u pulse_width2=9.5u
+.model bench_switch sw vt=0.5 ron=1 roff=1g
+vclock_stop clock_stop 0 pwl(0 0 80.6u 0 80.602u 1)
+sclock_stop clk 0 clock_stop 0 bench_switch
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(xdut.drive) v(vref) v(stim) v(sense) v(vdd) v(vgate) i(vielectrode) i(vtwin) i(vivdd) i(vivgate)
 + v(rail1) v(rail2) v(rail3) v(rail4) v(rail5) v(rail6) i(virail1) i(virail2) i(virail3) i(virail4) i(virail5) i(virail6)
-+ v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5)
++ v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(pulse) v(fault) v(xdut.lost)
 * keep the analog trtol, which ngspice drops to 1 whenever an XSPICE device is present
 set xtrtol=7
 * an explicit tmax, so that the print step does not cap the time step at 20 ns
-tran 20n 71.75u 0 100n
+tran 20n 90u 0 100n
 wrdata loop.dat v(clk) v(xdut.drive) v(vref) v(stim) v(sense) v(vdd) v(vgate) i(vielectrode) i(vtwin) i(vivdd) i(vivgate)
 + v(rail1) v(rail2) v(rail3) v(rail4) v(rail5) v(rail6) i(virail1) i(virail2) i(virail3) i(virail4) i(virail5) i(virail6)
-+ v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5)
++ v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(pulse) v(fault) v(xdut.lost)
 .endc
 .end

@@ -8,7 +8,7 @@ module sequencer_tb;
     localparam int FIRST_DECISION = READY_EDGE - 4 * DECISION_CYCLES;
     localparam int PRESET_CYCLES = 8;
     localparam int WINDUP_CYCLES = 32;
-    localparam int SWING_CYCLES = 3;
+    localparam int SWING_CYCLES = 2;
     localparam int SWING_LEVELS = 3;
     localparam int TRIP_EDGES = 3;
     localparam logic [5:0] IDLE_CODE = 6'd63;
@@ -492,18 +492,18 @@ module sequencer_tb;
 
         // large swings broken by a small change or by a repeated sign restart the count
         scenario = "broken swings";
-        levels = '{1, 0, 4, 0, 0, 4, 0, 1, 6, 3, 0, 3, 2, 6, 2, 3, 6, 2, 1};
+        levels = '{3, 0, 0, 3, 6, 5, 2, 2, 5, 4, 1, 1, 4, 4, 1, 2};
         apply_levels(levels);
-        expect_true(drive && !fault, "swings that were not three alternating in a row ended the pulse");
+        expect_true(drive && !fault, "swings that were not two alternating in a row ended the pulse");
 
         // the shorted-lead sequence, from level 5
         scenario = "swing fault";
-        levels = '{3, 5, 0, 4};
+        levels = '{3, 5, 0};
         apply_levels(levels);
-        expect_true(drive && !fault, "pulse ended before the third swing");
-        t = thermometer(0);
+        expect_true(drive && !fault, "pulse ended before the second swing");
+        t = thermometer(4);
         @(posedge clk);
-        #1 expect_true(!drive && hold && fault && !compliance, "the third swing in a row did not end the pulse with fault alone");
+        #1 expect_true(!drive && hold && fault && !compliance, "the second swing in a row did not end the pulse with fault alone");
         levels = '{3, 0, 3};
         apply_levels(levels);
         expect_true(!drive && hold && fault, "the pulse resumed after the swings");
@@ -515,15 +515,15 @@ module sequencer_tb;
         t = thermometer(5);
         drive_pulse(6'd32, 4'd1, 3'd3);
         expect_true(!fault, "fault still high at the next pulse");
-        levels = '{5, 0, 4};
+        levels = '{5, 0};
         apply_levels(levels);
-        t = thermometer(0);
+        t = thermometer(4);
         pulse = 1'b0;
         cycles(3);
-        expect_true(!fault, "a third swing on the edge that saw pulse fall raised fault");
+        expect_true(!fault, "a second swing on the edge that saw pulse fall raised fault");
         t = thermometer(0);
         drive_pulse(6'd32, 4'd1, 3'd3);
-        levels = '{0, 4, 0, 2, 3};
+        levels = '{0, 3, 3, 2};
         apply_levels(levels);
         expect_true(drive && !fault, "the count carried over from the pulse before");
 
@@ -578,12 +578,12 @@ module sequencer_tb;
 
         // swings of exactly three levels
         scenario = "three-level swings";
-        levels = '{3, 0, 3};
+        levels = '{3, 0};
         apply_levels(levels);
-        expect_true(drive && !fault, "pulse ended before the third swing");
-        t = thermometer(0);
+        expect_true(drive && !fault, "pulse ended before the second swing");
+        t = thermometer(3);
         @(posedge clk);
-        #1 expect_true(!drive && hold && fault && !compliance, "the third swing of three levels did not end the pulse");
+        #1 expect_true(!drive && hold && fault && !compliance, "the second swing of three levels did not end the pulse");
         pulse = 1'b0;
         cycles(3);
 

@@ -58,6 +58,9 @@ Pins
    * - compliance
      - 1.8 V logic out
      - the last pulse was ended by the wind-up guard
+   * - fault
+     - 1.8 V logic out
+     - the last pulse was ended by a fault: a sense clamp trip, a swinging loop or a stopped clock
 
 Operation
 ---------
@@ -133,8 +136,10 @@ Sense clamp
 Loop gain
    The change of the integrator output for one rail step, in threshold steps, is
    g = T × 0.75 V × (R1 / Rtot) / (R2 × Cint × ΔVth), with T = 500 ns, R1 = 1/G, Rtot = R1 + Rs + Ron and
-   ΔVth = 0.15 V. The loop is stable for g below 2 and is best near 1. The recommended settings are cint 0 at code
-   63, 1 at code 32, 11 at code 2 and 14 at code 1.
+   ΔVth = 0.15 V. The loop is stable for g below 2 and is best near 1. Above 4/3 it can also settle into a steady
+   swing between two levels three apart around its target (a loop of gain g can hold such a swing between levels d
+   apart when 2(d - 1)/d < g < 2(d + 1)/d), which the swing flag ends as a fault, so the host keeps g between 0.5
+   and 4/3 by its choice of cint, as the electrode table below gives.
 
 Wind-up guard
    If level 6 is selected for 32 cycles in a row, the electrode is open or out of compliance. The sequencer ends

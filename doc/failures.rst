@@ -92,6 +92,12 @@ Miller switch at ss with a low supply
 Whole channel
 -------------
 
+Rail events counted under a shorted lead
+   With the lead shorted, tens of milliamperes flow through the rail switch, stim sits far from its rail, and the
+   voltage-based rail index read a rail change 1 us after a clock edge as a late event (``full_scale`` at tt). The
+   full-scale deck counts comparator and rail events over its two measured pulses, before the fault pulses, and
+   takes the sense peak over the whole record.
+
 Whole-channel transient over its time limit
    The first run of ``loop`` at tt was stopped by signoff after 30 minutes. ngspice lowers trtol to 1 for every
    node as soon as an XSPICE device (here the co-simulated sequencer) is present, the default sparse solver
@@ -341,3 +347,18 @@ A quarter-size Cint unit passed the SNR row
    loop gain of 2.3, yet the model's SNR rose from 58.0 dB to 70.0 dB (``snr`` at tt), so the SNR row could not
    catch the slip. The loop gain at full scale now has its own row, from 0.67 to 1.25, the range that the
    corners of R2 and Cint allow.
+
+A swing count of three missed the unstable loop
+   The swing flag first ended a pulse at three alternating changes of three levels or more. At full scale with
+   300 ohm and cint 0 (loop gain 3.8 at tt) the levels ran 1, 2, 0, 3, 0, 1, 2, 0, 3, 0 on transistors, as in the
+   model, and no more than two large swings ever came in a row, so the 20-cycle pulse ran to its end 2.6% high with
+   no flag (``full_scale`` at tt, on a working copy before the stronger clamp). The model gives at most two at every
+   corner for that loop, and one over the electrode table. The count is now two. A loop of gain above 4/3 can hold
+   a steady swing between levels three apart, so the electrode table's ceiling at tt went from 1.2 to 1.08, which
+   keeps the gain at ff_hot at 1.31.
+
+Electrode table missing from the test copies
+   Once the snr bench read the electrode table, the SNR mutation patch no longer applied to the bench, and the
+   package copies of the mutation tests lacked doc/electrode_range.csv, so two mutation tests failed. The patch
+   was taken again against the bench, and the copies now carry the table.
+

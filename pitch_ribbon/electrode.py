@@ -23,7 +23,9 @@ TABLE = ROOT / "doc" / "electrode_range.csv"
 SERIES_RESISTANCES = (300, 400, 500, 650, 800, 1000, 1200, 1500, 1800)
 CODES = (1, 2, 4, 8, 16, 32, 48, 63)
 DOUBLE_LAYERS = (1e-6, 10e-6)
-GAIN_CEILING = 1.2
+# a loop of gain g can hold a period-2 orbit between levels d apart for 2(d - 1)/d < g < 2(d + 1)/d, so a gain
+# below 4/3 at every corner rules out a steady three-level swing; 1.08 at tt is 1.31 at ff_hot
+GAIN_CEILING = 1.08
 UNIT_CURRENT = 31.25e-6
 CYCLES = 64
 

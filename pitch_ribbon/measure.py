@@ -51,10 +51,11 @@ def clock_period(time, clock, level):
     return float(np.median(np.diff(edges))), edges
 
 
-def pulse_window(time, clock, drive, level, cycles):
-    """The clock edge that starts the drive, and the edge that many cycles later."""
+def pulse_window(time, clock, drive, level, cycles, after=-np.inf):
+    """The clock edge that starts the drive (its first rise after the given time), and the edge that many cycles
+    later."""
     period, edges = clock_period(time, clock, level)
-    start_drive = first_crossing(time, drive, level, "rise")
+    start_drive = first_crossing(time, drive, level, "rise", after)
     before = edges[edges <= start_drive]
     if not before.size:
         raise MeasureError("drive rises before the first clock edge")

@@ -19,8 +19,10 @@ import numpy as np
 from scipy import fft
 
 LEVELS = 7
-# the sequencer's SWING_CYCLES: alternating swings of three levels or more in a row that end a pulse
-SWING_CYCLES = 3
+# the sequencer's SWING_CYCLES: alternating swings of three levels or more in a row that end a pulse. Two is the
+# count that the loop at 300 ohm and cint 0 (gain 3.4 to 4.2) reaches at every corner, and that no entry of the
+# electrode table reaches
+SWING_CYCLES = 2
 SWING_LEVELS = 3
 
 

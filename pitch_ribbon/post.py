@@ -30,9 +30,10 @@ def _level(record):
     return float(record["v(vdd)"][-1]) / 2
 
 
-def pulse_current(record, cycles):
+def pulse_current(record, cycles, after=-np.inf):
     """Average electrode current over the pulse's cycles, and its target vref x G from the twin conductance."""
-    start, stop = measure.pulse_window(record.time, record["v(clk)"], record["v(xdut.drive)"], _level(record), cycles)
+    start, stop = measure.pulse_window(record.time, record["v(clk)"], record["v(xdut.drive)"], _level(record), cycles,
+                                       after)
     current = measure.average(record.time, record["i(vielectrode)"], start, stop)
     conductance = -measure.average(record.time, record["i(vtwin)"], start, stop) / 0.2
     reference = measure.average(record.time, record["v(vref)"], start, stop)
@@ -60,6 +61,33 @@ def channel_events(record):
         "stim_jump_max": float(measure.largest_jump(time, edges, rails, driven, LEAD)),
         "rail_excursions": float(measure.rail_excursions(time, edges, rails, SETTLE, LEAD).size),
     }
+
+
+def until(record, stop):
+    """The record up to the given time."""
+    inside = record.time <= stop
+    return waveform.Waveform(record.time[inside], {name: value[inside] for name, value in record.signals.items()})
+
+
+def rises(record, name, start=-np.inf, stop=np.inf):
+    found = measure.crossings(record.time, record[name], _level(record), "rise")
+    return found[(found > start) & (found < stop)]
+
+
+def driven_span(record, start, stop):
+    """The first drive of a pulse between two times: its first clock edge, the time drive falls, and the number of
+    rising clock edges after the first up to the fall, which is the number of cycles that drive was high."""
+    time, level = record.time, _level(record)
+    drive = record["v(xdut.drive)"]
+    begin = measure.first_crossing(time, drive, level, "rise", start)
+    if begin > stop:
+        raise measure.MeasureError(f"drive does not rise between {start * 1e6:.4g} and {stop * 1e6:.4g} us")
+    end = measure.first_crossing(time, drive, level, "fall", begin)
+    if end > stop:
+        raise measure.MeasureError(f"drive does not fall before {stop * 1e6:.4g} us")
+    _, edges = measure.clock_period(time, record["v(clk)"], level)
+    first = edges[edges <= begin][-1]
+    return first, end, float(np.count_nonzero((edges > first) & (edges < end)))
 
 
 def resolve_times(record):
@@ -96,8 +124,36 @@ def resolve_figures(record):
     }
 
 
+def clock_stop(record):
+    """The second pulse, whose clock stops low: the time from the last clock edge until stim is back on rail0, the
+    charge delivered after the pulse falls against the charge before, and whether drive fell and fault rose."""
+    from .supply import rail0_reached
+
+    time, level = record.time, _level(record)
+    last = measure.crossings(time, record["v(clk)"], level, "fall")[-1]
+    starts = rises(record, "v(pulse)")
+    if starts.size != 2:
+        raise measure.MeasureError(f"expected two pulses, found {starts.size}")
+    end = measure.first_crossing(time, record["v(pulse)"], level, "fall", starts[1])
+    if end < last:
+        raise measure.MeasureError("the second pulse falls before the clock stops")
+    begin = measure.first_crossing(time, record["v(xdut.drive)"], level, "rise", starts[1])
+    current = record["i(vielectrode)"]
+    return {
+        "clock_stop_rail0_us": (rail0_reached(record, last) - last) * 1e6,
+        "clock_stop_pulse_charge_nc": measure.integral(time, current, begin, end) * 1e9,
+        "clock_stop_charge_nc": measure.integral(time, current, end, time[-1]) * 1e9,
+        "clock_stop_drive_fell": float(measure.crossings(time, record["v(xdut.drive)"], level, "fall")[-1] > last),
+        "clock_stop_fault": float(rises(record, "v(fault)", last).size > 0),
+        "clock_stop_lost": float(rises(record, "v(xdut.lost)", last).size > 0),
+    }
+
+
 def loop(folder):
+    """The 1 mA pulse, then a pulse whose clock stops. Comparator and rail events are counted while the clock runs,
+    and the sense peak is taken over the whole record."""
     record = waveform.read(folder / "loop.dat")
+    last = measure.crossings(record.time, record["v(clk)"], _level(record), "fall")[-1]
     start, stop, current, target = pulse_current(record, 100)
     time = record.time
     load = measure.integral(time, (record["v(stim)"] - record["v(sense)"]) * record["i(vielectrode)"], start, stop)
@@ -110,13 +166,53 @@ def loop(folder):
         "error_1ma_pct": measure.error_pct(current, target),
         "efficiency_pct": measure.efficiency_pct(load, drawn),
         "analog_power_mw": control * 1e3,
-        **channel_events(record),
+        **channel_events(until(record, last)),
+        "sense_peak_v": float(record["v(sense)"].max()),
+        **clock_stop(record),
     }
 
 
+def full_scale(folder):
+    """Four pulses at code 63: 1.8 kohm, then the electrode table's low end (300 ohm, cint 3, start 2), the same
+    electrode at cint 0, and a shorted lead (10 ohm, cint 0, start 6).
+
+    Each pulse's part of the record runs from its pulse's rise to the next one's. A flag counts when it rises
+    within that part, and a clamp trip when the trip output rises there. Comparator and rail events are counted
+    over the first two pulses alone, because the last two drive tens of milliamperes, and stim's voltage then no
+    longer names its rail. The sense peak is taken over the whole record.
+    """
+    record = waveform.read(folder / "full_scale.dat")
+    starts = rises(record, "v(pulse)")
+    if starts.size != 4:
+        raise measure.MeasureError(f"expected four pulses, found {starts.size}")
+    bounds = np.append(starts, record.time[-1])
+    figures = steady_code("full_scale", 100)(folder, until(record, bounds[2]))
+    figures["sense_peak_v"] = float(record["v(sense)"].max())
+    sense = record["v(sense)"]
+
+    def part(index):
+        return (record.time >= bounds[index]) & (record.time <= bounds[index + 1])
+
+    _, _, current, target = pulse_current(record, 100, after=bounds[1])
+    figures["low_rs_current_ma"] = current * 1e3
+    figures["low_rs_target_ma"] = target * 1e3
+    figures["low_rs_error_pct"] = measure.error_pct(current, target)
+    figures["low_rs_sense_peak_v"] = float(sense[part(1)].max())
+    figures["low_rs_trips"] = float(rises(record, "v(xdut.trip)", bounds[1], bounds[2]).size)
+    figures["low_rs_fault"] = float(rises(record, "v(fault)", bounds[1], bounds[2]).size > 0)
+
+    for index, name in ((2, "unstable"), (3, "short")):
+        _, _, cycles = driven_span(record, bounds[index], bounds[index + 1])
+        figures[f"{name}_cycles"] = cycles
+        figures[f"{name}_fault"] = float(rises(record, "v(fault)", bounds[index], bounds[index + 1]).size > 0)
+        figures[f"{name}_sense_peak_v"] = float(sense[part(index)].max())
+    return figures
+
+
 def steady_code(name, cycles, strongarms=False):
-    def bench(folder):
-        record = waveform.read(folder / f"{name}.dat")
+    def bench(folder, record=None):
+        if record is None:
+            record = waveform.read(folder / f"{name}.dat")
         start, stop, current, target = pulse_current(record, cycles)
         figures = {
             "current_ua": current * 1e6,
@@ -268,13 +364,14 @@ def code0(folder):
 
 
 def reconnect(folder):
-    """A code-1 pulse during which the electrode's lead is opened and reconnected twice.
+    """Two code-1 pulses. In the first the electrode's lead is opened and reconnected while the wind-up guard is
+    still counting, and the sense clamp's trip is to end that pulse with fault. In the second the lead is opened
+    until compliance rises.
 
-    The first reconnection comes while the wind-up guard is still counting, and its stim rail is read 2 ns ahead of
-    it. top_cycles is the guard's count at that moment: the rising edges in a row at which top was set, each read
-    from the cycle before the edge. The sense peak after it is taken up to the second opening. The second opening
-    lasts until compliance rises. Drive counts as falling with compliance if it falls within 100 ns of compliance's
-    rise, since the sequencer sets both at the same clock edge.
+    The first reconnection's stim rail is read 2 ns ahead of it. top_cycles is the guard's count at that moment: the
+    rising edges in a row at which top was set, each read from the cycle before the edge. The sense peak after it is
+    taken up to the second opening. Drive counts as falling with compliance if it falls within 100 ns of
+    compliance's rise, since the sequencer sets both at the same clock edge.
     """
     record = waveform.read(folder / "reconnect.dat")
     time, level = record.time, _level(record)
@@ -289,8 +386,10 @@ def reconnect(folder):
     if measure.first_crossing(time, drive, level, "rise") > opens[0]:
         raise measure.MeasureError("drive rises after the lead is first opened")
     falls = measure.crossings(time, drive, level, "fall")
-    if np.any(falls < opens[1]):
-        raise measure.MeasureError(f"drive fell at {falls[0] * 1e6:.4g} us, before the lead was opened again")
+    if np.any((falls > opens[0]) & (falls < closes[0])):
+        raise measure.MeasureError("drive fell while the lead was open the first time")
+    if measure.first_crossing(time, drive, level, "rise", closes[0]) > opens[1]:
+        raise measure.MeasureError("the second pulse's drive rises after the lead is opened again")
 
     # guard count and rail at the first reconnection
     _, edges = measure.clock_period(time, record["v(clk)"], level)
@@ -300,20 +399,26 @@ def reconnect(folder):
     stim = float(np.interp(closes[0] - LEAD, time, record["v(stim)"]))
     rail = measure.rail_index(stim, float(record["v(rail6)"][-1]))
     recovery = (time >= closes[0]) & (time <= opens[1])
+    ended = falls[(falls > closes[0]) & (falls < opens[1])]
+    if not ended.size:
+        raise measure.MeasureError("drive does not fall after the first reconnection")
 
     figures = {
         "reconnect_rail": float(rail),
         "reconnect_stim_v": stim,
         "top_cycles": float(top_cycles),
         "reconnect_peak_v": float(record["v(sense)"][recovery].max()),
+        "reconnect_cycles": float(np.count_nonzero((edges > closes[0]) & (edges < ended[0]))),
+        "reconnect_fault": float(rises(record, "v(fault)", closes[0], opens[1]).size > 0),
+        "reconnect_trips": float(rises(record, "v(xdut.trip)", closes[0], opens[1]).size),
     }
 
-    rises = measure.crossings(time, record["v(compliance)"], level, "rise")
-    rises = rises[rises > opens[1]]
-    figures["compliance"] = float(rises.size > 0)
-    figures["drive_fell"] = float(rises.size > 0 and np.any(np.abs(falls - rises[0]) < SETTLE))
-    if rises.size:
-        figures["compliance_us"] = (rises[0] - opens[1]) * 1e6
+    compliance = rises(record, "v(compliance)", opens[1])
+    figures["compliance"] = float(compliance.size > 0)
+    figures["drive_fell"] = float(compliance.size > 0 and np.any(np.abs(falls - compliance[0]) < SETTLE))
+    if compliance.size:
+        figures["compliance_us"] = (compliance[0] - opens[1]) * 1e6
+        figures["compliance_fault"] = float(np.interp(compliance[0] + SETTLE, time, record["v(fault)"]) > level)
     return {**figures, **channel_events(record)}
 
 
@@ -323,7 +428,7 @@ BENCHES = {
     "calibration": calibration,
     "trim_sweep": trim_sweep,
     "loop": loop,
-    "full_scale": steady_code("full_scale", 100),
+    "full_scale": full_scale,
     "code1": steady_code("code1", 500, strongarms=True),
     "code2": steady_code("code2", 500, strongarms=True),
     "reconnect": reconnect,

@@ -32,7 +32,7 @@ module sequencer (
     localparam int SAR_CYCLES = 5 * DECISION_CYCLES;
     localparam int PRESET_CYCLES = 8;
     localparam int WINDUP_CYCLES = 32;
-    localparam int SWING_CYCLES = 3;
+    localparam int SWING_CYCLES = 2;
     localparam int SWING_LEVELS = 3;
 
     typedef enum logic [1:0] {IDLE, PRESET, DRIVING} pulse_state_t;

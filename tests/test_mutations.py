@@ -42,6 +42,8 @@ SUBSETS = {
 def copy_project(folder):
     shutil.copytree(ROOT / "pitch_ribbon", folder / "pitch_ribbon", ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copytree(ROOT / "tests", folder / "tests", ignore=shutil.ignore_patterns("__pycache__", "mutations"))
+    (folder / "doc").mkdir()
+    shutil.copy(ROOT / "doc" / "electrode_range.csv", folder / "doc")
 
 
 def run_tests(folder, tests):
