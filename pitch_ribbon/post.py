@@ -86,8 +86,19 @@ def driven_span(record, start, stop):
     if end > stop:
         raise measure.MeasureError(f"drive does not fall before {stop * 1e6:.4g} us")
     _, edges = measure.clock_period(time, record["v(clk)"], level)
-    first = edges[edges <= begin][-1]
+    before = edges[edges <= begin]
+    if not before.size:
+        raise measure.MeasureError("drive rises before the first clock edge")
+    first = before[-1]
     return first, end, float(np.count_nonzero((edges > first) & (edges < end)))
+
+
+def last_clock_edge(record):
+    """The clock's last falling edge, which is where a clock that stops low stops."""
+    falls = measure.crossings(record.time, record["v(clk)"], _level(record), "fall")
+    if not falls.size:
+        raise measure.MeasureError("the clock never falls")
+    return falls[-1]
 
 
 def resolve_times(record):
@@ -130,7 +141,7 @@ def clock_stop(record):
     from .supply import rail0_reached
 
     time, level = record.time, _level(record)
-    last = measure.crossings(time, record["v(clk)"], level, "fall")[-1]
+    last = last_clock_edge(record)
     starts = rises(record, "v(pulse)")
     if starts.size != 2:
         raise measure.MeasureError(f"expected two pulses, found {starts.size}")
@@ -143,7 +154,7 @@ def clock_stop(record):
         "clock_stop_rail0_us": (rail0_reached(record, last) - last) * 1e6,
         "clock_stop_pulse_charge_nc": measure.integral(time, current, begin, end) * 1e9,
         "clock_stop_charge_nc": measure.integral(time, current, end, time[-1]) * 1e9,
-        "clock_stop_drive_fell": float(measure.crossings(time, record["v(xdut.drive)"], level, "fall")[-1] > last),
+        "clock_stop_drive_fell": float(np.any(measure.crossings(time, record["v(xdut.drive)"], level, "fall") > last)),
         "clock_stop_fault": float(rises(record, "v(fault)", last).size > 0),
         "clock_stop_lost": float(rises(record, "v(xdut.lost)", last).size > 0),
     }
@@ -153,7 +164,7 @@ def loop(folder):
     """The 1 mA pulse, then a pulse whose clock stops. Comparator and rail events are counted while the clock runs,
     and the sense peak is taken over the whole record."""
     record = waveform.read(folder / "loop.dat")
-    last = measure.crossings(record.time, record["v(clk)"], _level(record), "fall")[-1]
+    last = last_clock_edge(record)
     start, stop, current, target = pulse_current(record, 100)
     time = record.time
     load = measure.integral(time, (record["v(stim)"] - record["v(sense)"]) * record["i(vielectrode)"], start, stop)
@@ -388,6 +399,9 @@ def reconnect(folder):
     falls = measure.crossings(time, drive, level, "fall")
     if np.any((falls > opens[0]) & (falls < closes[0])):
         raise measure.MeasureError("drive fell while the lead was open the first time")
+    ended = falls[(falls > closes[0]) & (falls < opens[1])]
+    if not ended.size:
+        raise measure.MeasureError("drive does not fall after the first reconnection")
     if measure.first_crossing(time, drive, level, "rise", closes[0]) > opens[1]:
         raise measure.MeasureError("the second pulse's drive rises after the lead is opened again")
 
@@ -399,9 +413,6 @@ def reconnect(folder):
     stim = float(np.interp(closes[0] - LEAD, time, record["v(stim)"]))
     rail = measure.rail_index(stim, float(record["v(rail6)"][-1]))
     recovery = (time >= closes[0]) & (time <= opens[1])
-    ended = falls[(falls > closes[0]) & (falls < opens[1])]
-    if not ended.size:
-        raise measure.MeasureError("drive does not fall after the first reconnection")
 
     figures = {
         "reconnect_rail": float(rail),

@@ -135,13 +135,16 @@ def write(path, record):
 
 
 def loop_record(current):
-    """The 1 mA pulse at vref 0.2 V with a 5 mS twin, and current drawn from rail 3 while drive is high."""
-    time = np.arange(0, 62e-6, 10e-9)
-    drive = np.where(time > 10.003e-6, 1.8, 0.0)
+    """The 1 mA pulse at vref 0.2 V with a 5 mS twin, and current drawn from rail 3 while drive is high, then a
+    pulse whose clock stops low after 66.25 us, ended by lost at 68 us."""
+    time = np.arange(0, 72e-6, 10e-9)
+    drive = np.where(((time > 10.003e-6) & (time < 60.003e-6)) | ((time > 64.003e-6) & (time < 68.1e-6)), 1.8, 0.0)
+    pulse = np.where(((time > 8e-6) & (time < 60.1e-6)) | ((time > 62e-6) & (time < 67.25e-6)), 1.8, 0.0)
     flowing = np.where(drive > 0, current, 0.0)
-    signals = {"v(clk)": np.where((time % 500e-9) < 250e-9, 1.8, 0.0), "v(xdut.drive)": drive,
-               "i(vielectrode)": flowing, "i(virail3)": flowing}
-    levels = {"v(vref)": 0.2, "v(vdd)": 1.8, "v(vgate)": 5.0, "v(stim)": 2.2, "v(sense)": 0.2, "i(vtwin)": -1e-3,
+    signals = {"v(clk)": np.where(((time % 500e-9) < 250e-9) & (time < 66.5e-6), 1.8, 0.0), "v(xdut.drive)": drive,
+               "v(pulse)": pulse, "v(stim)": np.where(drive > 0, 2.2, 0.0), "v(xdut.lost)": np.where(time > 68e-6, 1.8, 0.0),
+               "v(fault)": np.where(time > 68.1e-6, 1.8, 0.0), "i(vielectrode)": flowing, "i(virail3)": flowing}
+    levels = {"v(vref)": 0.2, "v(vdd)": 1.8, "v(vgate)": 5.0, "v(sense)": 0.2, "i(vtwin)": -1e-3,
               "i(vivdd)": 100e-6, "i(vivgate)": 20e-6}
     levels.update({f"v(rail{k})": 0.75 * k for k in range(1, 7)})
     levels.update({f"i(virail{k})": 0.0 for k in (1, 2, 4, 5, 6)})

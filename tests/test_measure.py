@@ -59,6 +59,20 @@ def test_pulse_window_needs_a_clock_edge_before_drive():
         measure.pulse_window(time, clock, drive, 0.9, 100)
 
 
+def test_pulse_window_after_a_time():
+    # a first drive too short for the 100 cycles, and a second from just after the edge of 80 us, where the
+    # window opens when it is looked for from 50 us on
+    time, clock, drive = clock_and_drive(drive_until=40e-6, stop=140e-6)
+    drive = np.where(time > 80.2e-6, 1.8, drive)
+    start, stop = measure.pulse_window(time, clock, drive, 0.9, 100, after=50e-6)
+    assert start == pytest.approx(80.0e-6, abs=2e-9)
+    assert stop - start == pytest.approx(50e-6, rel=1e-6)
+    with pytest.raises(measure.MeasureError, match="drive falls within"):
+        measure.pulse_window(time, clock, drive, 0.9, 100)
+    with pytest.raises(measure.MeasureError, match="no rise"):
+        measure.pulse_window(time, clock, drive, 0.9, 100, after=90e-6)
+
+
 def test_clock_period_needs_three_edges():
     time = np.arange(0, 1.3e-6, 1e-9)
     clock = np.where((time % 500e-9) < 250e-9, 0.0, 1.8)

@@ -19,12 +19,16 @@ SUBSETS = {
     "clock_period_few_edges.patch": ["test_measure.py::test_clock_period_needs_three_edges"],
     "offset_equal_levels.patch": ["test_measure.py::test_zero_slope_offset_needs_two_levels"],
     "pulse_window_drive_first.patch": ["test_measure.py::test_pulse_window_needs_a_clock_edge_before_drive"],
+    "clock_stop_from_pulse_fall.patch": ["test_post.py::test_loop_clock_stop_figures"],
+    "driven_span_first_edge.patch": ["test_post.py::test_full_scale_figures",
+                                     "test_post.py::test_driven_span_counts_the_cycles_that_drive_is_high"],
+    "low_rs_first_pulse.patch": ["test_post.py::test_full_scale_figures"],
     "efficiency_without_rail1.patch": ["test_post.py::test_loop_efficiency_counts_rails_1_and_6"],
     "efficiency_without_rail6.patch": ["test_post.py::test_loop_efficiency_counts_rails_1_and_6"],
     "sense_peak_minimum.patch": ["test_post.py::test_steady_code_figures", "test_post.py::test_channel_events_quiet_loop"],
-    "steady_code_error_swapped.patch": ["test_post.py::test_steady_code_figures"],
-    "steady_code_target_doubled.patch": ["test_post.py::test_steady_code_figures"],
-    "logic_level_quarter.patch": ["test_post.py::test_steady_code_figures"],
+    "steady_code_error_swapped.patch": ["test_post.py::test_steady_code_figures", "test_post.py::test_full_scale_figures"],
+    "steady_code_target_doubled.patch": ["test_post.py::test_steady_code_figures", "test_post.py::test_full_scale_figures"],
+    "logic_level_quarter.patch": ["test_post.py::test_steady_code_figures", "test_post.py::test_full_scale_figures"],
     "resolve_capped_at_settle.patch": ["test_post.py::test_resolve_counts_an_unresolved_strongarm_to_the_next_edge",
                                        "test_post.py::test_resolve_on_a_recorded_late_decision"],
     "model_error_swapped.patch": ["test_loop_bench.py::test_pulse_figures"],
@@ -72,7 +76,7 @@ def outcomes(tmp_path_factory):
     # the copies run side by side, because one at a time they take most of a minute
     cases = [None, *PATCHES]
     folders = [tmp_path_factory.mktemp(case.stem if case else "unpatched") for case in cases]
-    with ThreadPoolExecutor(os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(len(os.sched_getaffinity(0))) as pool:
         return dict(zip(cases, pool.map(attempt, folders, cases)))
 
 

@@ -21,25 +21,47 @@ def columns_time(columns):
     return columns["__time__"] if "__time__" in columns else TIME
 
 
-TIME = np.arange(0, 62e-6, 5e-9)
+TIME = np.arange(0, 72e-6, 5e-9)
+LOOP_PULSES = ((8e-6, 60.1e-6), (62e-6, 67.25e-6))
+LOOP_DRIVES = ((10.003e-6, 60.003e-6), (64.003e-6, 68.1e-6))
 
 
-def loop_record(current=1.01e-3, twin=1e-3, drive_at=10.003e-6):
-    clock = np.where((TIME % 500e-9) < 250e-9, 1.8, 0.0)
-    drive = np.where(TIME > drive_at, 1.8, 0.0)
-    columns = {name: np.zeros_like(TIME) for name in LOOP_NAMES + COMPARATOR_NAMES}
-    columns.update({"v(clk)": clock, "v(xdut.drive)": drive, "v(vref)": np.full_like(TIME, 0.2), "v(vdd)": np.full_like(TIME, 1.8)})
-    columns["i(vielectrode)"] = np.where(drive > 0, current, 0.0)
-    columns["i(vtwin)"] = np.full_like(TIME, -twin)
+def spans(time, pairs):
+    """True within each (rise, fall) pair, a fall of None lasting to the end."""
+    high = np.zeros(time.shape, dtype=bool)
+    for rise, fall in pairs:
+        high |= (time > rise) & (time < (np.inf if fall is None else fall))
+    return high
+
+
+def loop_record(current=1.01e-3, twin=1e-3, stop=72e-6, pulses=LOOP_PULSES, drives=LOOP_DRIVES, lost=68e-6,
+                fault=68.1e-6):
+    """The 1 mA pulse, then a pulse whose clock stops low after its falling edge at 66.25 us.
+
+    The clock rises at every multiple of 0.5 us up to 66 us. pulses and drives are (rise, fall) pairs, and lost and
+    fault rise at their times (never if None). stim is on rail 3 while drive is high and for 50 ns after it falls.
+    """
+    time = TIME[TIME < stop]
+    clock = np.where(((time % 500e-9) < 250e-9) & (time < 66.5e-6), 1.8, 0.0)
+    driven = spans(time, drives)
+    columns = {name: np.zeros_like(time) for name in LOOP_NAMES + COMPARATOR_NAMES}
+    columns.update({"__time__": time, "v(clk)": clock, "v(xdut.drive)": np.where(driven, 1.8, 0.0),
+                    "v(vref)": np.full_like(time, 0.2), "v(vdd)": np.full_like(time, 1.8),
+                    "v(pulse)": np.where(spans(time, pulses), 1.8, 0.0)})
+    for name, moment in (("v(xdut.lost)", lost), ("v(fault)", fault)):
+        columns[name] = np.where(spans(time, [(moment, None)] if moment is not None else []), 1.8, 0.0)
+    columns["i(vielectrode)"] = np.where(driven, current, 0.0)
+    columns["i(vtwin)"] = np.full_like(time, -twin)
     # load sees 2 V, rail 3 delivers 2.5 V at the same current, vgate 5 V at 20 uA
-    columns["v(stim)"] = np.full_like(TIME, 2.2)
-    columns["v(sense)"] = np.full_like(TIME, 0.2)
-    columns["v(rail3)"] = np.full_like(TIME, 2.5)
-    columns["v(rail6)"] = np.full_like(TIME, 4.5)
+    on_rail3 = spans(time, [(rise, None if fall is None else fall + 50e-9) for rise, fall in drives])
+    columns["v(stim)"] = np.where(on_rail3, 2.2, 0.0)
+    columns["v(sense)"] = np.full_like(time, 0.2)
+    columns["v(rail3)"] = np.full_like(time, 2.5)
+    columns["v(rail6)"] = np.full_like(time, 4.5)
     columns["i(virail3)"] = columns["i(vielectrode)"]
-    columns["v(vgate)"] = np.full_like(TIME, 5.0)
-    columns["i(vivgate)"] = np.full_like(TIME, 20e-6)
-    columns["i(vivdd)"] = np.full_like(TIME, 100e-6)
+    columns["v(vgate)"] = np.full_like(time, 5.0)
+    columns["i(vivgate)"] = np.full_like(time, 20e-6)
+    columns["i(vivdd)"] = np.full_like(time, 100e-6)
     return columns
 
 
@@ -58,10 +80,97 @@ def test_loop_error_sign(tmp_path):
 
 
 def test_loop_short_record_fails(tmp_path, monkeypatch, capsys):
-    write(tmp_path / "loop.dat", loop_record(drive_at=20e-6))
+    # the 100 cycles run from the edge of 10 us to 60 us
+    write(tmp_path / "loop.dat", loop_record(stop=55e-6))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "loop"]) == 1
-    assert "error:" in capsys.readouterr().err
+    assert "error: the record ends" in capsys.readouterr().err
+
+
+def test_loop_clock_stop_figures(tmp_path):
+    write(tmp_path / "loop.dat", loop_record())
+    figures = post.loop(tmp_path)
+    # the clock's last edge falls at 66.25 us, and stim leaves rail 3 at 68.15 us
+    assert figures["clock_stop_rail0_us"] == pytest.approx(68.15 - 66.25, abs=0.01)
+    # 1.01 mA from drive's rise at 64 us to the pulse's fall at 67.25 us, and on to drive's fall at 68.1 us
+    assert figures["clock_stop_pulse_charge_nc"] == pytest.approx(1.01 * (67.25 - 64.0), abs=0.01)
+    assert figures["clock_stop_charge_nc"] == pytest.approx(1.01 * (68.1 - 67.25), abs=0.01)
+    assert figures["clock_stop_drive_fell"] == 1
+    assert figures["clock_stop_fault"] == 1
+    assert figures["clock_stop_lost"] == 1
+    assert figures["late_events"] == 0
+
+
+def test_loop_clock_stop_flags_need_a_rise_after_the_last_edge(tmp_path):
+    write(tmp_path / "loop.dat", loop_record(lost=None, fault=None))
+    figures = post.loop(tmp_path)
+    assert (figures["clock_stop_fault"], figures["clock_stop_lost"]) == (0, 0)
+    # fault held high from the first pulse does not rise again
+    write(tmp_path / "loop.dat", loop_record(fault=30e-6))
+    figures = post.loop(tmp_path)
+    assert (figures["clock_stop_fault"], figures["clock_stop_lost"]) == (0, 1)
+
+
+def test_loop_clock_stop_with_drive_ended_before_the_clock_stops(tmp_path):
+    # drive falls at 66.1 us and stim is on rail0 at 66.15 us, both ahead of the last edge at 66.25 us
+    write(tmp_path / "loop.dat", loop_record(drives=(LOOP_DRIVES[0], (64.003e-6, 66.1e-6)), lost=None, fault=None))
+    figures = post.loop(tmp_path)
+    assert figures["clock_stop_drive_fell"] == 0
+    assert figures["clock_stop_rail0_us"] == 0
+    assert figures["clock_stop_pulse_charge_nc"] == pytest.approx(1.01 * (66.1 - 64.0), abs=0.01)
+    assert figures["clock_stop_charge_nc"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_loop_counts_late_events_while_the_clock_runs(tmp_path):
+    # t0 sets 200 ns after the edge of 65 us and clears at 67 us, after the clock has stopped, so only the first
+    # change counts, as stim's return to rail0 at 68.15 us does not. Sense peaks after the clock has stopped.
+    columns = loop_record()
+    columns["v(xdut.t0)"] = np.where((TIME > 65.2e-6) & (TIME < 67e-6), 1.8, 0.0)
+    columns["v(sense)"] = np.where((TIME > 67.5e-6) & (TIME < 67.6e-6), 0.6, 0.2)
+    write(tmp_path / "loop.dat", columns)
+    figures = post.loop(tmp_path)
+    assert figures["late_events"] == 1
+    assert figures["sense_peak_v"] == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("pulses, found", [(LOOP_PULSES[:1], 1), (LOOP_PULSES + ((69e-6, 70e-6),), 3)],
+                         ids=["one", "three"])
+def test_loop_clock_stop_needs_two_pulses(tmp_path, pulses, found):
+    write(tmp_path / "loop.dat", loop_record(pulses=pulses))
+    with pytest.raises(post.measure.MeasureError, match=f"expected two pulses, found {found}"):
+        post.loop(tmp_path)
+
+
+def test_loop_clock_stop_refuses_a_pulse_falling_before_the_clock_stops(tmp_path):
+    # the second pulse falls at 66 us, and the clock's last edge comes at 66.25 us
+    write(tmp_path / "loop.dat", loop_record(pulses=(LOOP_PULSES[0], (62e-6, 66e-6))))
+    with pytest.raises(post.measure.MeasureError, match="falls before the clock stops"):
+        post.loop(tmp_path)
+
+
+def test_loop_clock_stop_needs_drive_to_fall(tmp_path):
+    # drive, and stim with it, stay up to the end of the record
+    write(tmp_path / "loop.dat", loop_record(drives=(LOOP_DRIVES[0], (64.003e-6, None))))
+    with pytest.raises(post.measure.MeasureError, match="off rail0"):
+        post.loop(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["v(pulse)", "v(fault)", "v(xdut.lost)"])
+def test_loop_needs_pulse_fault_and_lost(tmp_path, name):
+    columns = loop_record()
+    del columns[name]
+    write(tmp_path / "loop.dat", columns)
+    with pytest.raises(post.waveform.WaveformError, match="no signal"):
+        post.loop(tmp_path)
+
+
+def test_loop_without_a_clock_fails(tmp_path, monkeypatch, capsys):
+    columns = loop_record()
+    columns["v(clk)"] = np.zeros_like(TIME)
+    write(tmp_path / "loop.dat", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "loop"]) == 1
+    assert "error: the clock never falls" in capsys.readouterr().err
 
 
 def test_missing_waveform_fails(tmp_path, monkeypatch):
@@ -431,14 +540,21 @@ def test_loop_without_twin_current_fails(tmp_path, monkeypatch, capsys):
     assert "target is zero" in capsys.readouterr().err
 
 
+def one_pulse_record(current=0.72e-3, glitch=0.0):
+    """The loop record's first pulse alone at vref 0.15 V, with a 0.35 V peak of sense at 30 us and a glitch on
+    drive from 4 to 4.2 us."""
+    columns = loop_record(current=current, stop=62e-6, pulses=LOOP_PULSES[:1], drives=LOOP_DRIVES[:1])
+    time = columns["__time__"]
+    columns["v(vref)"] = np.full_like(time, 0.15)
+    columns["v(sense)"] = np.where((time > 30e-6) & (time < 30.1e-6), 0.35, 0.2)
+    columns["v(xdut.drive)"] = np.where((time > 4e-6) & (time < 4.2e-6), glitch, columns["v(xdut.drive)"])
+    return columns
+
+
 @pytest.mark.parametrize("glitch", [0.0, 0.6], ids=["clean", "drive_glitch"])
 def test_steady_code_figures(tmp_path, glitch):
-    columns = loop_record(current=0.72e-3)
-    columns["v(vref)"] = np.full_like(TIME, 0.15)
-    columns["v(sense)"] = np.where((TIME > 30e-6) & (TIME < 30.1e-6), 0.35, 0.2)
-    columns["v(xdut.drive)"] = np.where((TIME > 4e-6) & (TIME < 4.2e-6), glitch, columns["v(xdut.drive)"])
-    write(tmp_path / "full_scale.dat", columns)
-    figures = post.BENCHES["full_scale"](tmp_path)
+    write(tmp_path / "code2.dat", one_pulse_record(glitch=glitch))
+    figures = post.steady_code("code2", 100)(tmp_path)
     # the twin gives G = 5 mS, so the target at vref 0.15 V is 0.75 mA
     assert figures["current_ua"] == pytest.approx(720.0, rel=1e-3)
     assert figures["target_ua"] == pytest.approx(750.0, rel=1e-6)
@@ -449,32 +565,247 @@ def test_steady_code_figures(tmp_path, glitch):
     assert figures["stim_jump_max"] == 0
 
 
+FULL_SCALE_TIME = np.arange(0, 131e-6, 5e-9)
+FULL_SCALE_PULSES = ((8e-6, 60.1e-6), (62e-6, 114.1e-6), (116e-6, 126e-6), (127e-6, 131e-6))
+FULL_SCALE_DRIVES = ((10.003e-6, 60.003e-6), (64.003e-6, 114.003e-6), (118.003e-6, 121.003e-6),
+                     (128.003e-6, 129.503e-6))
+FULL_SCALE_FAULTS = ((121.003e-6, 127.503e-6), (129.503e-6, None))
+FULL_SCALE_PEAKS = ((30e-6, 0.35), (90e-6, 0.55), (120e-6, 1.2), (128.8e-6, 1.6))
 
-def reconnect_record(opens=(5.35e-6, 20.35e-6), closes=(12.35e-6, 40.35e-6), guard=32, drive_lag=0, stop=41e-6):
-    """A code-1 pulse driven from the rising edge of cycle 4, the cycles 500 ns long from 0.25 us.
+
+def full_scale_record(pulses=FULL_SCALE_PULSES, drives=FULL_SCALE_DRIVES, currents=(0.72e-3, 0.765e-3, 20e-3, 60e-3),
+                      faults=FULL_SCALE_FAULTS, trips=(128.8e-6,), peaks=FULL_SCALE_PEAKS, glitch=0.0):
+    """Four pulses at code 63 on a 5 ns grid, the clock rising at every multiple of 0.5 us, with vref at 0.15 V and
+    a 5 mS twin.
+
+    pulses, drives and faults are (rise, fall) pairs, a fall of None lasting to the end. The electrode current is
+    currents[k] while drive k is high. stim sits on rail 3 while the first two drives are high, and while the last
+    two are it swings between rails 1 and 5 150 ns after every rising edge, the comparators with it. The trip output
+    is a 50 ns pulse from each of trips, and sense is 0.2 V with a 100 ns peak from each (time, volts) of peaks.
+    Drive glitches to the given voltage from 4 to 4.2 us.
+    """
+    time = FULL_SCALE_TIME
+    phase = time % 500e-9
+    clock = np.where(phase < 250e-9, 1.8, 0.0)
+    current = np.zeros_like(time)
+    for (rise, fall), amount in zip(drives, currents):
+        current = np.where(spans(time, [(rise, fall)]), amount, current)
+    steady, swinging = spans(time, drives[:2]), spans(time, drives[2:])
+    swing = np.where(np.floor(time / 500e-9 - 0.3) % 2, 5, 1)
+    rail = np.where(steady, 3, np.where(swinging, swing, 0))
+    drive = np.where(spans(time, drives), 1.8, np.where((time > 4e-6) & (time < 4.2e-6), glitch, 0.0))
+    sense = np.full_like(time, 0.2)
+    for moment, volts in peaks:
+        sense = np.where((time > moment) & (time < moment + 100e-9), volts, sense)
+    columns = {"__time__": time, "v(clk)": clock, "v(xdut.drive)": drive, "v(vref)": np.full_like(time, 0.15),
+               "v(vdd)": np.full_like(time, 1.8), "v(sense)": sense, "i(vielectrode)": current,
+               "i(vtwin)": np.full_like(time, -1e-3), "v(stim)": rail * 0.75, "v(rail6)": np.full_like(time, 4.5),
+               "v(pulse)": np.where(spans(time, pulses), 1.8, 0.0), "v(fault)": np.where(spans(time, faults), 1.8, 0.0),
+               "v(compliance)": np.zeros_like(time),
+               "v(xdut.trip)": np.where(spans(time, [(moment, moment + 50e-9) for moment in trips]), 1.8, 0.0)}
+    for k, name in enumerate(COMPARATOR_NAMES):
+        columns[name] = np.where(swinging & (rail > k), 1.8, 0.0)
+    return columns
+
+
+@pytest.mark.parametrize("glitch", [0.0, 0.6], ids=["clean", "drive_glitch"])
+def test_full_scale_figures(tmp_path, glitch):
+    write(tmp_path / "full_scale.dat", full_scale_record(glitch=glitch))
+    figures = post.BENCHES["full_scale"](tmp_path)
+    # first pulse, 0.72 mA against 0.75 mA from G = 5 mS at vref 0.15 V
+    assert figures["current_ua"] == pytest.approx(720.0, rel=1e-3)
+    assert figures["target_ua"] == pytest.approx(750.0, rel=1e-6)
+    assert figures["error_pct"] == pytest.approx(-4.0, abs=0.02)
+    assert figures["vref_mv"] == pytest.approx(150.0, rel=1e-6)
+    # the shorted lead's peak, and no event of the swings in the last two pulses
+    assert figures["sense_peak_v"] == pytest.approx(1.6)
+    assert figures["late_events"] == 0
+    assert figures["stim_jump_max"] == 0
+    # second pulse, 0.765 mA against the same target
+    assert figures["low_rs_current_ma"] == pytest.approx(0.765, rel=1e-3)
+    assert figures["low_rs_target_ma"] == pytest.approx(0.75, rel=1e-6)
+    assert figures["low_rs_error_pct"] == pytest.approx(2.0, abs=0.02)
+    assert figures["low_rs_sense_peak_v"] == pytest.approx(0.55)
+    assert figures["low_rs_trips"] == 0
+    assert figures["low_rs_fault"] == 0
+    # drive high from the edge of 118 us to that of 121 us is six cycles, and from 128 us to 129.5 us three
+    assert figures["unstable_cycles"] == 6
+    assert figures["unstable_fault"] == 1
+    assert figures["unstable_sense_peak_v"] == pytest.approx(1.2)
+    assert figures["short_cycles"] == 3
+    assert figures["short_fault"] == 1
+    assert figures["short_sense_peak_v"] == pytest.approx(1.6)
+
+
+def test_full_scale_counts_late_events_over_the_first_two_pulses(tmp_path):
+    # stim steps up to rail 4 300 ns after the edge of 100 us and back at the next edge
+    columns = full_scale_record()
+    late = (FULL_SCALE_TIME > 100.3e-6) & (FULL_SCALE_TIME < 100.5e-6)
+    columns["v(stim)"] = np.where(late, 3.0, columns["v(stim)"])
+    write(tmp_path / "full_scale.dat", columns)
+    figures = post.full_scale(tmp_path)
+    assert figures["late_events"] == 1
+    assert figures["stim_jump_max"] == 1
+
+
+def test_full_scale_counts_trips_and_fault_within_the_low_resistance_pulse(tmp_path):
+    # trips at 70 and 95 us, and fault from 100 us to the edge after the third pulse rises, on top of the
+    # shorted lead's trip and the last two pulses' faults
+    faults = ((100e-6, 116.503e-6),) + FULL_SCALE_FAULTS
+    write(tmp_path / "full_scale.dat", full_scale_record(trips=(70e-6, 95e-6, 128.8e-6), faults=faults))
+    figures = post.full_scale(tmp_path)
+    assert figures["low_rs_trips"] == 2
+    assert figures["low_rs_fault"] == 1
+    assert figures["unstable_fault"] == 1
+    assert figures["short_fault"] == 1
+
+
+def test_full_scale_unstable_loop_left_to_the_end_of_its_pulse(tmp_path):
+    # drive stays high to the edge of 126.5 us after the pulse falls, so the 17 edges from 118.5 us count
+    drives = FULL_SCALE_DRIVES[:2] + ((118.003e-6, 126.503e-6),) + FULL_SCALE_DRIVES[3:]
+    write(tmp_path / "full_scale.dat", full_scale_record(drives=drives, faults=FULL_SCALE_FAULTS[1:]))
+    figures = post.full_scale(tmp_path)
+    assert figures["unstable_cycles"] == 17
+    assert figures["unstable_fault"] == 0
+    assert figures["short_cycles"] == 3
+    assert figures["short_fault"] == 1
+
+
+def test_full_scale_sense_peaks_by_pulse(tmp_path):
+    # the unstable loop's peak above the shorted lead's
+    peaks = FULL_SCALE_PEAKS[:2] + ((120e-6, 1.7), (128.8e-6, 1.1))
+    write(tmp_path / "full_scale.dat", full_scale_record(peaks=peaks))
+    figures = post.full_scale(tmp_path)
+    assert figures["sense_peak_v"] == pytest.approx(1.7)
+    assert figures["low_rs_sense_peak_v"] == pytest.approx(0.55)
+    assert figures["unstable_sense_peak_v"] == pytest.approx(1.7)
+    assert figures["short_sense_peak_v"] == pytest.approx(1.1)
+
+
+@pytest.mark.parametrize("pulses, found", [(FULL_SCALE_PULSES[:3], 3),
+                                           (FULL_SCALE_PULSES[:3] + ((127e-6, 130e-6), (130.5e-6, 130.9e-6)), 5)],
+                         ids=["three", "five"])
+def test_full_scale_needs_four_pulses(tmp_path, pulses, found):
+    write(tmp_path / "full_scale.dat", full_scale_record(pulses=pulses))
+    with pytest.raises(post.measure.MeasureError, match=f"expected four pulses, found {found}"):
+        post.full_scale(tmp_path)
+
+
+@pytest.mark.parametrize("index, drive, message", [
+    (1, (64.003e-6, 100.003e-6), "drive falls within the 100 cycles"),
+    (2, (118.003e-6, 127.503e-6), "drive does not fall before 127 us"),
+    (3, (128.003e-6, None), "no fall"),
+], ids=["low resistance", "unstable", "short"])
+def test_full_scale_needs_drive_to_fall_in_its_pulse(tmp_path, index, drive, message):
+    drives = FULL_SCALE_DRIVES[:index] + (drive,) + FULL_SCALE_DRIVES[index + 1:]
+    write(tmp_path / "full_scale.dat", full_scale_record(drives=drives))
+    with pytest.raises(post.measure.MeasureError, match=message):
+        post.full_scale(tmp_path)
+
+
+def test_full_scale_needs_drive_in_the_unstable_pulse(tmp_path):
+    drives = FULL_SCALE_DRIVES[:2] + FULL_SCALE_DRIVES[3:]
+    write(tmp_path / "full_scale.dat", full_scale_record(drives=drives, currents=(0.72e-3, 0.765e-3, 60e-3)))
+    with pytest.raises(post.measure.MeasureError, match="drive does not rise between 116 and 127 us"):
+        post.full_scale(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["v(pulse)", "v(fault)", "v(xdut.trip)"])
+def test_full_scale_needs_pulse_fault_and_trip(tmp_path, monkeypatch, capsys, name):
+    columns = full_scale_record()
+    del columns[name]
+    write(tmp_path / "full_scale.dat", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "full_scale"]) == 1
+    assert f"error: no signal {name}" in capsys.readouterr().err
+
+
+def edge_record(drive, clock_from=0.0):
+    """A clock rising at every multiple of 0.5 us from clock_from to 10 us, on a 5 ns grid, and drive high over the
+    (rise, fall) pairs of drive."""
+    time = np.arange(0, 10e-6, 5e-9)
+    clock = np.where(((time % 500e-9) < 250e-9) & (time >= clock_from), 1.8, 0.0)
+    return post.waveform.Waveform(time, {"v(clk)": clock, "v(xdut.drive)": np.where(spans(time, drive), 1.8, 0.0),
+                                         "v(vdd)": np.full_like(time, 1.8)})
+
+
+def test_driven_span_counts_the_cycles_that_drive_is_high():
+    # drive rises after the edge of 2 us and falls after that of 4 us, four cycles later; the second span is
+    # found from 5 us on
+    record = edge_record([(2.003e-6, 4.003e-6), (6.003e-6, 6.503e-6)])
+    first, end, cycles = post.driven_span(record, 1e-6, 5e-6)
+    assert first == pytest.approx(2e-6, abs=5e-9)
+    assert end == pytest.approx(4.003e-6, abs=5e-9)
+    assert cycles == 4
+    assert post.driven_span(record, 5e-6, 9e-6)[2] == 1
+
+
+def test_driven_span_refusals():
+    record = edge_record([(2.003e-6, 4.003e-6)])
+    with pytest.raises(post.measure.MeasureError, match="does not rise between"):
+        post.driven_span(record, 0, 1.5e-6)
+    with pytest.raises(post.measure.MeasureError, match="does not fall before"):
+        post.driven_span(record, 1e-6, 3e-6)
+    with pytest.raises(post.measure.MeasureError, match="no rise"):
+        post.driven_span(record, 3e-6, 9e-6)
+    # the clock's first rising edge comes at 2.5 us
+    with pytest.raises(post.measure.MeasureError, match="before the first clock edge"):
+        post.driven_span(edge_record([(2.003e-6, 4.003e-6)], clock_from=2.3e-6), 1e-6, 5e-6)
+
+
+def test_rises_between_two_times():
+    # drive rises at 2.0025, 6.0025 and 8.0025 us
+    record = edge_record([(2.003e-6, 4.003e-6), (6.003e-6, 6.503e-6), (8.003e-6, 9e-6)])
+    assert post.rises(record, "v(xdut.drive)") == pytest.approx([2.0025e-6, 6.0025e-6, 8.0025e-6], abs=1e-12)
+    assert post.rises(record, "v(xdut.drive)", 2.1e-6, 8e-6) == pytest.approx([6.0025e-6], abs=1e-12)
+    assert post.rises(record, "v(xdut.drive)", stop=2e-6).size == 0
+
+
+def test_until_keeps_the_record_up_to_a_time():
+    record = post.waveform.Waveform(np.arange(5.0), {"v(a)": np.array([0.0, 1, 2, 3, 4]), "v(b)": np.ones(5)})
+    cut = post.until(record, 2.0)
+    assert list(cut.time) == [0, 1, 2]
+    assert list(cut["v(a)"]) == [0, 1, 2]
+    assert list(cut["v(b)"]) == [1, 1, 1]
+    assert post.until(record, 2.5).time.size == 3
+
+
+def reconnect_record(opens=(5.35e-6, 20.35e-6), closes=(12.35e-6, 40.35e-6), guard=32, drive_lag=0, stop=41e-6,
+                     trip=2, trips=None, first_fault=True, second=32, fault_with_compliance=False):
+    """Two code-1 pulses, driven from the rising edges of cycles 4 and second, the cycles 500 ns long from 0.25 us.
 
     Connected, stim takes rail 1 every third cycle and rail0 otherwise, or steps down a rail a cycle from a higher
-    one, and sags by 0.3 V above rail 1. Open, it steps up a rail a cycle to rail 6. The edge after guard decisions
-    on rail 6 in a row raises compliance, and drive falls drive_lag cycles later (never if None). Sense peaks at
-    1.5 V at 1 us and at 1.3 V 20 ns after the first reconnection. Samples are 5 ns apart, and 0.5 ns apart within
-    20 ns of each opening and reconnection.
+    one, and sags by 0.3 V above rail 1. Open, it steps up a rail a cycle to rail 6. The trip output is a 50 ns pulse
+    from each of trips (20 ns after the first reconnection unless given), and the first pulse ends at the trip-th
+    edge after the first reconnection (never if None), with fault if first_fault. Fault falls as the second pulse
+    starts. In a pulse, the edge after guard decisions on rail 6 in a row raises compliance, with fault if
+    fault_with_compliance, and drive falls drive_lag cycles later (never if None). Sense peaks at 1.5 V at 1 us and
+    at 1.3 V 20 ns after the first reconnection. Samples are 5 ns apart, and 0.5 ns apart within 20 ns of each
+    opening and reconnection.
     """
     events = np.concatenate((opens, closes))
     fine = np.concatenate([np.arange(moment - 20e-9, moment + 20e-9, 0.5e-9) for moment in events])
     time = np.unique(np.round(np.concatenate((np.arange(0, stop, 5e-9), fine)) / 1e-12) * 1e-12)
     edges = 0.25e-6 + 500e-9 * np.arange(int(stop / 500e-9))
+    first_end = None if trip is None else int(np.ceil((closes[0] - 0.25e-6) / 500e-9)) + trip - 1
+    if trips is None:
+        trips = () if trip is None else (closes[0] + 20e-9,)
 
     def connected(moment):
         return not any(start <= moment < end for start, end in zip(opens, closes))
 
-    levels, drives, compliances = [], [], []
-    level, count, driving, complied = 0, 0, False, None
+    levels, drives, compliances, faults = [], [], [], []
+    level, count, driving, complied, faulted = 0, 0, False, None, False
     for k, edge in enumerate(edges):
-        driving = driving or k == 4
+        if k in (4, second) and not driving:
+            driving, count, complied, faulted = True, 0, None, False
         if driving and complied is None and count == guard:
             complied = k
+            faulted = faulted or fault_with_compliance
         if complied is not None and drive_lag is not None and k >= complied + drive_lag:
             driving = False
+        if k == first_end and driving:
+            driving, faulted = False, first_fault
         if not driving:
             level = 0
         elif not connected(edge):
@@ -487,6 +818,7 @@ def reconnect_record(opens=(5.35e-6, 20.35e-6), closes=(12.35e-6, 40.35e-6), gua
         levels.append(level)
         drives.append(driving)
         compliances.append(complied is not None)
+        faults.append(faulted)
 
     cycle = np.floor((time - 0.25e-6) / 500e-9).astype(int)
     phase = time - 0.25e-6 - 500e-9 * cycle
@@ -506,6 +838,8 @@ def reconnect_record(opens=(5.35e-6, 20.35e-6), closes=(12.35e-6, 40.35e-6), gua
         sense = np.maximum(sense, peak * np.exp(-((time - moment) / 5e-9) ** 2))
     columns = {"__time__": time, "v(clk)": np.where((cycle >= 0) & (phase < 250e-9), 1.8, 0.0),
                "v(xdut.drive)": 1.8 * held(drives, 3e-9), "v(compliance)": 1.8 * held(compliances, 3e-9),
+               "v(fault)": 1.8 * held(faults, 3e-9),
+               "v(xdut.trip)": np.where(spans(time, [(moment, moment + 50e-9) for moment in trips]), 1.8, 0.0),
                "v(connect)": np.where(lead, 1.8, 0.0), "v(vdd)": np.full_like(time, 1.8),
                "v(rail6)": np.full_like(time, 4.5), "v(stim)": stim, "v(sense)": sense}
     for k, name in enumerate(COMPARATOR_NAMES):
@@ -522,10 +856,16 @@ def test_reconnect_figures(tmp_path):
     assert figures["top_cycles"] == 8
     assert figures["reconnect_peak_v"] == pytest.approx(1.3, abs=1e-3)
     assert figures["sense_peak_v"] == pytest.approx(1.5, abs=1e-3)
-    # opened in cycle 40, rail 6 from cycle 46, and the guard ends the pulse at the edge of cycle 78
+    # the trip at 12.37 us ends the first pulse with fault at the edge of 13.25 us, the second after reconnection
+    assert figures["reconnect_cycles"] == 2
+    assert figures["reconnect_fault"] == 1
+    assert figures["reconnect_trips"] == 1
+    # the second pulse from cycle 32, opened in cycle 40, rail 6 from cycle 46, and the guard ends the pulse at the
+    # edge of cycle 78 without fault
     assert figures["compliance"] == 1
     assert figures["drive_fell"] == 1
     assert figures["compliance_us"] == pytest.approx(39.2525 - 20.35, abs=0.001)
+    assert figures["compliance_fault"] == 0
     assert figures["late_events"] == 0
 
 
@@ -556,7 +896,39 @@ def test_reconnect_drive_falls_only_with_compliance(tmp_path, guard, drive_lag, 
 
 def test_reconnect_guard_firing_in_the_first_opening_fails(tmp_path):
     write(tmp_path / "reconnect.dat", reconnect_record(guard=5))
-    with pytest.raises(post.measure.MeasureError, match="before the lead was opened again"):
+    with pytest.raises(post.measure.MeasureError, match="drive fell while the lead was open the first time"):
+        post.reconnect(tmp_path)
+
+
+def test_reconnect_end_of_the_first_pulse(tmp_path):
+    # four edges from the reconnection at 12.35 us to the one at 14.25 us that ends the pulse without fault, two
+    # trips after the reconnection, and one in the second pulse that is not counted
+    write(tmp_path / "reconnect.dat", reconnect_record(trip=4, first_fault=False, trips=(12.37e-6, 12.8e-6, 30e-6)))
+    figures = post.reconnect(tmp_path)
+    assert figures["reconnect_cycles"] == 4
+    assert figures["reconnect_fault"] == 0
+    assert figures["reconnect_trips"] == 2
+
+
+def test_reconnect_fault_with_compliance(tmp_path):
+    # fault raised with compliance in the second pulse is not the first pulse's fault
+    write(tmp_path / "reconnect.dat", reconnect_record(first_fault=False, fault_with_compliance=True))
+    figures = post.reconnect(tmp_path)
+    assert figures["compliance_fault"] == 1
+    assert figures["reconnect_fault"] == 0
+
+
+def test_reconnect_needs_the_first_pulse_to_end(tmp_path):
+    # with no trip, drive runs on from the first pulse through the second opening
+    write(tmp_path / "reconnect.dat", reconnect_record(trip=None))
+    with pytest.raises(post.measure.MeasureError, match="drive does not fall after the first reconnection"):
+        post.reconnect(tmp_path)
+
+
+def test_reconnect_needs_the_second_pulse_before_the_second_opening(tmp_path):
+    # the second pulse's drive rises at 21.25 us, after the lead is opened at 20.35 us
+    write(tmp_path / "reconnect.dat", reconnect_record(second=42))
+    with pytest.raises(post.measure.MeasureError, match="rises after the lead is opened again"):
         post.reconnect(tmp_path)
 
 
@@ -568,8 +940,8 @@ def test_reconnect_needs_two_openings_in_turn(tmp_path, opens, closes):
         post.reconnect(tmp_path)
 
 
-def test_reconnect_needs_the_lead_and_compliance(tmp_path, monkeypatch, capsys):
-    for name in ("v(connect)", "v(compliance)"):
+def test_reconnect_needs_the_lead_compliance_fault_and_trip(tmp_path, monkeypatch, capsys):
+    for name in ("v(connect)", "v(compliance)", "v(fault)", "v(xdut.trip)"):
         columns = reconnect_record()
         del columns[name]
         write(tmp_path / "reconnect.dat", columns)
