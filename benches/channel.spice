@@ -24,6 +24,17 @@ rbreak_late break_late 0 1meg
 vbreak_end break_end 0 pulse(0 1m 1.2545u 0.5n 252n 247.5n 500n)
 rbreak_end break_end 0 1meg
 
+* the rail multiplexer moves stim 7 to 14 ns after a rising edge. With the sense clamp's trigger on sense, steps of
+* 3 ns grew across that edge, and Newton left a decided StrongARM in its other state with the clock still high, a
+* jump of three levels that the swing flag then took for a fault. Breakpoints every 1 ns from 5.5 to 16.5 ns keep the
+* steps short there
+vbreak_mux1 break_mux1 0 pulse(0 1m 1.2565u 1n 1n 1n 500n)
+rbreak_mux1 break_mux1 0 1meg
+vbreak_mux2 break_mux2 0 pulse(0 1m 1.2605u 1n 1n 1n 500n)
+rbreak_mux2 break_mux2 0 1meg
+vbreak_mux3 break_mux3 0 pulse(0 1m 1.2645u 1n 1n 1n 500n)
+rbreak_mux3 break_mux3 0 1meg
+
 * KLU factors this netlist about four times faster than the default sparse solver
 .options klu
 

@@ -21,7 +21,13 @@ save v(clk) v(xdut.drive) v(vref) v(stim) v(sense) v(vdd) v(vgate) i(vielectrode
 * keep the analog trtol, which ngspice drops to 1 whenever an XSPICE device is present
 set xtrtol=7
 * an explicit tmax, so that the print step does not cap the time step at 20 ns
+stop when time > 80.55u
 tran 20n 90u 0 100n
+* lost rises between clock edges, and Icarus cannot take back an event when the analog solver then rejects its
+* step, so the stopped-clock part runs at XSPICE's own trtol of 1
+unset xtrtol
+delete all
+resume
 wrdata loop.dat v(clk) v(xdut.drive) v(vref) v(stim) v(sense) v(vdd) v(vgate) i(vielectrode) i(vtwin) i(vivdd) i(vivgate)
 + v(rail1) v(rail2) v(rail3) v(rail4) v(rail5) v(rail6) i(virail1) i(virail2) i(virail3) i(virail4) i(virail5) i(virail6)
 + v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(pulse) v(fault) v(xdut.lost)

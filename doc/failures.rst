@@ -92,6 +92,18 @@ Miller switch at ss with a low supply
 Whole channel
 -------------
 
+A StrongARM flipped during the rail change
+   With the new sense clamp on the channel, ngspice took steps of about 3 ns across the rail multiplexer's
+   transition, 10 to 12 ns after a rising edge, and Newton left comparator 5's StrongARM, decided and latched with
+   the clock still high, in its other state. The level read 2, 5, 1 at 36.25 to 37.25 us in the 1 mA pulse at tt,
+   and the swing flag ended the pulse as a fault (``loop`` at tt; with other saved vectors the same jump came at
+   42.75 us). The fixture now has breakpoints every 1 ns from 5.5 to 16.5 ns after each rising edge.
+
+Time reversal when the clock stops
+   In the loop deck's stopped-clock pulse, lost rises between clock edges, the analog solver rejected a step after
+   Icarus had taken the event, and ngspice stopped with "time reversal in Icarus Shim VPI" at 82.79 us (``loop`` at
+   tt). The deck runs the part after the clock stops at XSPICE's own trtol of 1, as the calibration deck does.
+
 Rail events counted under a shorted lead
    With the lead shorted, tens of milliamperes flow through the rail switch, stim sits far from its rail, and the
    voltage-based rail index read a rail change 1 us after a clock edge as a late event (``full_scale`` at tt). The
@@ -267,6 +279,27 @@ Thick-oxide shunt too slow
    at ss_cold before the gate came up. A 10/0.5 nfet_01v8 shunt has a tenth of the gate charge and holds the peak
    at 1.63 V at ff_hot, with 0.03 nA of leakage at 0.2 V (``sense_clamp``).
 
+A stronger shunt behind the detector could not hold a shorted lead
+   With the lead shorted (10 ohm), the rail multiplexer moves stim in 0.27 to 0.35 ns, and sense rises at 1 to 6
+   V/ns. A 120 um shunt behind the old detector and gate driver, about 1 ns of delay, still let sense reach 2.0 to
+   2.13 V, and a faster three-stage detector oscillated near 3 GHz with sense swinging 0.75 to 1.95 V. The shunt is
+   now a 400 um nfet_01v8 whose gate is driven by a pmos trigger powered from sense itself, with 0.6 pF from sense
+   to the gate for the first tenth of a nanosecond, and a shorted lead peaks at 1.37 to 1.41 V on rail 5 and 1.64
+   to 1.67 V on the top rail (``sense_clamp``, every corner).
+
+Trigger bias from a plain divider
+   With the trigger's gate on a fixed share of vdd, the pmos threshold's spread moved the turn-on to 0.78 V at
+   ff_hot (60 nA at 0.8 V) while ss_cold peaked at 1.79 V. A replica pmos a sixth of the trigger's size now sets
+   the bias one threshold below 0.65 vdd, and its capacitors are pmos devices in accumulation to vss. The first
+   cut wired them as drains, with no decoupling, and the bias kicked to 2.1 V.
+
+Thin-oxide devices on the shunt's gate
+   The 0.6 pF coupling pulls the shunt's gate to -0.4 V on code-1 down-steps, which put 2.29 V across a thin-oxide
+   driver. No thin device now sits on the gate node, the trip output's first inverter is thick oxide, and a 2 ns
+   RC filter before it stops the gate's edges from lifting its output to 1.97 V at ff_hot. The trapezoidal rule at
+   a 1 ns step read 1.963 V on a thin device at ff_hot against 1.896 V at 0.02 ns steps, so the clamp deck uses
+   gear, which reads 1.901 V at 1 ns steps.
+
 Quantizer and rail multiplexer
 ------------------------------
 
@@ -291,6 +324,13 @@ Wrong decisions at large overdrive in the loop
    Threshold 1 answered one of its two 5 mV steps wrong at tt in a deck with its supply and start inputs driven
    directly. With those inputs behind 1 ohm and 100 ohm, the ``quantizer_toggle`` deck gives every threshold-1
    decision right at all three corners, and a row now holds it at zero.
+
+Trapezoidal ringing in the supply pins' currents
+   In the power-down deck, after drive rose, the vgate pin's current changed sign at every time point, about
+   100 uA each way at tt, and some 110 uA of it read as current between rails. The deck uses gear and measures
+   from the start of the power-down. The vgate-loss figures moved by under 0.1% with it. The other supply-order
+   decks still use the trapezoidal rule, and ``mux_vdd_first`` read 164.9 uA between rails at tt in a run beside
+   this one, which was not looked into.
 
 Toggling deck capped by its print step
    With threshold 1 and the far-below case added, ``quantizer_toggle`` took about 5 CPU-minutes at tt, because
@@ -334,6 +374,10 @@ Divider in the trim search's decision count
    global placement stopped (``flow`` bench, sign-off run of commit 36741ef). A two-bit phase counter and a bit
    index register now count the decisions, with the same decisions in the logic bench, and the flow places and
    routes the block again.
+
+Icarus crash on a task argument
+   vvp 13 crashed when the logic bench passed an assignment pattern straight to a task's dynamic-array argument.
+   The bench assigns the pattern to a variable first and passes that.
 
 Worst slack per corner
    OpenSTA here has no ``-corner`` option on ``report_worst_slack``, because it works with scenes. The routed

@@ -172,8 +172,9 @@ under `$PDK_ROOT`.
 | bias | `cells/bias.spice` | beta multiplier with start-up and power-down, 10 µA out at tt |
 | quantizer | `cells/quantizer.spice` | 24-segment ladder, six StrongARM comparators with SR latches, vstart tap mux, clock buffer |
 | rail_mux | `cells/rail_mux.spice` | ones-count decode, break-before-make, seven latch level shifters with a vgate-domain vdd detector that holds rail0 on and every other switch off while vdd is missing, seven g5v0d10v5 transmission gates |
+| clock_monitor | `cells/clock_monitor.spice` | two RC timers (1.25 Mohm res_high_po into 1.6 pF MIM), one charging while clk is low and one while it is high, each read by a Schmitt trigger; lost rises when either trips |
 | top level | `cells/pitch_ribbon.spice` | wires the blocks; the sequencer's model comes from the testbench |
-| sequencer | `rtl/sequencer.sv` | power-up wait, SAR trim search with three cycles a decision, pulse latching and preset, wind-up guard; code_q idles at 63 |
+| sequencer | `rtl/sequencer.sv` | power-up wait, SAR trim search with three cycles a decision, pulse latching and preset, wind-up guard (compliance), and three fault exits that end a pulse and raise fault: the clamp's trip through two flops, two alternating swings of the selected level by three levels or more, and lost, which resets the pulse state with no clock edge; code_q idles at 63 |
 
 The integrator's layout is written by `make layout` to `build/gds/integrator.gds` (never committed), and
 `make layout-picture` draws `doc/integrator_layout.png` from it. `make extraction` extracts it with Magic through
