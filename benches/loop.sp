@@ -7,11 +7,17 @@ loop at the 1 mA code
 .param t_pulse=16u pulse_width=54.35u
 
 * a second pulse, drive rising at 76.25 us, whose clock stops low after the falling edge at 80.5 us; the
-* pulse falls 1 us later, and a bench switch holds the clock pin low to the end of the record
+* pulse falls 1 us later, and a bench switch holds the clock pin low to the end of the record at 85 us
 .param t_pulse2=72u pulse_width2=9.5u
 .model bench_switch sw vt=0.5 ron=1 roff=1g
 vclock_stop clock_stop 0 pwl(0 0 80.6u 0 80.602u 1)
 sclock_stop clk 0 clock_stop 0 bench_switch
+
+* lost rises 1.8 to 2.9 us after the last edge over the corners, between clock edges, and Icarus cannot take back
+* an event once the analog solver rejects the step that holds it; breakpoints every 0.5 ns from 1.4 us after the
+* last edge keep those steps short, as the clock edges' own breakpoints do
+vbreak_lost break_lost 0 pulse(0 1m 81.9u 0.5n 0.5n 0.5n 2n)
+rbreak_lost break_lost 0 1meg
 .control
 set wr_singlescale
 set wr_vecnames
@@ -22,9 +28,8 @@ save v(clk) v(xdut.drive) v(vref) v(stim) v(sense) v(vdd) v(vgate) i(vielectrode
 set xtrtol=7
 * an explicit tmax, so that the print step does not cap the time step at 20 ns
 stop when time > 80.55u
-tran 20n 90u 0 100n
-* lost rises between clock edges, and Icarus cannot take back an event when the analog solver then rejects its
-* step, so the stopped-clock part runs at XSPICE's own trtol of 1
+tran 20n 85u 0 100n
+* the stopped-clock part runs at XSPICE's own trtol of 1 as well
 unset xtrtol
 delete all
 resume

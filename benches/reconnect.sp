@@ -10,9 +10,10 @@ electrode opened and reconnected during a code-1 pulse
 * lead break
 * rseries of the fixture is held open, and rlead takes its place behind the break
 .param rs=1e15
-* top is first set at 32.25 us, so the guard is still counting at the first reconnection, on rail 6, and the loop
-* has 6 us to recover before its pulse falls. The second opening comes within the second pulse, top is first set
-* at 56.75 us, and 32 cycles of it would end the pulse at 72.75 us, 3.6 us before the lead is reconnected.
+* top is first set at 32.25 us, so the guard is still counting at the first reconnection, on rail 6, where the
+* sense clamp's trip ends the first pulse with fault, 6 us before that pulse falls. The second opening comes within
+* the second pulse, top is first set at 56.75 us, and 32 cycles of it would end the pulse at 72.75 us, 3.6 us
+* before the lead is reconnected.
 .param t_open=23.35u t_close=36.35u t_open2=48.35u t_close2=76.35u
 vconnect connect 0 pwl(0 {vdd} {t_open} {vdd} {t_open+2n} 0 {t_close} 0 {t_close+2n} {vdd}
 + {t_open2} {vdd} {t_open2+2n} 0 {t_close2} 0 {t_close2+2n} {vdd})

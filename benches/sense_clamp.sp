@@ -169,6 +169,8 @@ foreach case start6 open short mid steps ramp
   let thin_oxide_max_v = max(thin_oxide_max_v, vecmax(abs(supply - tripb)))
   let thin_oxide_max_v = max(thin_oxide_max_v, vecmax(abs(supply - trip)))
   let thin_oxide_max_v = max(thin_oxide_max_v, vecmax(abs(tripb - trip)))
+  let thin_oxide_max_v = max(thin_oxide_max_v, vecmax(abs(tripb - sense)))
+  let thin_oxide_max_v = max(thin_oxide_max_v, vecmax(abs(supply - sense)))
 end
 print thin_oxide_max_v
 .endc

@@ -21,13 +21,11 @@ xcgate sense gate sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF, carries the fir
 xshunt sense gate vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.15 m=32 ad=3.63 as=3.63 pd=25.58 ps=25.58 $ 400 um sinks 50 mA from the top rail through a shorted lead with its gate near 1 V
 
 * trip output
-* the gate's fast edges are filtered before the inverter, whose overlap capacitance would otherwise
-* lift tripb above vdd
-xrfilter gate filtered vss sky130_fd_pr__res_high_po w=0.35 l=20 $ about 20 kohm
-xcfilter filtered vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, with rfilter a 2 ns filter
-xtripn tripb filtered vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ thick oxide, as filtered swings below vss
-xtripp tripb filtered vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nmos, switches near 0.9 V of gate
-xoutn trip tripb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a buf_1 input and 20 fF of wire, 0.7 ns edges at tt
+* a skewed inverter on sense itself, since the shunt already sinks some 10 mA at tt with its gate below the
+* 0.9 V that a thick-oxide inverter on the gate needs
+xdn tripb sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak and long, trip 0.9 to 1.25 V over the corners
+xdp tripb sense vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-up, keeps the trip above the table's 0.8 V
+xoutn trip tripb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a buf_1 input and 20 fF of wire
 xoutp trip tripb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nmos
 
 .ends sense_clamp

@@ -137,7 +137,8 @@ def resolve_figures(record):
 
 def clock_stop(record):
     """The second pulse, whose clock stops low: the time from the last clock edge until stim is back on rail0, the
-    charge delivered after the pulse falls against the charge before, and whether drive fell and fault rose."""
+    charge delivered from the pulse's fall until then against the charge before, and whether drive fell and fault
+    rose. The double layer's discharge through rail0 afterwards is not counted."""
     from .supply import rail0_reached
 
     time, level = record.time, _level(record)
@@ -150,10 +151,11 @@ def clock_stop(record):
         raise measure.MeasureError("the second pulse falls before the clock stops")
     begin = measure.first_crossing(time, record["v(xdut.drive)"], level, "rise", starts[1])
     current = record["i(vielectrode)"]
+    rail0 = rail0_reached(record, last)
     return {
-        "clock_stop_rail0_us": (rail0_reached(record, last) - last) * 1e6,
+        "clock_stop_rail0_us": (rail0 - last) * 1e6,
         "clock_stop_pulse_charge_nc": measure.integral(time, current, begin, end) * 1e9,
-        "clock_stop_charge_nc": measure.integral(time, current, end, time[-1]) * 1e9,
+        "clock_stop_charge_nc": measure.integral(time, current, end, rail0) * 1e9 if rail0 > end else 0.0,
         "clock_stop_drive_fell": float(np.any(measure.crossings(time, record["v(xdut.drive)"], level, "fall") > last)),
         "clock_stop_fault": float(rises(record, "v(fault)", last).size > 0),
         "clock_stop_lost": float(rises(record, "v(xdut.lost)", last).size > 0),

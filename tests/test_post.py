@@ -101,6 +101,14 @@ def test_loop_clock_stop_figures(tmp_path):
     assert figures["late_events"] == 0
 
 
+def test_loop_clock_stop_charge_ends_on_rail0(tmp_path):
+    # the double layer discharging through rail0 after 68.15 us, -0.2 mA, is not charge that the pulse delivered
+    columns = loop_record()
+    columns["i(vielectrode)"] = np.where(columns["__time__"] > 68.15e-6, -0.2e-3, columns["i(vielectrode)"])
+    write(tmp_path / "loop.dat", columns)
+    assert post.loop(tmp_path)["clock_stop_charge_nc"] == pytest.approx(1.01 * (68.1 - 67.25), abs=0.01)
+
+
 def test_loop_clock_stop_flags_need_a_rise_after_the_last_edge(tmp_path):
     write(tmp_path / "loop.dat", loop_record(lost=None, fault=None))
     figures = post.loop(tmp_path)
