@@ -129,9 +129,10 @@ Sense clamp
    the lead shorted (Rs 10 ohm) at code 63 the clamp holds the sense node at 1.41 V or below on rail 5 and at
    1.68 V or below on the top rail, with 0.3 ns rail edges through 42 ohm. With rail 5 selected at code 1 (a start
    of 6) or the top rail into an open G, each through 1.8 kohm, it holds the node below 1.36 V. The trip output
-   rises when sense passes 1.32 V at ss_cold, 1.35 V at tt and 1.39 V at ff_hot, within 10 ns of the crossing.
-   The clamp draws at most 0.7 nA from sense at 0.2 V and at the code-1 peak of 0.65 V, and 2.1 nA at 0.8 V, at
-   85 °C. These figures are from the ``sense_clamp`` bench at each corner.
+   comes from a skewed inverter on sense, and rises when sense passes 0.88 V, 1.04 V, 1.25 V at ss_cold, tt and ff_hot,
+   within 0.57 ns of the crossing. The clamp draws at most 1.9e-03 % of the code-1 current from sense at 0.2 V
+   and at the code-1 peak of 0.65 V, and 0.01 % at 0.8 V. These figures are from the ``sense_clamp`` bench,
+   the sign-off run of commit 6448943.
 
 Loop gain
    The change of the integrator output for one rail step, in threshold steps, is
@@ -141,9 +142,159 @@ Loop gain
    apart when 2(d - 1)/d < g < 2(d + 1)/d), which the swing flag ends as a fault, so the host keeps g between 0.5
    and 4/3 by its choice of cint, as the electrode table below gives.
 
-Wind-up guard
-   If level 6 is selected for 32 cycles in a row, the electrode is open or out of compliance. The sequencer ends
-   the pulse and raises compliance until the next pulse.
+Electrode range
+   The channel supports an electrode of 300 ohm to 1.8 kohm in series (Rs) with a double layer of 1 to 10 µF. For
+   each code and Rs the table gives the cint and the start to use, as cint / start. cint is the smallest whose
+   loop gain at tt is at most 1.08, and start is ceil(V / 0.75 V) for the electrode voltage V = I (Rs + Ron + 1/G)
+   that the code's current needs. The table is ``doc/electrode_range.csv``, which ``make electrode-range`` writes
+   from the ``snr`` bench's block deck at tt (``signoff sim`` on commit b035862). The double layer does not enter
+   the loop gain, so the entries hold for 1 to 10 µF.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - code
+        - 300 ohm
+        - 400 ohm
+        - 500 ohm
+        - 650 ohm
+        - 800 ohm
+        - 1000 ohm
+        - 1200 ohm
+        - 1500 ohm
+        - 1800 ohm
+      * - 1
+        - 14 / 1
+        - 14 / 1
+        - 14 / 1
+        - 13 / 1
+        - 13 / 1
+        - 13 / 1
+        - 12 / 1
+        - 12 / 1
+        - 11 / 1
+      * - 2
+        - 13 / 1
+        - 13 / 1
+        - 13 / 1
+        - 12 / 1
+        - 12 / 1
+        - 11 / 1
+        - 11 / 1
+        - 10 / 1
+        - 9 / 1
+      * - 4
+        - 12 / 1
+        - 12 / 1
+        - 11 / 1
+        - 10 / 1
+        - 10 / 1
+        - 9 / 1
+        - 8 / 1
+        - 7 / 1
+        - 7 / 1
+      * - 8
+        - 10 / 1
+        - 9 / 1
+        - 9 / 1
+        - 8 / 1
+        - 7 / 1
+        - 6 / 1
+        - 6 / 1
+        - 5 / 1
+        - 4 / 1
+      * - 16
+        - 8 / 1
+        - 7 / 1
+        - 6 / 1
+        - 5 / 1
+        - 4 / 1
+        - 4 / 1
+        - 3 / 2
+        - 3 / 2
+        - 2 / 2
+      * - 32
+        - 5 / 1
+        - 4 / 1
+        - 4 / 1
+        - 3 / 2
+        - 2 / 2
+        - 2 / 2
+        - 2 / 2
+        - 1 / 3
+        - 1 / 3
+      * - 48
+        - 4 / 1
+        - 3 / 2
+        - 3 / 2
+        - 2 / 2
+        - 2 / 2
+        - 1 / 3
+        - 1 / 3
+        - 1 / 4
+        - 1 / 4
+      * - 63
+        - 3 / 2
+        - 2 / 2
+        - 2 / 2
+        - 1 / 3
+        - 1 / 3
+        - 1 / 4
+        - 1 / 4
+        - 0 / 5
+        - 0 / 6
+
+   Over the table, at both ends of the double layer's range, the loop model gives a loop gain of 0.56 to 1.07 at tt,
+   0.52 to 0.97 at ss_cold and 0.62 to 1.31 at ff_hot, inside the window of 0.5 to 4/3. The cint steps are too coarse
+   for the narrower window of 0.67 to 1.25 at every corner together, because going from cint 0 to cint 1 doubles
+   Cint and halves g. Over every start from 1 to 6, with vref constant, a raised cosine from 0 to 2 vref or a
+   staircase of 16 steps, no entry swings by three levels or more twice in a row, and the sense node stays below
+   0.75 V at the start of a cycle with the table's own start. These are model figures from the ``snr`` bench
+   of the sign-off run of commit 6448943.
+
+   At the low end, 300 ohm at full scale with cint 3 and start 2, the current on transistors is within
+   ±0.38 % of vref × G over 100 cycles, the sense node peaks at 0.35 V at most, and the clamp does not trip
+   (``full_scale`` bench, the sign-off run of commit 6448943).
+
+Faults
+   One fault at a time ends the pulse, leaves the electrode on rail0 through G, and raises fault or compliance,
+   which stays high until the next pulse starts. A trip or a swing while the channel idles has no effect.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - fault
+        - detected by
+        - what the channel does
+      * - lead shorted, or a high rail selected into a small G
+        - the sense clamp's trip, through two flip-flops
+        - the clamp holds sense at 1.8 V or below, and the sequencer ends the pulse at the third clock edge after
+          trip rises and raises fault
+      * - loop gain too high for the electrode (Rs below the table's entry for the cint)
+        - two changes of the selected level by three levels or more in a row, alternating in sign
+        - ends the pulse at the next edge and raises fault
+      * - electrode open or out of compliance
+        - level 6 selected for 32 cycles in a row (wind-up guard)
+        - ends the pulse and raises compliance
+      * - clock stopped, low or high
+        - the missing-clock detector's lost, 1.7 to 3.5 µs after the last edge
+        - lost resets the pulse state with no clock edge, so drive falls, the electrode returns to rail0 and fault
+          rises; a pulse still high when the clock returns does not restart, and pulse must fall and rise again
+      * - vdd lost
+        - the vdd detector in the vgate domain
+        - holds rail0's switch on and every other rail switch off, see Supplies
+      * - vgate lost with the rails up
+        - nothing
+        - not survived; the supply order under Supplies rules it out
+
+   With the lead shorted (10 ohm) at full scale, cint 0 and start 6, the sense node peaks at 1.32 V to 1.38 V and the
+   pulse ends after 3 driven cycles with fault. At 300 ohm with cint 0 (loop gain 3.4 to 4.2) the
+   levels run 1, 2, 0, 3, 0, and the swing count ends the pulse after 5 to 6 driven cycles with fault. With
+   the clock stopped low mid-pulse at code 32 and the pulse falling 1 µs later, stim is back on rail0
+   1.82 µs to 2.94 µs after the last clock edge, and 0.92 nC to 1.95 nC flows after the pulse falls, against
+   4.75 nC to 5.75 nC in it (``full_scale`` and ``loop`` benches, the sign-off run of commit 6448943). An electrode reconnected on rail 6 at
+   code 1 while the wind-up guard counts lifts sense to 1.33 V, the clamp trips, and the pulse ends after
+   3 cycles with fault (``reconnect`` bench at tt).
 
 Missing clock
    A detector on clk raises lost once the clock has stayed low or high for too long. Each level has its own timer,
@@ -186,7 +337,7 @@ vgate 5.25 V).
 Characteristics
 ---------------
 
-The figures below are from the sign-off run of ``.ci/run`` on a clean clone of commit 5537947 on 2026-12-21. All are
+The figures below are from the sign-off run of commit 6448943. All are
 transistor-level simulations unless the note says model. The integrator is its drawn layout, from Magic's
 extraction with parallel fingers merged and wiring under 0.5 fF left out, and the other blocks are their
 schematic netlists. Offsets are the range over 30 fixed-seed mismatch samples at each corner.
@@ -200,22 +351,22 @@ schematic netlists. Offsets are the range over 30 fixed-seed mismatch samples at
      - ff_hot
      - note
    * - current error, code 32, 100 cycles
-     - -0.20 %
-     - -0.44 %
-     - -0.38 %
+     - -0.30 %
+     - -0.23 %
+     - -0.43 %
      - against vref × G(32) measured in the same run
    * - current error, code 63, 100 cycles
-     - -0.01 %
      - -0.14 %
-     - -0.06 %
+     - -0.12 %
+     - -0.13 %
      - vref trimmed as at test, so 1.97 mA at every corner
    * - current error, code 1, 500 cycles
-     - -0.27 %
+     - -0.29 %
      - 
      - 
      - 
    * - current error, code 2, 500 cycles
-     - -0.01 %
+     - -0.08 %
      - 
      - 
      - stretch limit ±0.5%
@@ -235,9 +386,9 @@ schematic netlists. Offsets are the range over 30 fixed-seed mismatch samples at
      - 13.25 µs
      - bias start-up included
    * - bias start-up
-     - 0.436 µs
-     - 0.626 µs
-     - 0.276 µs
+     - 0.44 µs
+     - 0.63 µs
+     - 0.28 µs
      - to within 5% of its own final current
    * - integrator phase margin, cint 0
      - 90.0°
@@ -256,11 +407,11 @@ schematic netlists. Offsets are the range over 30 fixed-seed mismatch samples at
      - all 16 Cint units on vsum
    * - efficiency, 50 µs pulse at code 32
      - 87.31 %
-     - 86.28 %
+     - 86.27 %
      - 88.41 %
      - load energy over rail and vgate energy
    * - 1.8 V domain power during the pulse
-     - 0.144 mW
+     - 0.156 mW
      - 
      - 
      - includes the gate-level sequencer
@@ -280,9 +431,9 @@ schematic netlists. Offsets are the range over 30 fixed-seed mismatch samples at
      - 0.960
      - model, from the block deck
    * - model against transistors, code 32
-     - 0.08 %
-     - 0.07 %
-     - 0.15 %
+     - 0.18 %
+     - -0.14 %
+     - 0.19 %
      - average current
    * - rail switching time
      - 9.9 ns
@@ -300,30 +451,45 @@ schematic netlists. Offsets are the range over 30 fixed-seed mismatch samples at
      - 5.7 ns
      - 
    * - sense peak, rail 5 at code 1 or top rail into open G
-     - 1.58 V
-     - 1.54 V
-     - 1.63 V
+     - 1.34 V
+     - 1.31 V
+     - 1.35 V
      - sense clamp
    * - sense peak over the 1 mA pulse
-     - 0.24 V
-     - 0.25 V
      - 0.22 V
+     - 0.23 V
+     - 0.21 V
      - pulse end included
    * - slowest comparator decision, code-1 pulse
-     - 2.92 ns
+     - 3.0 ns
      - 
      - 
      - rising clock edge to the StrongARM's outputs half of vdd apart, 500 cycles
    * - slowest comparator decision, code-2 pulse
-     - 3.07 ns
+     - 3.0 ns
      - 
      - 
      - 
+   * - current error, code 63 at 300 ohm, cint 3, 100 cycles
+     - -0.38 %
+     - -0.17 %
+     - -0.23 %
+     - the electrode table's low end, vref trimmed as at test
+   * - sense peak, lead shorted at code 63
+     - 1.35 V
+     - 1.32 V
+     - 1.38 V
+     - 10 ohm, cint 0, start 6; the trip ends the pulse
+   * - stopped clock, last edge to rail0
+     - 2.30 µs
+     - 2.94 µs
+     - 1.82 µs
+     - clock stopped low mid-pulse at code 32
 
-The 250 µs code-1 and code-2 pulses run at tt only. The sense node stays under 0.62 V in them, and under 0.3 V in
-the 50 µs pulses. With the electrode reconnected on rail 6 at code 1 while the wind-up guard counts, the sense
-clamp holds the sense node at 1.52 V, and with the electrode left open the guard raises compliance and drops drive
-24.4 µs after the opening (``reconnect`` bench at tt). All rows of the channel and their corners are in the README.
+The 250 µs code-1 and code-2 pulses run at tt only. The sense node stays under 0.58 V in them, and under
+0.35 V in the 50 µs pulses at code 32 and at 300 ohm. With the electrode left open, the guard raises
+compliance and drops drive 23.90 µs after the opening (``reconnect`` bench at tt). All rows of the channel
+and their corners are in the README.
 
 Sense conductance
 -----------------

@@ -247,8 +247,11 @@ Fourth review
 -------------
 
 Findings 31 to 33 quote the sign-off run of commit df7c7e5 (the late events of finding 32 read from its code-1 and
-code-2 records), and the figures of findings 34 to 37 and 39 come from the review's own short runs on copies of the
-whole-channel fixture and the rail multiplexer's bench, which the project has not run yet.
+code-2 records), and the failing cases of findings 34 to 37 and 39 come from the review's own short runs on copies
+of the whole-channel fixture and the rail multiplexer's bench. Findings 34 to 37 are findings 28 to 31 of the
+plan's design review (Design review of the plan, section "Third review of the design as built"), and finding 37
+also answers its finding 24 (section "Review of the design as built, and of the later-work plan"). Their figures
+in the last column are from the sign-off run of commit 6448943.
 
 .. list-table::
    :header-rows: 1
@@ -297,30 +300,46 @@ whole-channel fixture and the rail multiplexer's bench, which the project has no
      - The loop gain scales with 1/(Rs + 1/G). At code 63 and cint 0 with Rs at 300 ohm the levels run 5, 0, 4, 0 and
        the current is 39% high, with no flag.
      - major
-     - *Not mended yet.* The datasheet is to give the electrode range with its cint and start, and the sequencer is
-       to flag a loop that swings by three levels or more, alternating in sign.
-     - *Not covered yet*, ``signoff/pending`` (electrode_range).
+     - The datasheet gives the electrode range (300 ohm to 1.8 kohm, 1 to 10 µF) with the cint and start for each
+       code and Rs, chosen on the loop model for a gain of at most 1.08 at tt, and the window of 0.5 to 4/3 that
+       this gives over the corners. The sequencer counts changes of the selected level by three or more, alternating
+       in sign, and ends the pulse with fault at two in a row. Three in a row never came at 300 ohm and cint 0,
+       where the loop runs 1, 2, 0, 3, 0 on transistors and in the model, and a gain above 4/3 can swing steadily
+       by three levels, hence the table's ceiling.
+     - Project rows ``range_loop_gain_max``, ``range_loop_gain_min``, ``range_swing_count`` and
+       ``range_sense_peak`` (model, every corner): gains 0.52 to 1.31, at most one swing in a row. ``range_low_current``,
+       ``range_low_sense_peak``, ``range_low_clamp_trips`` and ``range_low_no_fault`` (300 ohm, cint 3, start 2,
+       every corner): -0.38 %, -0.17 %, -0.23 % at tt, ss_cold and ff_hot, sense at most 0.35 V, no trip and no fault. ``unstable_loop_fault``
+       (300 ohm at cint 0): fault at every corner after 5 to 6 driven cycles. The logic bench's swing
+       cases.
    * - 35
      - With the lead shorted (Rs 10 ohm, code 63, cint 0, start 6) sense peaks at 2.02 to 2.06 V over the three
        corners, above 1.95 V for 127 ns, and the loop then averages 5.6 mA with the wind-up guard silent.
      - major
-     - *Not mended yet.* The pulse is to end with a fault flag within four cycles, and a stronger shunt is to hold
-       sense at 1.8 V.
-     - *Not covered yet*, ``signoff/pending`` (shorted_lead).
+     - The sense clamp's shunt is now 400 um, driven by a pmos trigger powered from sense with a capacitor onto its
+       gate for fast edges, and gives a trip output. The sequencer ends the pulse at the third edge after trip rises
+       and raises fault.
+     - Project rows ``short_lead_sense_peak``, ``short_lead_cycles`` and ``short_lead_fault`` (every corner):
+       sense at most 1.38 V, the pulse ended after 3 driven cycles, fault raised. The
+       ``sense_clamp`` bench's shorted-lead rows (1.8 V) and its thin-oxide row (1.95 V).
    * - 36
      - With vgate ramped to 0 V mid-pulse on level 3 and the rails up, the rail switches' n-wells forward-bias:
        300 mA flows into the vgate pin and 11.4 mA between rails, and stim stays driven.
      - major
-     - *Not mended yet.* Either wells on the higher of vgate and the top rail with a fallback to rail0, or a stated
-       power-down order that the runs hold.
-     - *Not covered yet*, ``signoff/pending`` (vgate_loss).
+     - The datasheet states the order: vgate up before or with the rails and down after or with them, no rail above
+       vgate. The switches are unchanged, and the datasheet gives what vgate lost under live rails does.
+     - Project rows ``power_down_between_rails`` and ``power_down_into_vgate`` (rails down before vgate, mid-pulse
+       on rail 3, every corner): at most 1.00 µA between rails and at most 6.6 µA into vgate. The forbidden order is
+       recorded as stretch rows: 10529 µA to 11816 µA between rails and 270349 µA to 332226 µA into vgate.
    * - 37
      - With the clock stopped low mid-pulse at code 32, drive stays high after pulse falls, stim stays on rail 3 at
        1.08 mA, and 36.4 nC flow after the pulse against 6.3 nC in it.
      - critical
-     - *Not mended yet.* A missing-clock detector on the channel side returns stim to rail0 within 5 us of the last
-       edge.
-     - *Not covered yet*, ``signoff/pending`` (clock_stop).
+     - A missing-clock detector (two RC timers with Schmitt triggers) raises lost, which resets the sequencer's
+       pulse state with no clock edge, so drive falls, the rail multiplexer returns stim to rail0 and fault rises.
+     - Project rows ``clock_stop_rail0``, ``clock_stop_charge``, ``clock_stop_drive_off`` and ``clock_stop_fault``
+       (code 32, every corner): stim on rail0 1.82 µs to 2.94 µs after the last edge, 0.92 nC to 1.95 nC after the
+       pulse's end. The ``clock_monitor`` bench's rows, with 30 mismatch samples a corner.
    * - 38
      - The same commit's sign-off took 87 CPU-minutes on one idle machine and 286 on another, busier one, so a CPU
        figure without its machine and load says little against the 200 CPU-minute budget.

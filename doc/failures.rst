@@ -102,7 +102,9 @@ A StrongARM flipped during the rail change
 Time reversal when the clock stops
    In the loop deck's stopped-clock pulse, lost rises between clock edges, the analog solver rejected a step after
    Icarus had taken the event, and ngspice stopped with "time reversal in Icarus Shim VPI" at 82.79 us (``loop`` at
-   tt). The deck runs the part after the clock stops at XSPICE's own trtol of 1, as the calibration deck does.
+   tt). Running the part after the clock stops at XSPICE's own trtol of 1, as the calibration deck does, cleared tt
+   but not ss_cold and ff_hot (83.36 us, sign-off run of commit 59e9c10). The deck now also has breakpoints every
+   0.5 ns from 1.4 us after the last edge, over the corners' range of lost, and ends at 85 us.
 
 Rail events counted under a shorted lead
    With the lead shorted, tens of milliamperes flow through the rail switch, stim sits far from its rail, and the
@@ -295,10 +297,17 @@ Trigger bias from a plain divider
 
 Thin-oxide devices on the shunt's gate
    The 0.6 pF coupling pulls the shunt's gate to -0.4 V on code-1 down-steps, which put 2.29 V across a thin-oxide
-   driver. No thin device now sits on the gate node, the trip output's first inverter is thick oxide, and a 2 ns
-   RC filter before it stops the gate's edges from lifting its output to 1.97 V at ff_hot. The trapezoidal rule at
+   driver. No thin device now sits on the gate node. A trip output taken from the gate needed a thick-oxide first
+   stage behind a 2 ns RC filter, or the gate's edges lifted its output to 1.97 V at ff_hot. The trapezoidal rule at
    a 1 ns step read 1.963 V on a thin device at ff_hot against 1.896 V at 0.02 ns steps, so the clamp deck uses
    gear, which reads 1.901 V at 1 ns steps.
+
+Trip output from the shunt's gate missed a shorted lead
+   The first trip output inverted the shunt's gate through a thick-oxide stage that switches near 0.9 V of gate.
+   With the lead shorted at tt the shunt held sense at 1.36 V while sinking about 11 mA with its gate below that,
+   trip never rose, and the swing count ended the pulse after 6 cycles instead of the trip after 3
+   (``short_lead_cycles`` at tt, sign-off run of commit 59e9c10). The trip output now comes from a skewed inverter
+   on sense, which trips at 0.88, 1.04 and 1.25 V at ss_cold, tt and ff_hot (``sense_clamp``).
 
 Quantizer and rail multiplexer
 ------------------------------

@@ -31,6 +31,18 @@ Deck settings
        a comparator's latch in its other state. The breakpoints cost 1.56 times the CPU on the 1 mA deck (364 to
        569 s, error -0.195 to -0.144% on the same cells). A repeating PWL source gave them at first, but ngspice
        dropped its corners in some periods (steps of 1.09 to 1.53 ns across a rising edge).
+   * - whole channel
+     - breakpoints every 1 ns from 5.5 to 16.5 ns after each rising clock edge, from three more pulse sources in
+       ``benches/channel.spice``
+     - With the sense clamp's trigger on sense, steps of about 3 ns crossed the rail multiplexer's transition, and
+       Newton left a decided StrongARM in its other state with the clock high. The loop command at tt took 12.6
+       CPU-minutes with them against 11.8 without (``signoff sim`` on the tree of commit 59e9c10 and on the same
+       tree without them), but the run without them ended its first pulse on the flip, so the two are not the same
+       waveform.
+   * - loop
+     - XSPICE's trtol of 1 once the clock has stopped, and breakpoints every 0.5 ns from 1.4 us after its last edge
+     - lost rises between clock edges, and the analog solver rejected a step after Icarus had taken the event
+       ("time reversal in Icarus Shim VPI"). trtol 1 alone cleared it at tt but not at ss_cold and ff_hot.
    * - calibration, quantizer_toggle, sequencer_power
      - trtol 1 (ngspice's own value beside an XSPICE device, or set)
      - At 7 the co-simulation's clock edges met a time reversal at ss_cold, and a comparator could decide on the
@@ -101,8 +113,8 @@ Each change below was measured on the same waveform before and after.
    * - change
      - CPU before and after
      - figure before and after
-   * - sequencer fixture with receivers only on cmp and top, and flop-size inverters as output stages (56 kit
-       transistors instead of 220)
+   * - sequencer fixture with receivers only on the inputs that analog blocks drive (cmp and top then; cmp, t5 to
+       t0, trip and lost now), and flop-size inverters as output stages (56 kit transistors instead of 220 then)
      - part of the calibration and channel figures below
      - trim code 21 in the co-simulation check, as before
    * - calibration in one power-up, 0.6 µs slope windows, trim_hold raised inside the pulse

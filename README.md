@@ -25,15 +25,15 @@ Stimuli" (Rashidi et al., IEEE BioCAS 2023, Sections II and III).
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of commit 5537947 on 2026-12-21, with an empty
+Every figure below is from one run of `.ci/run` on a clean clone of commit 6448943 on 2026-12-22, with an empty
 HOME and nothing else running, on an 8-core KVM guest whose `lscpu` reads AMD EPYC (family 25, model 1, one thread
 a core). It ran `signoff run` on `signoff/integrator.toml`, which ended SIGNOFF PASS, and on
-`signoff/pitch_ribbon.toml`, which ended SIGNOFF OPEN: 58 of 59 spec items and 3 of 3 faults passed, and the one
-open item, `offset_trimmed_half_step`, is listed in `signoff/pending`. pytest passed 143 tests. The whole `.ci/run`
-took 95.3 CPU-minutes (5,619 s user and 98 s system, children included, from `/usr/bin/time -v`) and 22.4 minutes
-of wall time, within the 200 CPU-minute budget. A guest with the same `lscpu` gave 165 to 198 CPU-minutes for commit df7c7e5
-earlier the same day, so CPU figures taken on different days or hosts differ by up to a factor of two. A two-core
-machine was not tried.
+`signoff/pitch_ribbon.toml`, which ended SIGNOFF OPEN: 90 of 91 spec items and 3 of 3 faults passed, and the one
+open item, `offset_trimmed_half_step`, is listed in `signoff/pending`. pytest passed 202 tests. The whole `.ci/run`
+took 184.9 CPU-minutes (10,950 s user and 143 s system, children included, from `/usr/bin/time -v`) and 39.8
+minutes of wall time, within the 200 CPU-minute budget. The same run of commit 5537947 took 95.3 CPU-minutes on
+the same kind of guest. The fault runs folded into the whole-channel decks and the fixture's breakpoints across
+the rail change account for most of the difference (see Benches). A two-core machine was not tried.
 "Schematic" means the hand-written transistor netlists with
 junction areas, simulated in ngspice 45. Wherever a bench of the channel holds the integrator, it is the drawn
 one, from Magic's extraction with parallel fingers merged and wiring under 0.5 fF left out
@@ -43,7 +43,7 @@ phase margin on Magic's full extracted netlist) follow the table.
 
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
-| current_1ma, error of the 1 mA pulse | ±1% | -0.20 % | -0.44 % | -0.38 % | schematic |
+| current_1ma, error of the 1 mA pulse | ±1% | -0.30 % | -0.23 % | -0.43 % | schematic |
 | offset_trimmed, 30 samples a corner | ±1 mV | -0.49 mV to 0.15 mV | -0.33 mV to 0.20 mV | -0.55 mV to 0.26 mV | schematic |
 | offset_trimmed_half_step, project, 30 samples a corner | ±0.37 mV | -0.49 mV to 0.15 mV | -0.33 mV to 0.20 mV | -0.55 mV to 0.26 mV | schematic |
 | offset_untrimmed, 30 samples a corner | reported | -3.98 mV to 2.72 mV | -3.96 mV to 2.75 mV | -4.07 mV to 2.69 mV | schematic |
@@ -51,63 +51,100 @@ phase margin on Magic's full extracted netlist) follow the table.
 | phase_margin, cint 0 | 55° | 90.0° | 96.8° | 81.1° | schematic |
 | phase_margin_cint15, project | 55° | 74.5° | 82.6° | 63.1° | schematic |
 | phase_margin_hold, project | 55° | 70.3° | 73.7° | 71.6° | schematic |
-| efficiency_1ma | 70% | 87.31 % | 86.28 % | 88.41 % | schematic |
-| control_power | 0.6 mW, tt | 0.144 mW |  |  | schematic, with the gate-level sequencer |
+| efficiency_1ma | 70% | 87.31 % | 86.27 % | 88.41 % | schematic |
+| control_power | 0.6 mW, tt | 0.156 mW |  |  | schematic, with the gate-level sequencer |
 | snr, sine trimmed as at test | 50 dB | 57.2 dB | 54.9 dB | 61.8 dB | model |
 | snr_stretch | 56 dB (stretch) | 57.2 dB | 54.9 dB | 61.8 dB | model |
 | snr_untrimmed, vref 200 mV | reported | 57.3 dB | 56.8 dB | 58.6 dB | model |
-| full_scale, error at code 63, vref trimmed as at test | ±1% | -0.01 % | -0.14 % | -0.06 % | schematic |
-| lowest_code, error at code 1 | ±1%, tt | -0.27 % |  |  | schematic |
-| code2_stretch, error at code 2 | ±0.5%, tt (stretch) | -0.01 % |  |  | schematic |
-| bias_startup, to within 5% of its final current | 5 µs | 0.436 µs | 0.626 µs | 0.276 µs | schematic |
-| model_agreement | ±1% | 0.08 % | 0.07 % | 0.15 % | model against schematic |
+| full_scale, error at code 63, vref trimmed as at test | ±1% | -0.14 % | -0.12 % | -0.13 % | schematic |
+| lowest_code, error at code 1 | ±1%, tt | -0.29 % |  |  | schematic |
+| code2_stretch, error at code 2 | ±0.5%, tt (stretch) | -0.08 % |  |  | schematic |
+| bias_startup, to within 5% of its final current | 5 µs | 0.44 µs | 0.63 µs | 0.28 µs | schematic |
+| model_agreement | ±1% | 0.18 % | -0.14 % | 0.19 % | model against schematic |
 | loop_gain_full_scale, project | 0.67 to 1.25 | 0.865 | 0.803 | 0.960 | model |
 | quantizer_decisions, project, thresholds 2 and 6 | 0 | 0 | 0 | 0 | schematic |
 | quantizer_decisions_th1, project, threshold 1 | 0 | 0 | 0 | 0 | schematic |
 | quantizer_far_below, project | 0 | 0 | 0 | 0 | schematic |
-| rail_switch_time, project | 35 ns | 9.9 ns | 11.9 ns | 7.9 ns | schematic |
-| rail_dead_time, project, shortest | 5 ns | 7.2 ns | 9.0 ns | 5.2 ns | schematic |
-| rail_dead_time_max, project, longest | 10 ns | 7.5 ns | 9.6 ns | 5.7 ns | schematic |
+| rail_switch_time, project | 35 ns | 9.90 ns | 11.9 ns | 7.87 ns | schematic |
+| rail_dead_time, project, shortest | 5 ns | 7.16 ns | 8.96 ns | 5.16 ns | schematic |
+| rail_dead_time_max, project, longest | 10 ns | 7.50 ns | 9.62 ns | 5.66 ns | schematic |
 | rail_single_switch, project | 1 | 1 | 1 | 1 | schematic |
 | rail_bubble_error, project, one wrong comparator | 1 level | 1 | 1 | 1 | schematic |
 | enable_drop_sense_peak, project | 1.8 V | 0.24 V | 0.25 V | 0.22 V | schematic |
 | enable_drop_conductance_margin, project, rail0 to G opening | 0 ns | 993.4 ns | 993.1 ns | 993.6 ns | schematic |
-| enable_drop_between_rails, project | 1000 µA | 243 µA | 196 µA | 266 µA | schematic |
+| enable_drop_between_rails, project | 1000 µA | 236 µA | 200 µA | 266 µA | schematic |
 | vgate_first_sense_peak, project | 1.8 V | 0.45 V | 0.47 V | 0.37 V | schematic |
-| vgate_first_between_rails, project | 1000 µA | 9 µA | 3 µA | 3 µA | schematic |
+| vgate_first_between_rails, project | 1000 µA | 9.1 µA | 3.2 µA | 2.7 µA | schematic |
 | vdd_loss_sense_peak, project | 1.8 V | 0.33 V | 0.35 V | 0.32 V | schematic |
-| vdd_loss_between_rails, project | 1000 µA | 9 µA | 6 µA | 25 µA | schematic |
-| vdd_loss_rail0_time, project | 1 µs | 0.458 µs | 0.408 µs | 0.508 µs | schematic |
+| vdd_loss_between_rails, project | 1000 µA | 9.1 µA | 5.7 µA | 25.3 µA | schematic |
+| vdd_loss_rail0_time, project | 1 µs | 0.46 µs | 0.41 µs | 0.51 µs | schematic |
 | vdd_detector_release, project, highest release point over vgate | 1.71 V | 1.50 V | 1.57 V | 1.44 V | schematic |
 | vdd_first_sense_peak, project | 1.8 V | 0.25 V | 0.26 V | 0.23 V | schematic |
-| vdd_first_between_rails, project | 1000 µA | 165 µA | 82 µA | 148 µA | schematic |
-| clamp_sense_peak, project | 1.8 V | 1.58 V | 1.54 V | 1.63 V | schematic |
-| clamp_leakage, project, at 0.2 V | 0.1% | 4.7e-06 % | 8.8e-07 % | 9.0e-05 % | schematic |
-| clamp_leakage_at_peak, project, at 0.65 V | 0.1% | 6.7e-06 % | 2.5e-06 % | 1.0e-04 % | schematic |
+| vdd_first_between_rails, project | 1000 µA | 165 µA | 82.2 µA | 148 µA | schematic |
+| clamp_sense_peak, project | 1.8 V | 1.34 V | 1.31 V | 1.35 V | schematic |
+| clamp_leakage, project, at 0.2 V | 0.1% | 7.2e-05 % | 4.7e-05 % | 1.2e-03 % | schematic |
+| clamp_leakage_at_peak, project, at 0.65 V | 0.1% | 2.4e-04 % | 1.8e-04 % | 1.9e-03 % | schematic |
 | late_events_loop, project | 0 | 0 | 0 | 0 | schematic |
 | late_events_full_scale, project | 0 | 0 | 0 | 0 | schematic |
 | late_events_code1, project | 0 | 0 |  |  | schematic |
-| resolve_max_code1, project, slowest comparator decision | 5 ns | 2.92 ns |  |  | schematic |
+| resolve_max_code1, project, slowest comparator decision | 5 ns | 2.99 ns |  |  | schematic |
 | late_events_code2, project | 0 | 0 |  |  | schematic |
-| resolve_max_code2, project, slowest comparator decision | 5 ns | 3.07 ns |  |  | schematic |
+| resolve_max_code2, project, slowest comparator decision | 5 ns | 2.98 ns |  |  | schematic |
 | late_events_code0, project | 0 | 0 |  |  | schematic |
-| sense_peak_loop, project | 1.8 V | 0.24 V | 0.25 V | 0.22 V | schematic |
-| sense_peak_full_scale, project | 1.8 V | 0.26 V | 0.27 V | 0.20 V | schematic |
+| sense_peak_loop, project | 1.8 V | 0.22 V | 0.23 V | 0.21 V | schematic |
+| sense_peak_full_scale, project | 1.8 V | 1.35 V | 1.32 V | 1.38 V | schematic |
 | sense_peak_code1, project | 1.8 V | 0.58 V |  |  | schematic |
 | sense_peak_code2, project | 1.8 V | 0.47 V |  |  | schematic |
-| code0_sense_peak, project | 0.6 V | 2.2 mV |  |  | schematic |
+| code0_sense_peak, project | 0.6 V | 2.0 mV |  |  | schematic |
 | code0_no_drive, project | 0 | 0 |  |  | schematic |
-| sense_peak_reconnect, project, code 1, electrode reconnected on rail 6 | 1.8 V | 1.52 V |  |  | schematic |
+| sense_peak_reconnect, project, code 1, electrode reconnected on rail 6 | 1.8 V | 1.33 V |  |  | schematic |
 | late_events_reconnect, project | 0 | 0 |  |  | schematic |
-| reconnect_compliance, project, electrode left open | 1 | 1 (24.4 µs after opening) |  |  | schematic |
+| reconnect_compliance, project, electrode left open | 1 | 1 |  |  | schematic |
 | reconnect_drive_off, project | 1 | 1 |  |  | schematic |
+| range_loop_gain_max, project | at most 1.33 | 1.073 | 0.973 | 1.309 | model |
+| range_loop_gain_min, project | at least 0.5 | 0.559 | 0.518 | 0.621 | model |
+| range_swing_count, project | at most 1 | 1 | 1 | 1 | model |
+| range_sense_peak, project | at most 0.8 V | 0.71 V | 0.68 V | 0.74 V | model |
+| clamp_leakage_at_table, project | at most 0.1 % | 3.3e-03 % | 3.8e-03 % | 0.01 % | schematic |
+| clamp_short_peak, project | at most 1.8 V | 1.37 V | 1.36 V | 1.40 V | schematic |
+| clamp_short_mid_peak, project | at most 1.8 V | 1.66 V | 1.63 V | 1.67 V | schematic |
+| clamp_trip_point, project | at least 0.86 V | 1.04 V | 0.88 V | 1.25 V | schematic |
+| clamp_trip_delay, project | at most 50 ns | 0.48 ns | 0.57 ns | 0.48 ns | schematic |
+| clamp_no_trip_at_peak, project | at most 0 | 0 | 0 | 0 | schematic |
+| clamp_step_charge, project | at most 0.1 % | 2.0e-03 % | 3.8e-04 % | 0.01 % | schematic |
+| clamp_thin_oxide, project | at most 1.95 V | 1.87 V | 1.82 V | 1.93 V | schematic |
+| clock_stop_rail0, project | at most 5 µs | 2.30 µs | 2.94 µs | 1.82 µs | schematic |
+| clock_stop_charge, project | at most 5 nC | 0.92 nC | 1.95 nC | 0.93 nC | schematic |
+| clock_stop_drive_off, project | at least 1 | 1 | 1 | 1 | schematic |
+| clock_stop_fault, project | at least 1 | 1 | 1 | 1 | schematic |
+| range_low_current, project | ±1% | -0.38 % | -0.17 % | -0.23 % | schematic |
+| range_low_sense_peak, project | at most 0.7 V | 0.34 V | 0.35 V | 0.32 V | schematic |
+| range_low_clamp_trips, project | at most 0 | 0 | 0 | 0 | schematic |
+| range_low_no_fault, project | at most 0 | 0 | 0 | 0 | schematic |
+| unstable_loop_fault, project | at least 1 | 1 | 1 | 1 | schematic |
+| unstable_loop_cycles, project, stretch | recorded | 5 | 5 | 6 | schematic |
+| short_lead_sense_peak, project | at most 1.8 V | 1.35 V | 1.32 V | 1.38 V | schematic |
+| short_lead_cycles, project | at most 4 | 3 | 3 | 3 | schematic |
+| short_lead_fault, project | at least 1 | 1 | 1 | 1 | schematic |
+| reconnect_trips, project, stretch | recorded | 1 |  |  | schematic |
+| clock_stop_low_trip, project | at most 4.5 µs | 2.29 µs | 2.92 µs | 1.80 µs | schematic |
+| clock_stop_high_trip, project | at most 4.5 µs | 2.29 µs | 2.93 µs | 1.81 µs | schematic |
+| clock_stop_trip_mismatch, project | at most 4.5 µs | 2.14 µs to 2.64 µs | 2.72 µs to 3.47 µs | 1.70 µs to 2.08 µs | schematic |
+| clock_running_no_loss, project | at most 0 | 0 to 0 | 0 to 0 | 0 to 0 | schematic |
+| clock_stop_held, project | at most 0 | 0 | 0 | 0 | schematic |
+| clock_restart_release, project | at most 500 ns | 5.64 ns | 7.58 ns | 4.11 ns | schematic |
+| clock_monitor_supply, project, stretch | recorded | 1.5 µA | 1.4 µA | 1.8 µA | schematic |
+| power_down_between_rails, project | at most 1000 µA | 0.98 µA | 0.96 µA | 1.00 µA | schematic |
+| power_down_into_vgate, project | at most 10 µA | 6.4 µA | 6.2 µA | 6.6 µA | schematic |
+| vgate_loss_between_rails, project, stretch | recorded | 11,372 µA | 10,529 µA | 11,816 µA | schematic |
+| vgate_loss_into_vgate, project, stretch | recorded | 300,729 µA | 270,349 µA | 332,226 µA | schematic |
 | sense_conductance_32, reported |  | 5.001 mS | 4.526 mS | 5.597 mS | schematic |
 | sense_conductance_63, reported |  | 9.844 mS | 8.903 mS | 11.04 mS | schematic |
 | logic_bench, failed checks | 0 | 0 |  |  | Icarus |
 | logic_reset, unknown outputs | 0 | 0 |  |  | Icarus |
 | flow_violations | 0 | 0 |  |  | OpenROAD flow |
-| flow_slack_slow | 0 ns | 0.549 ns |  |  | OpenROAD flow |
-| flow_slack_fast | 0 ns | 0.189 ns |  |  | OpenROAD flow |
+| flow_slack_slow | 0 ns | 0.59 ns |  |  | OpenROAD flow |
+| flow_slack_fast | 0 ns | 0.20 ns |  |  | OpenROAD flow |
 
 The drawn integrator (`signoff/integrator.toml`, same run) is clean in the kit's KLayout deck and in Magic's full
 rules, matches its schematic in LVS, and has a phase margin at cint 0 of 89.7, 96.5 and 80.9 degrees at tt,
@@ -123,10 +160,22 @@ the calibration bench, in 83 of 90 samples. The project row `offset_trimmed_half
 and 3 at ff_hot (worst -0.55 mV), after three recorded attempts (see `doc/failures.rst`). The trimmed offsets
 average -0.13 mV at tt, -0.07 mV at ss_cold and -0.15 mV at ff_hot, a bias of about a quarter of a trim step
 that the next attempt must find. The code-1 and code-2 pulses show no late event, and their slowest comparator
-decisions resolve 2.92 and 3.07 ns after the rising clock edge. The 250 µs low-code errors carry a numerical
-spread of a few tenths of a percent: -0.07% at code 1 and -0.26% at code 2 in the run of commit df7c7e5, against
--0.27% and -0.01% here, where the finer steps after each rising edge are the main change in those decks. What
+decisions resolve 2.99 and 2.98 ns after the rising clock edge. The 250 µs low-code errors carry a numerical
+spread of a few tenths of a percent: -0.07% at code 1 and -0.26% at code 2 in the run of commit df7c7e5, -0.27%
+and -0.01% in that of commit 5537947, and -0.29% and -0.08% here, where the breakpoints across the rail change
+are the main change in those decks. What
 is not built or not met yet is listed in `signoff/pending`.
+
+## Operating range and faults
+
+The channel drives an electrode of 300 ohm to 1.8 kohm in series with a double layer of 1 to 10 µF. The host
+picks cint and start from the datasheet's electrode table (also `doc/electrode_range.csv`), which keeps the loop
+gain between 0.5 and 4/3 at every corner. vgate must come up before or with the rails and go down after or with
+them, and no rail may be above vgate; vdd may come and go in any order. One fault at a time ends the pulse with
+the electrode on rail0 and raises an output until the next pulse: `compliance` for the wind-up guard (an open
+electrode), and `fault` for a sense clamp trip (a shorted lead), a loop swinging by three levels or more twice in
+a row (a gain too high for the electrode), or a stopped clock, which the missing-clock detector catches within
+about 3.5 µs. The datasheet gives each case with its figures.
 
 ## Use
 
@@ -167,7 +216,7 @@ under `$PDK_ROOT`.
 | block | file | contents |
 |---|---|---|
 | sense_conductance | `cells/sense_conductance.spice` | six binary-weighted bits of 6.4 kohm unit branches, res_high_po with nfet_01v8 switches |
-| sense_clamp | `cells/sense_clamp.spice` | 400 um nfet_01v8 shunt from sense to vss whose gate is driven by a pmos trigger powered from sense, biased by a replica one threshold below 0.65 vdd, with a 0.6 pF gate coupling for fast edges; trip output through a filtered thick-oxide inverter |
+| sense_clamp | `cells/sense_clamp.spice` | 400 um nfet_01v8 shunt from sense to vss whose gate is driven by a pmos trigger powered from sense, biased by a replica one threshold below 0.65 vdd, with a 0.6 pF gate coupling for fast edges; trip output from a skewed inverter on sense |
 | integrator | `cells/integrator.spice`, `layout/integrator.py` | R2 = 200 kohm, PMOS-input two-stage Miller amplifier, 16-unit Cint bank, five-bit trim DAC, hold and calibration switches, cmp output; drawn with a common-centroid input quad, a trim array and an interleaved Cint array |
 | bias | `cells/bias.spice` | beta multiplier with start-up and power-down, 10 µA out at tt |
 | quantizer | `cells/quantizer.spice` | 24-segment ladder, six StrongARM comparators with SR latches, vstart tap mux, clock buffer |
@@ -187,33 +236,34 @@ the crossings of the corners' ranges are in `doc/crossings.rst`.
 
 | bench | kind | what it runs | CPU at tt | runs in a sign-off |
 |---|---|---|---|---|
-| sense | deck | the sense conductance at each bit, code 32 and code 63 | under 1 s | 3 |
-| sense_clamp | deck | rail 5 for one period at code 1 and the top rail into an open G, each through 1.8 kohm into 1 pF; a shorted lead (10 ohm) at code 63 on rail 5 from the start and on the top rail mid-pulse; code-1 steps; trip point, trip delay and thin-oxide voltages; leakage at 0.2, 0.65 and 0.8 V | 5 s (`signoff sim` at tt, outside a sign-off run) | 3 |
-| bias | deck | bias start-up from every node at 0 V, loaded by the integrator | 10 s | 6 (3 with the start-up fault) |
-| integrator_ac | deck | loop gain by double injection at cint 0, at cint 15 and in hold, output loaded by the quantizer | 14 s | 6 (3 on the schematic, 3 on the extracted integrator) |
-| quantizer_toggle | deck | comparator decisions with the input toggling 5 to 250 mV across thresholds 1, 2 and 6, and comparator 6 far below its threshold | 45 s | 3 |
-| rail_mux | deck | switching time, dead time, gate energy, switch resistance, all 42 single-bit errors of t and power-up | 65 s | 3 |
+| sense | deck | the sense conductance at each bit, code 32 and code 63 | 0 s | 3 |
+| sense_clamp | deck | rail 5 for one period at code 1 and the top rail into an open G, each through 1.8 kohm into 1 pF; a shorted lead (10 ohm) at code 63 on rail 5 from the start and on the top rail mid-pulse; code-1 steps; trip point, trip delay and thin-oxide voltages; leakage at 0.2, 0.65 and 0.8 V | 4 s | 3 |
+| bias | deck | bias start-up from every node at 0 V, loaded by the integrator | 15 s | 6 (3 with the start-up fault) |
+| integrator_ac | deck | loop gain by double injection at cint 0, at cint 15 and in hold, output loaded by the quantizer | 20 s | 6 (3 on the schematic, 3 on the extracted integrator) |
+| quantizer_toggle | deck | comparator decisions with the input toggling 5 to 250 mV across thresholds 1, 2 and 6, and comparator 6 far below its threshold | 46 s | 3 |
+| rail_mux | deck | switching time, dead time, gate energy, switch resistance, all 42 single-bit errors of t and power-up | 72 s | 3 |
 | vdd_detector | deck | the vdd detector inside rail_mux, vdd ramped up and down with vgate at 4.75, 5 and 5.25 V | 11 s | 3 |
-| mux_enable, mux_vgate_first, mux_vdd_first | deck and post | rail_mux, sense conductance and electrode with enable dropped on rail 6, vgate and rails before vdd then vdd lost, and vdd first | 11, 5 and 4 s | 3 each |
-| calibration | deck and post | one power-up: calibration, then slope offsets with the trim and with trim_hold; bias, integrator, sequencer, the idle quantizer's input side | 9 s nominal, 14.0 min for all 93 runs | 93 (30 samples and the nominal at each corner) |
-| loop | command | block deck for the model's parameters, the whole channel at code 32 for 50 µs, the gate-level sequencer's power (tt only), the model | 7.6 CPU-min for the command (block deck 39 s, then the channel deck 3.8 min beside the gate-level deck 3.2 min), 4.4 min of wall time | 3 |
-| full_scale | deck and post | whole channel, 50 µs at code 63 with vref trimmed as at test | 3.4 min (4.3 at ss_cold, 3.4 at ff_hot) | 3 |
-| code1, code2 | deck and post | whole channel, 250 µs at code 1 or code 2 | 15.3 and 16.1 min | 1 each |
-| code0 | deck and post | whole channel, a pulse requested at code 0 | 73 s | 1 |
-| reconnect | deck and post | whole channel at code 1, the electrode opened, reconnected on rail 6 while the wind-up guard counts, then opened until compliance | 6.5 min | 1 |
-| snr | command | block deck at cint 0, then the 0 to 1.97 mA sine on the model | 50 s | 6 (3 with the Cint fault) |
+| mux_enable, mux_vgate_first, mux_vdd_first | deck and post | rail_mux, sense conductance and electrode with enable dropped on rail 6, vgate and rails before vdd then vdd lost, and vdd first | 13 s, 5 s and 4 s | 3 each |
+| mux_power_down | deck and post | the same fixture mid-pulse on rail 3, the rails ramped down before vgate, then a second run with vgate ramped down under live rails | 10 s | 3 |
+| clock_monitor | deck | the missing-clock detector with a 2 MHz clock stopped low for 8 µs and high for 7 µs, loaded by a buf_1 | 1 s nominal | 93 (30 samples and the nominal at each corner) |
+| calibration | deck and post | one power-up: calibration, then slope offsets with the trim and with trim_hold; bias, integrator, sequencer, the idle quantizer's input side | 14 s nominal | 93 (30 samples and the nominal at each corner) |
+| loop | command | block deck for the model's parameters, the whole channel at code 32 for 50 µs and then a pulse whose clock stops, the gate-level sequencer's power (tt only), the model | 12.1 min of wall time for the command, the gate-level deck running beside the channel deck | 3 |
+| full_scale | deck and post | whole channel at code 63, vref trimmed as at test: 50 µs at 1.8 kohm, 50 µs at 300 ohm with cint 3 and start 2, 300 ohm at cint 0 until the swing count ends it, and a shorted lead (10 ohm, start 6) until the trip ends it | 14.3 min | 3 |
+| code1, code2 | deck and post | whole channel, 250 µs at code 1 or code 2 | 25.7 min and 27.8 min | 1 each |
+| code0 | deck and post | whole channel, a pulse requested at code 0 | 2.1 min | 1 |
+| reconnect | deck and post | whole channel at code 1, the electrode opened and reconnected on rail 6 while the wind-up guard counts, then a second pulse opened until compliance | 5.5 min | 1 |
+| snr | command | block deck at cint 0, then the 0 to 1.97 mA sine and the electrode table on the model | 56 s | 6 (3 with the Cint fault) |
 | logic | command, no corners | self-checking sequencer bench and reset test in Icarus | seconds | 2 (1 with the SAR fault) |
-| flow | command, no corners | stock OpenROAD flow on the sequencer, slow and fast Liberty with a 5% derate | 1.8 min of wall time on 2 cores | 1 |
+| flow | command, no corners | stock OpenROAD flow on the sequencer, slow and fast Liberty with a 5% derate | 2.8 min of wall time on 2 cores | 1 |
 | kickback | deck | two copies of bias, integrator and quantizer, one clocked and one idle, at each start level | 3.4 min | 0 (no row) |
 
-The times are each run's wall time at tt in the sign-off run of commit 5537947 on the idle machine of the results
-above, with one ngspice thread a run and up to eight runs side by side on eight cores, so each is close to, and
-never below, that run's CPU time. The loop command runs two ngspice processes side by side at tt, so its CPU time
-is larger than its wall time. The kickback figure is the single run outside the sign-off that gives the
-datasheet's kickback figures (`signoff sim` at tt on 2026-12-21, on the schematic integrator).
-The largest shares of the 95.3 CPU-minutes are the two 250 µs pulses (31 minutes), the loop command at three
-corners (about 17 minutes), the 93 calibration runs (14 minutes), full scale at three corners (11 minutes) and the
-reconnection run (6.5 minutes). ``benches/integrator_trim.sp``, ``benches/quantizer.sp``, ``benches/sequencer_cosim_check.sp`` and
+The times are each run's wall time at tt in the sign-off run of commit 6448943, on the idle machine of the results above, with one ngspice
+thread a run and up to eight runs side by side on eight cores, so each is close to, and never below, that run's
+CPU time. The loop command runs two ngspice processes side by side at tt, so its CPU time is larger than its wall
+time. The kickback figure is the single run outside the sign-off that gives the datasheet's kickback figures
+(`signoff sim` at tt on 2026-12-21, on the schematic integrator). The largest shares of the 184.9
+CPU-minutes are the two 250 µs pulses, the full-scale deck's four pulses at three corners and the loop command at
+three corners. ``benches/integrator_trim.sp``, ``benches/quantizer.sp``, ``benches/sequencer_cosim_check.sp`` and
 ``benches/kickback.sp`` are design benches that no row uses, so `signoff run` does not run them, and
 ``benches/trim_sweep.sp`` runs only under `make trim-sweep` (66.6 s a run at tt, `make trim-sweep` on commit 0282274).
 
