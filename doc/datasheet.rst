@@ -33,7 +33,8 @@ Pins
      - loop and sequencer clock
    * - enable
      - 1.8 V logic in
-     - power up and calibrate
+     - the sequencer's reset. Its rise powers up and calibrates the channel. It must stay low while vdd comes up
+       and rise only once vdd is within its range, and after a loss of vdd it must fall and rise again
    * - pulse
      - 1.8 V logic in
      - stimulate while high, once ready is high
@@ -42,7 +43,7 @@ Pins
      - current code, 31.25 µA a step at vref = 200 mV
    * - cint[3:0]
      - 1.8 V logic in
-     - integrator capacitor, (1 + cint) × 0.65 pF
+     - integrator capacitor, a base unit plus cint bank units
    * - start[2:0]
      - 1.8 V logic in
      - threshold between the two rails that bracket the electrode voltage, ceil(V / 0.75 V), 1 to 6
@@ -66,6 +67,10 @@ Operation
 ---------
 
 Power-up and calibration
+   enable is the sequencer's reset. It must stay low while vdd comes up and rise only once vdd is within its range,
+   and after a loss of vdd it must fall and rise again. The bias's start-up acts on the rising edge of bias_on once
+   vdd is up, so with enable high while vdd rises the bias can stay off and the calibration fails.
+
    enable raises bias_on. After 10 clock cycles for the bias, the sequencer raises cal. In calibration the
    integrator's amplifier runs open loop as a comparator, with its Miller capacitor lifted, Cint held and both
    inputs at vref (vsum is tied to vref by a switch), and a five-bit successive-approximation search sets the
@@ -99,7 +104,8 @@ Supplies
    1 µs mid-pulse on rail 3 and vgate after them, at most 1.0 µA flows between rails and at most 6.6 µA into the
    vgate pin, which is the multiplexer's own capacitance on vgate discharging through the pin during its 1 µs ramp
    (``mux_power_down`` bench, ``signoff sim`` at each corner). vdd may come up and go down in any order with
-   respect to vgate and the rails. While vdd is low, a detector in the vgate domain holds
+   respect to vgate and the rails, with enable low while it comes up (see Power-up and calibration). While vdd is
+   low, a detector in the vgate domain holds
    rail0's switch on and every other rail switch off, so no current flows between rails and the electrode returns
    to rail0 within 0.5 µs of a vdd loss. The detector draws 2 µA from vgate. Its trip points, with vdd ramped at
    36 to 40 mV/µs and vgate at 4.75, 5 and 5.25 V (``vdd_detector`` bench, ``signoff sim`` on commit 7d49528),
@@ -139,8 +145,8 @@ Loop gain
    g = T × 0.75 V × (R1 / Rtot) / (R2 × Cint × ΔVth), with T = 500 ns, R1 = 1/G, Rtot = R1 + Rs + Ron and
    ΔVth = 0.15 V. The loop is stable for g below 2 and is best near 1. Above 4/3 it can also settle into a steady
    swing between two levels three apart around its target (a loop of gain g can hold such a swing between levels d
-   apart when 2(d - 1)/d < g < 2(d + 1)/d), which the swing flag ends as a fault, so the host keeps g between 0.5
-   and 4/3 by its choice of cint, as the electrode table below gives.
+   apart when 2(d - 1)/d < g < 2(d + 1)/d), which the swing flag ends as a fault. The host sets g by its choice of
+   cint from the electrode table below.
 
 Electrode range
    The channel supports an electrode of 300 ohm to 1.8 kohm in series (Rs) with a double layer of 1 to 10 µF. For
@@ -245,12 +251,18 @@ Electrode range
         - 0 / 6
 
    Over the table, at both ends of the double layer's range, the loop model gives a loop gain of 0.56 to 1.07 at tt,
-   0.52 to 0.97 at ss_cold and 0.62 to 1.31 at ff_hot, inside the window of 0.5 to 4/3. The cint steps are too coarse
-   for the narrower window of 0.67 to 1.25 at every corner together, because going from cint 0 to cint 1 doubles
-   Cint and halves g. Over every start from 1 to 6, with vref constant, a raised cosine from 0 to 2 vref or a
-   staircase of 16 steps, no entry swings by three levels or more twice in a row, and the sense node stays below
-   0.75 V at the start of a cycle with the table's own start. These are model figures from the ``snr`` bench
-   of the sign-off run of commit 6448943.
+   0.52 to 0.97 at ss_cold and 0.62 to 1.31 at ff_hot. The model takes R2 × Cint from a slow ramp of out at cint 0 and
+   scales Cint as (1 + cint) times that value. On the transistors a 2 MHz cycle integrates less than the slow-ramp R2
+   × Cint gives, and the drawn base unit with its wiring is larger than a bank unit, so the gains differ from the
+   model's. The table's highest entries at ff_hot run above 4/3 in a whole-channel transient, where a steady
+   three-level swing becomes possible, and with R2 × Cint taken at the clock rate the 1.8 kohm entries with cint 1
+   fall below 0.5 at ss_cold. The whole-channel runs on the table's entries (code 32 at 1.8 kohm with cint 1, and code
+   63 at 300 ohm with cint 3) hold their current at each corner, and no swing fault has been seen in them. The cint
+   steps are too coarse for the narrower model window of 0.67 to 1.25 at all three corners together, because going
+   from cint 0 to cint 1 nearly doubles Cint. Over every start from 1 to 6, with vref constant, a raised cosine from 0
+   to 2 vref or a staircase of 16 steps, no entry swings by three levels or more twice in a row, and the sense node
+   stays below 0.75 V at the start of a cycle with the table's own start. These are model figures from the ``snr``
+   bench of the sign-off run of commit 6448943.
 
    At the low end, 300 ohm at full scale with cint 3 and start 2, the current on transistors is within
    ±0.38 % of vref × G over 100 cycles, the sense node peaks at 0.35 V at most, and the clamp does not trip
@@ -429,7 +441,7 @@ schematic netlists. Offsets are the range over 30 fixed-seed mismatch samples at
      - 0.865
      - 0.803
      - 0.960
-     - model, from the block deck
+     - model, R2 × Cint from a slow ramp in the block deck
    * - model against transistors, code 32
      - 0.18 %
      - -0.14 %

@@ -354,3 +354,9 @@ in the last column are from the sign-off run of commit 6448943.
      - The datasheet gives the trip points from the ``vdd_detector`` bench, a slow vdd ramp at vgate 4.75, 5 and
        5.25 V: the switches are released at 1.51 to 1.57 V at ss_cold (1.36 to 1.57 V over the corners).
      - ``vdd_detector_release`` (below 1.71 V at every corner).
+   * - 40
+     - At ss, 85 °C, 1.71 V codes 1 to 15 ran 1.91% over their share of full scale (commit 45dd7ea). Switches
+       were 13% of bits 4 and 5, 1.5% of bits 0 to 3.
+     - major
+     - Equal unit branches.
+     - ``sense_code_share`` rows.

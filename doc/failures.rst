@@ -265,6 +265,22 @@ Merged fingers with the mismatch of one finger
    1.16 mV on the reduced netlist and 0.90 mV on Magic's full one, and in the sign-off run of commit 0158573 the
    30 samples at ff_hot trim to -0.64 to 0.74 mV.
 
+Sense conductance
+-----------------
+
+Codes 1 to 15 off their share of full scale at hot, low-supply crossings
+   Bits 0 to 3 were 6.30 kohm of res_high_po in series with a 98 ohm switch (w = 8 µm, 1.5% of the branch), and
+   bits 4 and 5 were 5.55 kohm with an 846 ohm switch (w = 1 µm, 13% of the branch). The switch's triode
+   resistance follows process, supply and temperature and the poly does not, so the two kinds of branch moved
+   against each other. Against k/63 of code 63 at the same supply and temperature, codes 1 to 15 were 1.91% high
+   at ss, 85 °C, 1.71 V, 1.62% high at tt, 85 °C, 1.71 V and 1.30% low at tt, 0 °C, 1.89 V, and 0.57% high at
+   ff_hot (``sense`` bench on commit 45dd7ea, 6 of the 12 crossings outside ±1%). Every current row compares the
+   electrode current with vref × G at the same code, and the paired sign-off corners partly cancel the switch's
+   drifts, so no row saw it. A trial with bits 4 and 5 built from the bit-0 unit brought every code within 0.01%.
+   Every bit is now 2^k copies of one unit branch (6.30 kohm and an 8 µm switch), so the switch's share is 1.5% in
+   every branch, and the unit resistor is 10 nm shorter to keep G(63) at 9.844 mS at tt. The ``sense`` bench now
+   sweeps every code at each corner and at each crossing of 1.71 and 1.89 V with 0 and 85 °C.
+
 Sense clamp
 -----------
 

@@ -169,9 +169,12 @@ is not built or not met yet is listed in `signoff/pending`.
 ## Operating range and faults
 
 The channel drives an electrode of 300 ohm to 1.8 kohm in series with a double layer of 1 to 10 µF. The host
-picks cint and start from the datasheet's electrode table (also `doc/electrode_range.csv`), which keeps the loop
-gain between 0.5 and 4/3 at every corner. vgate must come up before or with the rails and go down after or with
-them, and no rail may be above vgate; vdd may come and go in any order. One fault at a time ends the pulse with
+picks cint and start from the datasheet's electrode table (also `doc/electrode_range.csv`), whose loop gains on
+the loop model lie between 0.5 and 4/3, with R2 × Cint taken from a slow ramp. On the transistors the table's
+highest entries at ff_hot run above 4/3. vgate must come up before or with the rails and go down after or with
+them, and no rail may be above vgate. vdd may come and go in any order, but enable is the sequencer's reset and
+must stay low while vdd comes up, rise only once vdd is within its range, and fall and rise again after a loss of
+vdd. With enable high while vdd rises, the bias can stay off and the calibration fails. One fault at a time ends the pulse with
 the electrode on rail0 and raises an output until the next pulse: `compliance` for the wind-up guard (an open
 electrode), and `fault` for a sense clamp trip (a shorted lead), a loop swinging by three levels or more twice in
 a row (a gain too high for the electrode), or a stopped clock, which the missing-clock detector catches within
@@ -215,7 +218,7 @@ under `$PDK_ROOT`.
 
 | block | file | contents |
 |---|---|---|
-| sense_conductance | `cells/sense_conductance.spice` | six binary-weighted bits of 6.4 kohm unit branches, res_high_po with nfet_01v8 switches |
+| sense_conductance | `cells/sense_conductance.spice` | six binary-weighted bits, bit k being 2^k copies of one 6.4 kohm unit branch, res_high_po in series with an nfet_01v8 switch in deep triode (1.5% of the branch) |
 | sense_clamp | `cells/sense_clamp.spice` | 400 um nfet_01v8 shunt from sense to vss whose gate is driven by a pmos trigger powered from sense, biased by a replica one threshold below 0.65 vdd, with a 0.6 pF gate coupling for fast edges; trip output from a skewed inverter on sense |
 | integrator | `cells/integrator.spice`, `layout/integrator.py` | R2 = 200 kohm, PMOS-input two-stage Miller amplifier, 16-unit Cint bank, five-bit trim DAC, hold and calibration switches, cmp output; drawn with a common-centroid input quad, a trim array and an interleaved Cint array |
 | bias | `cells/bias.spice` | beta multiplier with start-up and power-down, 10 µA out at tt |
@@ -236,7 +239,7 @@ the crossings of the corners' ranges are in `doc/crossings.rst`.
 
 | bench | kind | what it runs | CPU at tt | runs in a sign-off |
 |---|---|---|---|---|
-| sense | deck | the sense conductance at each bit, code 32 and code 63 | 0 s | 3 |
+| sense | deck | the sense conductance at each bit, code 32 and code 63, and every code against its share of code 63 | 0 s | 15 (each corner, and each corner's process at the four crossings of 1.71 and 1.89 V with 0 and 85 °C) |
 | sense_clamp | deck | rail 5 for one period at code 1 and the top rail into an open G, each through 1.8 kohm into 1 pF; a shorted lead (10 ohm) at code 63 on rail 5 from the start and on the top rail mid-pulse; code-1 steps; trip point, trip delay and thin-oxide voltages; leakage at 0.2, 0.65 and 0.8 V | 4 s | 3 |
 | bias | deck | bias start-up from every node at 0 V, loaded by the integrator | 15 s | 6 (3 with the start-up fault) |
 | integrator_ac | deck | loop gain by double injection at cint 0, at cint 15 and in hold, output loaded by the quantizer | 20 s | 6 (3 on the schematic, 3 on the extracted integrator) |
