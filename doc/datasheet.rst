@@ -132,13 +132,13 @@ Supplies
 Sense clamp
    A pmos trigger, powered from sense and biased by a replica one threshold below 0.65 vdd, drives the gate of a
    shunt to vss, and a 0.6 pF capacitor carries the start of a fast edge onto that gate ahead of the trigger. With
-   the lead shorted (Rs 10 ohm) at code 63 the clamp holds the sense node at 1.41 V or below on rail 5 and at
-   1.68 V or below on the top rail, with 0.3 ns rail edges through 42 ohm. With rail 5 selected at code 1 (a start
+   the lead shorted (Rs 10 ohm) at code 63 the clamp holds the sense node at 1.40 V or below on rail 5 and at
+   1.67 V or below on the top rail, with 0.3 ns rail edges through 42 ohm. With rail 5 selected at code 1 (a start
    of 6) or the top rail into an open G, each through 1.8 kohm, it holds the node below 1.36 V. The trip output
    comes from a skewed inverter on sense, and rises when sense passes 0.88 V, 1.04 V, 1.25 V at ss_cold, tt and ff_hot,
-   within 0.57 ns of the crossing. The clamp draws at most 1.9e-03 % of the code-1 current from sense at 0.2 V
+   within 0.58 ns of the crossing. The clamp draws at most 1.9e-03 % of the code-1 current from sense at 0.2 V
    and at the code-1 peak of 0.65 V, and 0.01 % at 0.8 V. These figures are from the ``sense_clamp`` bench,
-   the sign-off run of commit 6448943.
+   the sign-off run of commit 402dfce.
 
 Loop gain
    The change of the integrator output for one rail step, in threshold steps, is
@@ -262,11 +262,11 @@ Electrode range
    from cint 0 to cint 1 nearly doubles Cint. Over every start from 1 to 6, with vref constant, a raised cosine from 0
    to 2 vref or a staircase of 16 steps, no entry swings by three levels or more twice in a row, and the sense node
    stays below 0.75 V at the start of a cycle with the table's own start. These are model figures from the ``snr``
-   bench of the sign-off run of commit 6448943.
+   bench of the sign-off run of commit 402dfce.
 
    At the low end, 300 ohm at full scale with cint 3 and start 2, the current on transistors is within
    ±0.38 % of vref × G over 100 cycles, the sense node peaks at 0.35 V at most, and the clamp does not trip
-   (``full_scale`` bench, the sign-off run of commit 6448943).
+   (``full_scale`` bench, the sign-off run of commit 402dfce).
 
 Faults
    One fault at a time ends the pulse, leaves the electrode on rail0 through G, and raises fault or compliance,
@@ -304,7 +304,7 @@ Faults
    levels run 1, 2, 0, 3, 0, and the swing count ends the pulse after 5 to 6 driven cycles with fault. With
    the clock stopped low mid-pulse at code 32 and the pulse falling 1 µs later, stim is back on rail0
    1.82 µs to 2.94 µs after the last clock edge, and 0.92 nC to 1.95 nC flows after the pulse falls, against
-   4.75 nC to 5.75 nC in it (``full_scale`` and ``loop`` benches, the sign-off run of commit 6448943). An electrode reconnected on rail 6 at
+   4.75 nC to 5.75 nC in it (``full_scale`` and ``loop`` benches, the sign-off run of commit 402dfce). An electrode reconnected on rail 6 at
    code 1 while the wind-up guard counts lifts sense to 1.33 V, the clamp trips, and the pulse ends after
    3 cycles with fault (``reconnect`` bench at tt).
 
@@ -349,7 +349,7 @@ vgate 5.25 V).
 Characteristics
 ---------------
 
-The figures below are from the sign-off run of commit 6448943. All are
+The figures below are from the sign-off run of commit 402dfce. All are
 transistor-level simulations unless the note says model. The integrator is its drawn layout, from Magic's
 extraction with parallel fingers merged and wiring under 0.5 fF left out, and the other blocks are their
 schematic netlists. Offsets are the range over 30 fixed-seed mismatch samples at each corner.
@@ -364,13 +364,13 @@ schematic netlists. Offsets are the range over 30 fixed-seed mismatch samples at
      - note
    * - current error, code 32, 100 cycles
      - -0.30 %
-     - -0.23 %
+     - -0.35 %
      - -0.43 %
      - against vref × G(32) measured in the same run
    * - current error, code 63, 100 cycles
      - -0.14 %
-     - -0.12 %
-     - -0.13 %
+     - -0.22 %
+     - -0.10 %
      - vref trimmed as at test, so 1.97 mA at every corner
    * - current error, code 1, 500 cycles
      - -0.29 %
@@ -378,7 +378,7 @@ schematic netlists. Offsets are the range over 30 fixed-seed mismatch samples at
      - 
      - 
    * - current error, code 2, 500 cycles
-     - -0.08 %
+     - -0.09 %
      - 
      - 
      - stretch limit ±0.5%
@@ -418,9 +418,9 @@ schematic netlists. Offsets are the range over 30 fixed-seed mismatch samples at
      - 71.6°
      - all 16 Cint units on vsum
    * - efficiency, 50 µs pulse at code 32
-     - 87.31 %
-     - 86.27 %
-     - 88.41 %
+     - 87.32 %
+     - 86.22 %
+     - 88.50 %
      - load energy over rail and vgate energy
    * - 1.8 V domain power during the pulse
      - 0.156 mW
@@ -428,24 +428,24 @@ schematic netlists. Offsets are the range over 30 fixed-seed mismatch samples at
      - 
      - includes the gate-level sequencer
    * - SNR, 0 to 1.97 mA sine, 10 kHz band
-     - 57.2 dB
-     - 54.9 dB
-     - 61.8 dB
+     - 57.3 dB
+     - 54.7 dB
+     - 59.4 dB
      - model, quantization noise only
    * - SNR with vref at 200 mV
-     - 57.3 dB
+     - 57.2 dB
      - 56.8 dB
-     - 58.6 dB
+     - 60.5 dB
      - model, full scale follows G at the corner
    * - loop gain at code 63, cint 0
      - 0.865
-     - 0.803
-     - 0.960
+     - 0.805
+     - 0.955
      - model, R2 × Cint from a slow ramp in the block deck
    * - model against transistors, code 32
-     - 0.18 %
-     - -0.14 %
-     - 0.19 %
+     - 0.17 %
+     - -0.11 %
+     - 0.16 %
      - average current
    * - rail switching time
      - 9.9 ns
@@ -484,8 +484,8 @@ schematic netlists. Offsets are the range over 30 fixed-seed mismatch samples at
      - 
    * - current error, code 63 at 300 ohm, cint 3, 100 cycles
      - -0.38 %
-     - -0.17 %
      - -0.23 %
+     - -0.10 %
      - the electrode table's low end, vref trimmed as at test
    * - sense peak, lead shorted at code 63
      - 1.35 V
@@ -506,24 +506,35 @@ and their corners are in the README.
 Sense conductance
 -----------------
 
-The sense conductance is not trimmed on chip. Its spread over the corners is trimmed at test through vref, outside
-this IP. The conductance at code 32 and code 63, from the ``sense`` bench, is:
+Bit k of the sense conductance is 2^k copies of one 6.4 kohm unit branch, a res_high_po resistor in series with
+an nfet_01v8 switch whose triode resistance is 1.5% of the branch. Every branch carries the same share of switch
+resistance, so each code holds its share k/63 of code 63 as process, supply and temperature move the switch against
+the poly. The conductance is not trimmed on chip. Its spread over the corners is trimmed at test through vref,
+outside this IP, with one gain for the part. From the ``sense`` bench of the sign-off run of commit 402dfce,
+with 0.2 V across G and the code bits at vdd:
 
 .. list-table::
    :header-rows: 1
 
-   * - code
+   * - parameter
      - tt
      - ss_cold
      - ff_hot
-   * - 32
-     - 5.001 mS
-     - 4.526 mS
-     - 5.597 mS
-   * - 63
+   * - G at code 32
+     - 5.000 mS
+     - 4.512 mS
+     - 5.641 mS
+   * - G at code 63
      - 9.844 mS
-     - 8.903 mS
-     - 11.04 mS
+     - 8.882 mS
+     - 11.11 mS
+   * - worst code 1 to 62 against k/63 of code 63
+     - 7.4e-05 %
+     - 4.6e-05 %
+     - 1.0e-03 %
+
+At each corner's process and passives, with vdd at 1.71 and 1.89 V and the temperature at 0 and 85 °C, the worst
+code is within 0.0018 % of its share.
 
 Kickback
 --------
