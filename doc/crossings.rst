@@ -49,7 +49,7 @@ Results
 The figures come from one ``make crossings`` run on a clean clone of commit 511a057 on 2026-12-22, with the
 integrator from its extraction as in the sign-off, and the other blocks as schematic netlists. The
 ``sense_code_share_crossings`` column gives the worst of the four supply and temperature pairs at each crossing's
-process and passives. The 30-sample offset rows are not run at the crossings. The nominal calibration runs trim to
+process and passives. The table was written from that run's spec/values.csv. The 30-sample offset rows are not run at the crossings. The nominal calibration runs trim to
 0.05 to 0.09 mV.
 
 .. list-table::
