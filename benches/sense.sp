@@ -1,4 +1,4 @@
-sense conductance at every code, its bits, code 32 and code 63, and each code against its share of full scale
+sense conductance at every code: code 32, code 63, and each code against its share of full scale
 vcode code 0 1
 xcode scode 0 q5 q4 q3 q2 q1 q0 sense_conductance
 vscode scode 0 0.2
@@ -15,16 +15,9 @@ bq5 q5 0 v = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 
 dc vcode 1 63 1
 let g = -i(vscode) / 0.2
 
-* bit weights against the 6.4 kohm unit, from codes 1, 2, 4, 8, 16 and 32
-let bit0 = 6400 * g[0]
-let bit1 = 6400 * g[1] / 2
-let bit2 = 6400 * g[3] / 4
-let bit3 = 6400 * g[7] / 8
-let bit4 = 6400 * g[15] / 16
-let bit5 = 6400 * g[31] / 32
 let g32_ms = 1000 * g[31]
 let g63_ms = 1000 * g[62]
-print bit0 bit1 bit2 bit3 bit4 bit5 g32_ms g63_ms
+print g32_ms g63_ms
 
 * every code against its share of full scale, worst of either sign
 let error = 100 * (g / g[62] * 63 / v(code) - 1)

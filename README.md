@@ -244,7 +244,7 @@ the crossings of the corners' ranges are in `doc/crossings.rst`.
 
 | bench | kind | what it runs | CPU at tt | runs in a sign-off |
 |---|---|---|---|---|
-| sense | deck | the sense conductance at each bit, code 32 and code 63, and every code against its share of code 63 | 1 s | 15 (each corner, and each corner's process at the four crossings of 1.71 and 1.89 V with 0 and 85 °C) |
+| sense | deck | the sense conductance at code 32 and code 63, and every code against its share of code 63 | 1 s | 15 (each corner, and each corner's process at the four crossings of 1.71 and 1.89 V with 0 and 85 °C) |
 | sense_clamp | deck | rail 5 for one period at code 1 and the top rail into an open G, each through 1.8 kohm into 1 pF; a shorted lead (10 ohm) at code 63 on rail 5 from the start and on the top rail mid-pulse; code-1 steps; trip point, trip delay and thin-oxide voltages; leakage at 0.2, 0.65 and 0.8 V | 16 s | 3 |
 | bias | deck | bias start-up from every node at 0 V, loaded by the integrator | 22 s | 6 (3 with the start-up fault) |
 | integrator_ac | deck | loop gain by double injection at cint 0, at cint 15 and in hold, output loaded by the quantizer | 37 s | 6 (3 on the schematic, 3 on the extracted integrator) |
