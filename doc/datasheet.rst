@@ -578,8 +578,11 @@ banks 1 to 3 are centred on the array and the base unit and bank 0 face each oth
 own plate, the NMOS and PMOS rows, one row that holds the trim steering, the first-stage load and the calibration
 stage beside the input quad, the input pair as a common-centroid cross quad with dummies in its own n-well tied
 to tail, and the trim array of 8 × 8 positions with the 31 reference units and the 33 trim units on a
-checkerboard and dummies at the row ends. The block is clean in the kit's KLayout deck and in Magic's full rules,
-and matches its schematic in LVS (196 devices). Antenna rules are not run. The picture is drawn by
+checkerboard and dummies at the row ends. Each R2 bar has the kit's contact heads: the contact abuts the resistor
+body and stops 0.08 µm short of the poly's end, inside an npc that encloses it by 0.175 µm. The block is clean in
+the kit's KLayout deck and in Magic's full rules, meets licon.8 and licon.15 of the SKY130 periphery rules (poly and
+npc around a contact to poly), which neither of those reports, in ``tests/test_layout_rules.py``, and matches its
+schematic in LVS (196 devices). Antenna rules are not run. The picture is drawn by
 ``layout/picture.py`` (``make layout-picture``).
 
 Plots

@@ -362,3 +362,12 @@ in the last column are from the sign-off run of commit 6448943.
      - major
      - Equal unit branches.
      - ``sense_code_share`` rows.
+   * - 41
+     - The upper contact of each R2 bar in the integrator's layout reached the poly's end, so the npc enclosed it by
+       0.095 µm and the poly by nothing, against 0.1 µm (licon.15) and 0.05 µm (licon.8) in the SKY130 periphery
+       rules: ten licon.15 items. Neither the kit's KLayout deck nor Magic's rules, as the sign-off runs them,
+       check these two rules.
+     - major
+     - Both heads of a bar drawn as the kit's generator draws them, the contact 0.08 µm short of the poly's end.
+     - ``tests/test_layout_rules.py``: no licon.8 or licon.15 item on the drawn integrator, and ten licon.15 items
+       on the deliberate test bug that puts the contact back at the poly's end.

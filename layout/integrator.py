@@ -163,20 +163,33 @@ def mos(kind, w, l, drain, gate, source, narrow=False):
 
 
 def res_high_po(l, bottom, top):
-    """A 0.69 um high-resistance poly bar, vertical, with the kit's contact heads at both ends."""
+    """A 0.69 um high-resistance poly bar, vertical, with the kit's contact heads at both ends.
+
+    Each head mirrors the other, as the kit's generator draws them: the 0.19 x 2.0 um contact abuts the resistor
+    body and stops 0.08 um short of the poly's end, and the npc drawn by the caller 0.095 um beyond the poly
+    encloses it by 0.175 um.
+    """
     sketch = Sketch()
     head, end = 2.08, l + 4.16
     sketch.box("poly", -0.345, 0, 0.345, end)
     sketch.box("polyres", -0.345, head, 0.345, head + l)
-    for low, net, way in ((0.0, bottom, "down"), (l + head, top, "up")):
-        sketch.box("licon", -0.095, low + 0.08, 0.095, low + 2.08)
-        sketch.box("li", -0.345, low, 0.345, low + 2.16)
+
+    def span(low, high, lower_head):
+        """A height in the lower head, measured from the poly's lower end, or its mirror in the upper head."""
+        return (low, high) if lower_head else (end - high, end - low)
+
+    for lower_head, net, way in ((True, bottom, "down"), (False, top, "up")):
+        low, high = span(0.08, 2.08, lower_head)
+        sketch.box("licon", -0.095, low, 0.095, high)
+        low, high = span(0.0, 2.16, lower_head)
+        sketch.box("li", -0.345, low, 0.345, high)
         for k in range(6):
-            y = low + 0.095 + 0.36 * k
-            sketch.box("mcon", -0.265, y, -0.095, y + 0.17)
-            sketch.box("mcon", 0.095, y, 0.265, y + 0.17)
-        sketch.box("met1", -0.295, low + 0.03, 0.295, low + 2.13)
-        sketch.pin(net, 0.0, low + 0.03 if way == "down" else low + 2.13, way)
+            low, high = span(0.095 + 0.36 * k, 0.265 + 0.36 * k, lower_head)
+            sketch.box("mcon", -0.265, low, -0.095, high)
+            sketch.box("mcon", 0.095, low, 0.265, high)
+        low, high = span(0.03, 2.13, lower_head)
+        sketch.box("met1", -0.295, low, 0.295, high)
+        sketch.pin(net, 0.0, low if way == "down" else high, way)
     return sketch
 
 

@@ -149,7 +149,8 @@ integrator's own figures (DRC, LVS and the phase margin on Magic's full extracte
 | flow_slack_fast | 0 ns | 0.20 ns |  |  | OpenROAD flow |
 
 The drawn integrator (`signoff/integrator.toml`, same run) is clean in the kit's KLayout deck and in Magic's full
-rules, matches its schematic in LVS, and has a phase margin at cint 0 of 89.7, 96.5 and 80.9 degrees at tt,
+rules, meets licon.8 and licon.15 of the SKY130 periphery rules (poly and npc around a contact to poly), which
+neither of those reports, in `tests/test_layout_rules.py`, matches its schematic in LVS, and has a phase margin at cint 0 of 89.7, 96.5 and 80.9 degrees at tt,
 ss_cold and ff_hot on Magic's full extracted netlist; its area is 91,396 µm². The layout fault (one quad member's
 gate on vref) fails LVS.
 
@@ -194,7 +195,7 @@ On a fresh machine with the tools below, from the repository's root:
 | `make channel` | builds the sequencer and the layout, then runs the whole channel at the typical corner (calibration, the 1 mA, full-scale, code-1 and code-2 pulses, and the SNR model) and prints every figure |
 | `make crossings` | each block's shortest bench, calibration and full scale at the four crossings of the corners' ranges, outside CI |
 | `make trim-sweep` | every trim code in run mode on samples 1 to 4 at tt and ff_hot, against the code that the calibration bench's search chose on the same samples, outside CI |
-| `make test` | the check that CI runs: pytest on the measurement code, the extraction reduction and the loop model, including each deliberate slip of `tests/mutations/` applied to a copy, which must fail its tests, then `signoff run` on each configuration in `signoff/` |
+| `make test` | the check that CI runs: pytest on the measurement code, the extraction reduction, the loop model and the integrator's contacts to poly (licon.8 and licon.15, in KLayout), including each deliberate slip of `tests/mutations/` applied to a copy, which must fail its tests, then `signoff run` on each configuration in `signoff/` |
 
 `.ci/run` installs `make` and `patch` from Debian if they are missing and the Python packages of
 `requirements.txt` (numpy, scipy, pytest from PyPI), checks that the machine's tools are there, runs `make test`,
