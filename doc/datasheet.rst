@@ -265,8 +265,8 @@ Electrode range
    bench of the sign-off run of commit 402dfce.
 
    At the low end, 300 ohm at full scale with cint 3 and start 2, the current on transistors is within
-   ±0.38 % of vref × G over 100 cycles, the sense node peaks at 0.35 V at most, and the clamp does not trip
-   (``full_scale`` bench, the sign-off run of commit 402dfce).
+   ±0.37 % of vref × G over 100 cycles, the sense node peaks at 0.35 V at most, and the clamp does not trip
+   (``full_scale`` bench, the sign-off run of commit 2bdce75).
 
 Faults
    One fault at a time ends the pulse, leaves the electrode on rail0 through G, and raises fault or compliance,
@@ -349,7 +349,7 @@ vgate 5.25 V).
 Characteristics
 ---------------
 
-The figures below are from the sign-off run of commit 402dfce. All are
+The figures below are from the sign-off run of commit 2bdce75. All are
 transistor-level simulations unless the note says model. The integrator is its drawn layout, from Magic's
 extraction with parallel fingers merged and wiring under 0.5 fF left out, and the other blocks are their
 schematic netlists. Offsets are the range over 30 fixed-seed mismatch samples at each corner.
@@ -443,7 +443,7 @@ schematic netlists. Offsets are the range over 30 fixed-seed mismatch samples at
      - 0.955
      - model, R2 × Cint from a slow ramp in the block deck
    * - model against transistors, code 32
-     - 0.17 %
+     - 0.18 %
      - -0.11 %
      - 0.16 %
      - average current
@@ -483,7 +483,7 @@ schematic netlists. Offsets are the range over 30 fixed-seed mismatch samples at
      - 
      - 
    * - current error, code 63 at 300 ohm, cint 3, 100 cycles
-     - -0.38 %
+     - -0.37 %
      - -0.23 %
      - -0.10 %
      - the electrode table's low end, vref trimmed as at test

@@ -347,8 +347,8 @@ in the last column are from the sign-off run of commit 6448943.
      - The budget is measured on a clean clone with nothing else running, and given with the machine's CPU model.
      - The README's results: 197.5 CPU-minutes for commit df7c7e5 and 95.3 CPU-minutes for commit 5537947, each on
        an idle 8-core AMD EPYC guest, so the figure varies with the host as well. Commit 6448943 took 184.9 on a
-       family-25 guest and commit 402dfce 386.2 on a family-23 one, *not covered yet* (``signoff/pending``,
-       cpu_budget).
+       family-25 guest, commit 402dfce 386.2 on a family-23 one, and commit 2bdce75 160.8 on a family-25 one, *not
+       covered yet* (``signoff/pending``, cpu_budget).
    * - 39
      - The vdd detector's ``ok`` rises at 1.50 to 1.57 V at ss_cold over vgate 4.75 to 5.25 V, beyond the 1.15 to
        1.5 V that the datasheet gives, leaving 0.14 V below the 1.71 V supply floor.

@@ -25,16 +25,16 @@ Stimuli" (Rashidi et al., IEEE BioCAS 2023, Sections II and III).
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of commit 402dfce on 2026-12-22, with an empty HOME
-and nothing else running, on an 8-core KVM guest whose `lscpu` reads AMD EPYC (family 23, model 1, one thread a
-core). It ran `signoff run` on `signoff/integrator.toml`, which ended SIGNOFF PASS, and on
-`signoff/pitch_ribbon.toml`, which ended SIGNOFF OPEN: 92 of 93 spec items and 3 of 3 faults passed, and the one
-open item, `offset_trimmed_half_step`, is listed in `signoff/pending`. pytest passed 202 tests. The whole `.ci/run`
-took 386.2 CPU-minutes (22,972 s user and 202 s system, children included, from `/usr/bin/time -v`) and 74.7 minutes
-of wall time. That is above the 200 CPU-minute budget, and the miss is listed in `signoff/pending` (cpu_budget). The
-previous commit's run, 6448943, took 184.9 CPU-minutes on a family-25 guest of the same size, and the sense bench's
-added runs take under a minute, so the host accounts for nearly all of the difference. On this guest the full-scale
-deck at tt took 18.5 CPU-minutes alone and about 29 minutes among eight runs. A two-core machine was not tried.
+Every figure below is from one run of `.ci/run` on a clean clone of commit 2bdce75 on 2026-12-25, with an empty HOME
+and nothing else running, on an 8-core KVM guest whose `lscpu` reads AMD EPYC (family 25, model 1). It ran
+`signoff run` on `signoff/integrator.toml`, which ended SIGNOFF PASS, and on `signoff/pitch_ribbon.toml`, which
+ended SIGNOFF OPEN: 92 of 93 spec items and 3 of 3 faults passed, and the one open item,
+`offset_trimmed_half_step`, is listed in `signoff/pending`. pytest passed 204 tests. The whole `.ci/run` took 160.8
+CPU-minutes (9,510 s user and 137 s system, children included, from `/usr/bin/time -v`) and 35.7 minutes of wall
+time, within the 200 CPU-minute budget on this guest. The runs of commits 402dfce and 8bab88a took 386.2 and
+329.6 CPU-minutes on 8-core guests whose `lscpu` reads AMD EPYC family 23, model 1, above the budget, so the
+budget is listed as open in `signoff/pending` (cpu_budget). On that kind of guest the full-scale deck at tt took
+18.5 CPU-minutes alone and about 29 minutes among eight runs. A two-core machine was not tried.
 "Schematic" means the hand-written transistor netlists with junction areas, simulated in ngspice 45. Wherever a
 bench of the channel holds the integrator, it is the drawn one, from Magic's extraction with parallel fingers merged
 and wiring under 0.5 fF left out (`layout/reduce_extraction.py`). "Model" means the cycle model of
@@ -60,7 +60,7 @@ integrator's own figures (DRC, LVS and the phase margin on Magic's full extracte
 | lowest_code, error at code 1 | ±1%, tt | -0.29 % |  |  | schematic |
 | code2_stretch, error at code 2 | ±0.5%, tt (stretch) | -0.09 % |  |  | schematic |
 | bias_startup, to within 5% of its final current | 5 µs | 0.44 µs | 0.63 µs | 0.28 µs | schematic |
-| model_agreement | ±1% | 0.17 % | -0.11 % | 0.16 % | model against schematic |
+| model_agreement | ±1% | 0.18 % | -0.11 % | 0.16 % | model against schematic |
 | loop_gain_full_scale, project | 0.67 to 1.25 | 0.865 | 0.805 | 0.955 | model |
 | quantizer_decisions, project, thresholds 2 and 6 | 0 | 0 | 0 | 0 | schematic |
 | quantizer_decisions_th1, project, threshold 1 | 0 | 0 | 0 | 0 | schematic |
@@ -87,7 +87,7 @@ integrator's own figures (DRC, LVS and the phase margin on Magic's full extracte
 | late_events_loop, project | 0 | 0 | 0 | 0 | schematic |
 | late_events_full_scale, project | 0 | 0 | 0 | 0 | schematic |
 | late_events_code1, project | 0 | 0 |  |  | schematic |
-| resolve_max_code1, project, slowest comparator decision | 5 ns | 3.01 ns |  |  | schematic |
+| resolve_max_code1, project, slowest comparator decision | 5 ns | 3.03 ns |  |  | schematic |
 | late_events_code2, project | 0 | 0 |  |  | schematic |
 | resolve_max_code2, project, slowest comparator decision | 5 ns | 2.97 ns |  |  | schematic |
 | late_events_code0, project | 0 | 0 |  |  | schematic |
@@ -117,7 +117,7 @@ integrator's own figures (DRC, LVS and the phase margin on Magic's full extracte
 | clock_stop_charge, project | at most 5 nC | 0.92 nC | 1.95 nC | 0.93 nC | schematic |
 | clock_stop_drive_off, project | at least 1 | 1 | 1 | 1 | schematic |
 | clock_stop_fault, project | at least 1 | 1 | 1 | 1 | schematic |
-| range_low_current, project | ±1% | -0.38 % | -0.23 % | -0.10 % | schematic |
+| range_low_current, project | ±1% | -0.37 % | -0.23 % | -0.10 % | schematic |
 | range_low_sense_peak, project | at most 0.7 V | 0.34 V | 0.35 V | 0.32 V | schematic |
 | range_low_clamp_trips, project | at most 0 | 0 | 0 | 0 | schematic |
 | range_low_no_fault, project | at most 0 | 0 | 0 | 0 | schematic |
@@ -164,7 +164,7 @@ trimmed offsets lie within ±0.37 mV, half the largest trim step plus the trim s
 bench, in 83 of 90 samples. The project row `offset_trimmed_half_step` misses in 4 samples at tt and 3 at ff_hot
 (worst -0.55 mV), after three recorded attempts (see `doc/failures.rst`). The trimmed offsets average -0.13 mV at
 tt, -0.07 mV at ss_cold and -0.15 mV at ff_hot, a bias of about a quarter of a trim step that the next attempt must
-find. The code-1 and code-2 pulses show no late event, and their slowest comparator decisions resolve 3.01 and 2.97
+find. The code-1 and code-2 pulses show no late event, and their slowest comparator decisions resolve 3.03 and 2.97
 ns after the rising clock edge. The 250 µs low-code errors carry a numerical spread of a few tenths of a percent:
 -0.07% at code 1 and -0.26% at code 2 in the run of commit df7c7e5, -0.27% and -0.01% in that of commit 5537947,
 -0.29% and -0.08% in that of commit 6448943, and -0.29% and -0.09% here. The model's SNR at ff_hot moved from 61.8
@@ -267,12 +267,12 @@ the crossings of the corners' ranges are in `doc/crossings.rst`.
 | kickback | deck | two copies of bias, integrator and quantizer, one clocked and one idle, at each start level | 3.4 min | 0 (no row) |
 
 The times are each run's wall time at tt in the sign-off run of commit 402dfce, read from the first and last files
-of its run folder, on the idle machine of the results above, with one ngspice thread a run and up to eight runs side
-by side on eight cores, so each is close to, and never below, that run's CPU time. On this guest a run's CPU time is
+of its run folder, on that run's idle family-23 guest, with one ngspice thread a run and up to eight runs side
+by side on eight cores, so each is close to, and never below, that run's CPU time. On that guest a run's CPU time is
 about 1.6 times its figure alone when eight runs share the machine (full_scale at tt: 18.5 CPU-minutes alone,
 `signoff sim` on commit 511a057). The loop command runs two ngspice processes side by side at tt, so its CPU time is
 larger than its wall time. The kickback figure is the single run outside the sign-off that gives the datasheet's
-kickback figures (`signoff sim` at tt on 2026-12-21, on the schematic integrator). The largest shares of the 386.2
+kickback figures (`signoff sim` at tt on 2026-12-21, on the schematic integrator). The largest shares of that run's 386.2
 CPU-minutes are the two 250 µs pulses (98 minutes), the full-scale deck's four pulses at three corners (88), the
 loop command at three corners (77) and the 93 calibration runs (53). ``benches/integrator_trim.sp``,
 ``benches/quantizer.sp``, ``benches/sequencer_cosim_check.sp`` and ``benches/kickback.sp`` are design benches that
