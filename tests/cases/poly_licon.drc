@@ -1,5 +1,6 @@
 # Two rules of the SKY130 periphery rules (licon.8 and licon.15) on contacts to poly, which the sign-off's DRC does
-# not report. Run by tests/test_layout_rules.py as
+# not report: the kit's sky130A_mr.drc has neither, and its sky130A.lydrc has both in a front-end section that its
+# own text switches off. Run by tests/test_layout_rules.py as
 #   klayout -b -r tests/cases/poly_licon.drc -rd input=GDS -rd report=LYRDB
 source($input)
 report("poly contacts", $report)
